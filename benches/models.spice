@@ -1,0 +1,72 @@
+*-------------------------------------------------------------------------------
+* models.spice   bench models of the VCSEL, bias tees and sources
+*-------------------------------------------------------------------------------
+
+* The junction is held at 27 C by its instance temperature, so the laser
+* keeps 1.6 V at 1 mA at every corner.
+.model dvcsel d is=3.72e-17 n=2
+
+*-------------------------------------------------------------------------------
+* VCSEL, 50 ohm series, 0.5 pF across the junction
+*-------------------------------------------------------------------------------
+.subckt vcsel anode cathode
+rseries   anode  j      50
+cjunction j      cathode 0.5p
+vjunction j      jp     0
+djunction jp     cathode dvcsel temp=27
+.ends vcsel
+
+*-------------------------------------------------------------------------------
+* bias tee, 1 uH, Q 20 at 100 MHz, self-resonance 1 GHz
+*-------------------------------------------------------------------------------
+.subckt biastee a b
+lchoke    a      m      1u
+rwinding  m      b      1
+rloss     a      b      13k
+cself     a      b      25.3f
+.ends biastee
+
+*-------------------------------------------------------------------------------
+* VCSEL with its coupling, bias tees and anode rail
+*-------------------------------------------------------------------------------
+* ramp = 0 holds the rail at vanode from the start, for benches that begin at
+* the operating point.
+.subckt vcsel_load outp outn isink vss vanode=3.3 ramp=10u
+vcouplep  outp   cp     0
+ccouplep  cp     anode  10n
+vcouplen  outn   cn     0
+ccouplen  cn     cathode 10n
+xteea     rail   anode  biastee
+xteek     cathode isink biastee
+xlaser    anode  cathode vcsel
+vrail     rail   vss    dc {vanode} pwl(0 {ramp > 0 ? 0 : vanode} {max(ramp, 1e-9)} {vanode})
+.ends vcsel_load
+
+*-------------------------------------------------------------------------------
+* IF source, 50 ohm per side
+*-------------------------------------------------------------------------------
+* vpp is the differential peak-to-peak swing; acmag is the differential AC
+* magnitude; the sine starts at delay.
+.subckt if_source inp inn vss vcm=0.8 vpp=0 freq=100meg delay=0 acmag=0
+vsourcep  sp     vss    dc {vcm} ac {acmag/2}     sin({vcm} {vpp/4} {freq} {delay})
+vsourcen  sn     vss    dc {vcm} ac {acmag/2} 180 sin({vcm} {-vpp/4} {freq} {delay})
+rsourcep  sp     inp    50
+rsourcen  sn     inn    50
+.ends if_source
+
+*-------------------------------------------------------------------------------
+* supply rail, reference current and code pin
+*-------------------------------------------------------------------------------
+.subckt supply node vss value=1.2 ramp=0
+vsupply   node   vss    dc {value} pwl(0 {ramp > 0 ? 0 : value} {max(ramp, 1e-9)} {value})
+.ends supply
+
+.subckt reference vdd iref ramp=0
+ireference vdd   iref   dc 100u pwl(0 {ramp > 0 ? 0 : 100e-6} {max(ramp, 1e-9)} 100e-6)
+.ends reference
+
+* level in volts; the pin steps to it at time at, with a 1 ns edge.
+.subckt code_pin pin vss level=0 at=0
+vcode     s      vss    dc {level} pwl(0 {at > 0 ? 0 : level} {max(at, 1e-12)} {at > 0 ? 0 : level} {max(at, 1e-12) + 1e-9} {level})
+rcode     s      pin    1k
+.ends code_pin

@@ -1,0 +1,21 @@
+*-------------------------------------------------------------------------------
+* dalvcsel.spice   linear VCSEL driver, top level
+*-------------------------------------------------------------------------------
+
+.subckt dalvcsel vdd vss inp inn outp outn isink iref code4 code3 code2 code1 code0
+
+* leaves
+xcore  vdd vss inp inn outp outn vbn                      lld_core
+xbias  vdd vss iref vbn vbd                               lld_bias
+xdac   vdd vss isink vbd code4 code3 code2 code1 code0    lld_dac
+
+* estimated wire loads
+xwinp  inp   vss cparasitic c=20f
+xwinn  inn   vss cparasitic c=20f
+xwoutp outp  vss cparasitic c=60f
+xwoutn outn  vss cparasitic c=60f
+xwsink isink vss cparasitic c=80f
+xwvbn  vbn   vss cparasitic c=40f
+xwvbd  vbd   vss cparasitic c=40f
+
+.ends dalvcsel
