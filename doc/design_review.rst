@@ -1,0 +1,114 @@
+=====================================
+dalvcsel design review of the plan
+=====================================
+
+1 Result
+========
+
+The plan was reviewed twice against the specification by reviewers with no
+part in it, by hand calculation on the kit's models and corners. Each finding
+below was a concrete failing case. The table gives the case, its severity, the
+fix taken or the reason for none, and the bench or run that covers it. Rows
+R1 to R10 come from the first review and S1 to S3 from the second.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 12 25 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A test current into outp and outn also flows through the AC-coupled
+       VCSEL, so a plain V/I reading gives Rout in parallel with about 58 ohm,
+       near 27 ohm at every corner.
+     - blocks rout
+     - Rout is V(outp,outn) divided by the test current less the current
+       through the outp coupling probe.
+     - ac bench, rout row; pytest of the measurement on a known 50 ohm source
+       with a known load
+   * - R2
+     - Rout of pure rsil spans about 2 to 1 over process and temperature, so
+       it leaves the 35 to 70 ohm window at ss, -40 C, res bcs and at wcs,
+       85 C.
+     - blocks rout at a crossing
+     - Each RD2 is rsil with an rppd segment in series, centred near 51 ohm.
+     - rout row at -40, 27 and 85 C at every corner
+   * - R3
+     - A stage 2 long enough for headroom loads o1 with about 1.2 pF, and with
+       RD1 of 251 ohm the o1 pole falls near 530 MHz.
+     - blocks f3db
+     - Stage 1 runs 1.5 mA a side with a low RD1, and stage 2 is short
+       (0.3 um) and wide, with the o1 drop checked at slow_cold.
+     - f3db row at every corner, cap wcs included
+   * - R4
+     - Power-up moves the cathode through 10 nF, so the VCSEL and the coupling
+       capacitors take microseconds to settle. A 5 ps step over that time
+       costs over a million points, and power read early is wrong.
+     - erodes CI time and the power and function rows
+     - ac and thd start from the operating point. power and function run from
+       power-up with no fixed step and read after settling.
+     - power and function benches; CI wall time in the README
+   * - R5
+     - At power-up isink rises above 4 V while a switched-off bit could hold
+       its hv cascode gate at 0 V, beyond the oxide rating.
+     - reliability hazard
+     - Every hv cascode gate sits at vdd and the code switches the lv legs.
+     - supply-sequencing run (pending)
+   * - R6
+     - A fast anode-rail edge rings 1 uH with 10 nF and drives the stage 2
+       drains above their drain-source rating.
+     - reliability hazard
+     - The anode rail must ramp over 10 us or slower, and every bench ramps it
+       so.
+     - supply-sequencing run for both supply orders (pending)
+   * - R7
+     - The THD budget took x1 as 0.15 and named the wrong worst corner. At
+       slow_cold A1 near 3 drives stage 2 to x2 near 0.6.
+     - erodes margin
+     - Budget redone with slow_cold as the worst corner.
+     - thd row at every corner, thd_typical stretch row
+   * - R8
+     - At ff, 85 C, res bcs the transconductance fell to about 16.5 mS, short
+       of the 1 dB margin.
+     - erodes margin
+     - RS2 of about 7 ohm and a wider stage 2.
+     - gm row at every corner
+   * - R9
+     - A mirror error scales every unit, so the trim window is not symmetric
+       about code 21.
+     - erodes margin
+     - The trimmable window is -8 to +14 LSB, and the lv legs are matched
+       against the low side.
+     - bias_trimmed and bias_untrimmed rows with 8 samples at every corner
+   * - R10
+     - (10 + code) x 193.5 uA spans 1.935 to 7.93 mA, short of the 2 to 8 mA
+       range.
+     - cosmetic
+     - A base leg of 2.0 mA: code 21 gives 6.06 mA and code 31 gives 8.0 mA.
+     - trim bench, dac_code0 and dac_code31 rows
+   * - S1
+     - Only code 21 is ever simulated, and 21 reads the same in both bit
+       orders. Reversed code pins, or a dead bit 3, pass every row while code 1
+       adds 3.1 mA or code 31 gives 6.45 mA.
+     - blocks the trim range
+     - The trim bench sweeps all 32 codes through the top level at every corner
+       and sample.
+     - dac_code0, dac_code31, dac_step_min and dac_step_max rows
+   * - S2
+     - The transconductance is judged at 6 mA only. At 2 mA the VCSEL's
+       junction adds about 17 ohm to the load, and Gm falls by about 14 %.
+     - erodes margin
+     - The ac bench runs codes 0, 21 and 31 and reports the lowest figure.
+     - gm and f3db rows at every corner
+   * - S3
+     - Power read at 8 us, while the anode rail is still ramping, misses the
+       current that the coupling capacitors carry into outp and outn, up to
+       7.9 mW.
+     - could pass a failing power row
+     - power and function read and start the sine at 18 us, 8 us after the
+       anode ramp ends, and the power bench prints the mean coupling-probe
+       current.
+     - power row and power_settled row at typical
