@@ -114,10 +114,12 @@ def circuit(header, netlist, top, models, vcm):
 
 def control(points):
     # The legs of the bits that are off leave nodes held by leakage alone, and
-    # an operating point from scratch can fail there (code 7 at typical did).
-    # 1e12 ohm to ground from every node settles them and moves no current
-    # that the bench reads.
-    lines = [".control", "set numdgt=10", "option rshunt=1e12"]
+    # an operating point from scratch can fail there or warn of a singular
+    # matrix. 1 nS to ground from every node settles them; it moves a few nA
+    # against the 2 to 8 mA that the bench reads. noopiter goes straight to
+    # gmin stepping, because the first plain Newton step from zero met a
+    # singular matrix at outp in one typical sample.
+    lines = [".control", "set numdgt=10", "option rshunt=1e9", "option noopiter"]
     for index, point in enumerate(points):
         tag = f"{index:03d}"
         lines += [f"option temp={point.temp}",

@@ -10,8 +10,12 @@ junction in series with a high-impedance current sink leaves Newton with an
 exponential against a flat characteristic, and the legs of the bits that are
 off leave nodes held by leakage alone.
 
-Fix. The trim deck sets `rshunt=1e12` and gives starting values (.nodeset) to
-the anode, the cathode, isink, outp and outn. The two sessions of the bench
+Fix. The trim deck sets `rshunt=1e9` and `noopiter` and gives starting values
+(.nodeset) to the anode, the cathode, isink, outp and outn. With the final DAC,
+`rshunt=1e12` still left a singular matrix at an off leg's hv source in one
+sample, and the first plain Newton step met one at outp in another, which
+noopiter skips by going straight to gmin stepping. The two sessions of the bench
 are now compared at the trim point to the solver's tolerance, 1e-4, in place
 of 1e-6, which one fast_hot sample missed by 1.2e-6. All 24 runs (three
-corners, eight samples) then gave figures.
+corners, eight samples) then gave figures, and so did 48 more under two other
+seeds (`signoff sim ... trim --seed 1` and `--seed 2`).
