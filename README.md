@@ -52,8 +52,8 @@ corner.
 | rout | ac.rout_ohm at -40, 27, 85 C | 35 to 70 ohm | 50.0 | 38.3 (fast_hot, -40 C), 62.7 high | schematic |
 | thd | thd.thd_pct | <= 3 % | 0.69 | 1.12 (slow_cold) | schematic |
 | thd_typical (stretch) | thd.thd_pct | <= 1 % | 0.69 | | schematic |
-| bias_trimmed | trim.error_pct | <= 5 % | 2.28 | 2.73 (fast_hot) | schematic |
-| bias_untrimmed (reported) | trim.untrimmed_error_pct | none | 3.57 | 4.28 | schematic |
+| bias_trimmed | trim.error_pct | <= 5 % | 2.50 | 2.57 (fast_hot) | schematic |
+| bias_untrimmed (reported) | trim.untrimmed_error_pct | none | 3.68 | 4.40 (fast_hot) | schematic |
 | power | power.core_mw | <= 22 mW | 18.9 | | schematic |
 | function_typical, function | function.gm_ms | >= 15 mS | 23.8 | 19.7 (fast_hot) | schematic |
 | modulation_index (reported) | thd.mod_index | none | 0.233 | | schematic |
@@ -65,10 +65,10 @@ The project adds rows of its own, with the same corners and samples.
 
 | Row | Figure | Bound | Typical | Worst | Source |
 |---|---|---|---|---|---|
-| dac_code0 | trim.i_code0_ma | 1.7 to 2.3 mA | 1.97 to 2.04 | 2.07 (fast_hot) | schematic |
-| dac_code31 | trim.i_code31_ma | 6.8 to 9.2 mA | 7.89 to 8.14 | 8.25 (fast_hot) | schematic |
-| dac_step_min | trim.step_min_ma | >= 0.12 mA | 0.186 | 0.184 (slow_cold) | schematic |
-| dac_step_max | trim.step_max_ma | <= 0.27 mA | 0.199 | 0.201 (slow_cold) | schematic |
+| dac_code0 | trim.i_code0_ma | 1.7 to 2.3 mA | 1.97 to 2.04 | 1.95 to 2.07 | schematic |
+| dac_code31 | trim.i_code31_ma | 6.8 to 9.2 mA | 7.89 to 8.15 | 7.78 to 8.26 | schematic |
+| dac_step_min | trim.step_min_ma | >= 0.12 mA | 0.186 | 0.185 (slow_cold) | schematic |
+| dac_step_max | trim.step_max_ma | <= 0.27 mA | 0.199 | 0.201 (fast_hot) | schematic |
 | power_settled | power.probe_avg_ua | <= 10 uA | 0.06 | | schematic |
 
 Every item not yet built or met is listed with its reason in signoff/pending,
