@@ -32,8 +32,8 @@ The blocks are listed in the table below.
 | Block | Source | Contents |
 |---|---|---|
 | lld_core | xschem/lld_core.sch | both pairs, RD1, RS1, RD2, RS2, both tails |
-| lld_bias | xschem/lld_bias.sch | cascoded reference for iref, vbn and vbd, decoupling |
-| lld_dac | xschem/lld_dac.sch | base leg, five binary bits, hv cascodes, soft start, isink bypass |
+| lld_bias | xschem/lld_bias.sch | cascoded reference for iref giving vbn, a 100 uA copy sunk from the DAC (vbd), decoupling |
+| lld_dac | xschem/lld_dac.sch | PMOS turnaround, replica leg, base leg, five binary bits with lv cascodes and hv cascodes, source switches, soft start, isink bypass |
 | dalvcsel | spice/dalvcsel.spice | the three leaves and the estimated wire loads |
 
 ## 2 Results
@@ -85,8 +85,8 @@ Two commands do all the set-up and work on a machine with the chip tools:
 | `make test` | runs the pytest tests of the measurement scripts, then `signoff run` on every configuration in signoff/, then prints signoff/pending |
 
 CI runs `bash .ci/run`, which installs the Python packages, checks for the
-tools of the machine image and calls `make test`. A whole CI run took 4 min
-on 8 cores.
+tools of the machine image and calls `make test`. `make test` took 124 s
+in a fresh clone on 8 cores, with an empty HOME.
 
 The project needs `signoff`, the sign-off command of the machine image, along
 with ngspice, xschem and the IHP SG13G2 kit under $PDK_ROOT. Only a run whose
