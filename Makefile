@@ -7,11 +7,13 @@ CONFIGS  := $(wildcard signoff/*.toml)
 BENCHES  := ac thd trim power function offset
 PYTHON   ?= python3
 XSCHEM   := xschem -n -s -q -x --rcfile xschem/xschemrc
+MAGIC    := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUT   := build/layout/lld_core.gds
 
 export PDK      := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all netlists typical test pytest signoff pending clean
+.PHONY: all netlists layout layout-png typical test pytest signoff pending clean
 
 all: typical
 
@@ -27,6 +29,21 @@ build/netlists/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 	@grep -q '^\.subckt $* ' $@ || { echo "$@: no .subckt $*"; rm -f $@; exit 1; }
 
 #-------------------------------------------------------------------------------
+# layout of the core
+#-------------------------------------------------------------------------------
+layout: $(LAYOUT)
+
+# Magic writes rppd without EXTBlock, which fix_gds.py adds.
+$(LAYOUT): layout/lld_core.tcl layout/fix_gds.py
+	@mkdir -p $(@D)
+	$(MAGIC) layout/lld_core.tcl </dev/null
+	@test -s $@ || { echo "$@: not written"; exit 1; }
+	$(PYTHON) layout/fix_gds.py $@
+
+layout-png: $(LAYOUT)
+	$(PYTHON) tools/layout_png.py $(LAYOUT) doc/lld_core_layout.png
+
+#-------------------------------------------------------------------------------
 # typical corner, schematic
 #-------------------------------------------------------------------------------
 typical: netlists
@@ -40,7 +57,7 @@ test: pytest signoff pending
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists
+signoff: netlists layout
 	@for config in $(CONFIGS); do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$config"; \

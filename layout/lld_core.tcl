@@ -1,0 +1,529 @@
+#-------------------------------------------------------------------------------
+# lld_core.tcl   drawn two-stage degenerated NMOS core
+#-------------------------------------------------------------------------------
+# Sheet values of the strap estimates, worst case: Metal1 0.135, Metal2 to
+# Metal5 0.103 and TopMetal1 0.021 ohm/sq, 20 ohm for every via cut.
+
+#-------------------------------------------------------------------------------
+# Device sizes
+#-------------------------------------------------------------------------------
+# Transistors: finger width and length in um, fingers in all, fingers of one
+# group (a pair has four groups a row, a tail one group a row).
+set fets {
+    M1   5.0   0.3   60    15
+    M2   5.0   0.3   120   10
+    MT1  5.0   1.0   120   30
+    MT2  5.0   1.0   480   40
+}
+
+# Resistors: kind, width and length in um (one straight segment each).
+set resistors {
+    RD1  rppd  4.0   2.6
+    RS1  rppd  10.0  0.5
+    RD2  rsil  10.0  26.0
+    RD3  rppd  30.0  0.6
+    RS2  rsil  10.0  8.7
+}
+
+#-------------------------------------------------------------------------------
+# Floorplan constants
+#-------------------------------------------------------------------------------
+set row_pitch  8.8
+set group_gap  1.0
+set trunk_w    3.0
+set gate_w     1.0
+set pad_h      3.0
+
+#-------------------------------------------------------------------------------
+# Drawing helpers
+#-------------------------------------------------------------------------------
+proc on_grid {value} {
+    return [expr {round($value * 200.0) / 200.0}]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [on_grid [expr {min($x1,$x2)}]] [on_grid [expr {min($y1,$y2)}]] \
+               [on_grid [expr {max($x1,$x2)}]] [on_grid [expr {max($y1,$y2)}]]
+    paint $layer
+}
+
+# Metals lo to hi over one box, with every via between them
+proc stack {lo hi x1 y1 x2 y2} {
+    for {set m $lo} {$m <= $hi} {incr m} {
+        rect metal$m $x1 $y1 $x2 $y2
+    }
+    for {set m $lo} {$m < $hi} {incr m} {
+        set inset [expr {$m == 5 ? 0.45 : 0.1}]
+        rect via$m [expr {min($x1,$x2) + $inset}] [expr {min($y1,$y2) + $inset}] \
+                   [expr {max($x1,$x2) - $inset}] [expr {max($y1,$y2) - $inset}]
+    }
+}
+
+# Column helpers: span is {x1 x2}
+proc vrect {layer span y1 y2} {
+    lassign $span x1 x2
+    rect $layer $x1 $y1 $x2 $y2
+}
+
+proc vstack {lo hi span y1 y2} {
+    lassign $span x1 x2
+    stack $lo $hi $x1 $y1 $x2 $y2
+}
+
+proc place {cell x y} {
+    box values [on_grid $x] [on_grid $y] [on_grid $x] [on_grid $y]
+    getcell $cell child 0 0
+}
+
+proc port_label {name layer x1 y1 x2 y2 index} {
+    box values [on_grid $x1] [on_grid $y1] [on_grid $x2] [on_grid $y2]
+    label $name c $layer
+    port make $index
+}
+
+#-------------------------------------------------------------------------------
+# Device cells
+#-------------------------------------------------------------------------------
+foreach {name w l total group} $fets {
+    set fet($name) [list $w $l $total $group]
+    set cell($name) [magic::gencell_makecell sg13g2::sg13_lv_nmos w $w l $l \
+        nf $group guard 0 botc 0 viagate 0 conn_gates 1]
+}
+foreach stage {1 2} {
+    lassign $fet(M$stage) w l
+    set cell(D$stage) [magic::gencell_makecell sg13g2::sg13_lv_nmos w $w l $l \
+        nf 1 guard 0 botc 0 viagate 0 conn_gates 1]
+}
+foreach {name kind w l} $resistors {
+    set res($name) [list $kind $w $l]
+    set cell($name) [magic::gencell_makecell sg13g2::$kind w $w l $l \
+        bar 0 guard 0]
+}
+
+load lld_core
+units microns
+
+
+#-------------------------------------------------------------------------------
+# Geometry of one device
+#-------------------------------------------------------------------------------
+proc pitch {name} {
+    lassign $::fet($name) w l
+    return [expr {$l + 0.38}]
+}
+
+proc group_width {name nf} {
+    return [expr {$nf * [pitch $name] + 0.3}]
+}
+
+# Bar centre of a resistor terminal above (+1) or below (-1) the body
+proc bar_y {name side} {
+    lassign $::res($name) kind w l
+    set offset [expr {$kind eq "rppd" ? 0.28 : 0.2}]
+    return [expr {$side * ($l / 2.0 + $offset)}]
+}
+
+proc bar_half {name} {
+    lassign $::res($name) kind w l
+    return [expr {$w / 2.0 - 0.07}]
+}
+
+#-------------------------------------------------------------------------------
+# One row of finger groups
+#-------------------------------------------------------------------------------
+# groups: list of {cell nf drain source gate}; a dummy has nets {}. Lanes over
+# the diffusion carry drain and source nets on Metal3 to Metal5; gate lanes
+# on Metal2 lie above the gate bar, and the substrate rail above them.
+proc draw_row {fetname groups yc lanes gates} {
+    global group_gap lane_y lane_x gate_y rail_y row_x
+    lassign $::fet($fetname) w l
+    set p [pitch $fetname]
+
+    set width [expr {-$group_gap}]
+    foreach g $groups {
+        set width [expr {$width + [group_width $fetname [lindex $g 1]] + $group_gap}]
+    }
+    set x [expr {-$width / 2.0}]
+    set row_x [list $x [expr {-$x}]]
+
+    # lane bands
+    set n [llength $lanes]
+    set band_lo [expr {$yc - $w / 2.0 + 0.05}]
+    set band_hi [expr {$yc + $w / 2.0 - 0.45}]
+    set step [expr {($band_hi - $band_lo + 0.3) / $n}]
+    set i 0
+    foreach net $lanes {
+        set lo [expr {$band_lo + $i * $step}]
+        set lane_y($net) [list $lo [expr {$lo + $step - 0.3}]]
+        incr i
+    }
+    set i 0
+    foreach net $gates {
+        set lo [expr {$yc + $w / 2.0 + 0.5 + $i * 0.7}]
+        set gate_y($net) [list $lo [expr {$lo + 0.4}]]
+        incr i
+    }
+    set rail_y [list [expr {$yc + $w / 2.0 + 2.0}] [expr {$yc + $w / 2.0 + 2.6}]]
+
+    foreach g $groups {
+        lassign $g gcell nf drain source gate
+        set gw [group_width $fetname $nf]
+        set xc [expr {$x + $gw / 2.0}]
+        place $gcell $xc $yc
+        set strip_lo [expr {$yc - $w / 2.0 - 0.065}]
+        set strip_hi [expr {$yc + $w / 2.0 - 0.125}]
+        set bar_hi   [expr {$yc + $w / 2.0 + 0.205}]
+
+        if {$drain eq ""} {
+            # dummy: drain, source and gate tied to the rail
+            rect metal1 [expr {$xc - $p / 2.0 - 0.15}] [expr {$strip_hi - 0.3}] \
+                        [expr {$xc + $p / 2.0 + 0.15}] [lindex $rail_y 1]
+        } else {
+            for {set k 0} {$k <= $nf} {incr k} {
+                set sx [expr {$xc + ($k - $nf / 2.0) * $p}]
+                set net [expr {$k % 2 == 0 ? $drain : $source}]
+                lassign $lane_y($net) lo hi
+                rect via2 [expr {$sx - 0.1}] [expr {$lo + 0.06}] \
+                          [expr {$sx + 0.1}] [expr {$hi - 0.06}]
+            }
+            lassign $gate_y($gate) lo hi
+            rect metal1 [expr {$xc - 0.15}] [expr {$bar_hi - 0.05}] \
+                        [expr {$xc + 0.15}] [expr {$hi + 0.06}]
+            rect via1 [expr {$xc - 0.1}] [expr {$lo + 0.1}] \
+                      [expr {$xc + 0.1}] [expr {$hi - 0.1}]
+        }
+        set x [expr {$x + $gw + $group_gap}]
+    }
+}
+
+#-------------------------------------------------------------------------------
+# Lanes, trunks and rails
+#-------------------------------------------------------------------------------
+# Power lane: Metal3 to Metal5 over the row, Metal3 alone out to x_end.
+proc power_lane {net x_end stacked_to} {
+    global lane_y row_x
+    lassign $lane_y($net) lo hi
+    lassign $row_x left right
+    stack 3 5 $left $lo $right $hi
+    set edge [expr {$x_end < 0 ? $left : $right}]
+    rect metal3 $edge $lo $x_end $hi
+    if {$stacked_to ne ""} {
+        stack 3 5 $edge $lo $stacked_to $hi
+    }
+}
+
+proc gate_lane {net x_end} {
+    global gate_y row_x
+    lassign $gate_y($net) lo hi
+    lassign $row_x left right
+    set edge [expr {$x_end < 0 ? $right : $left}]
+    rect metal2 $edge $lo $x_end $hi
+}
+
+proc rail {x_outer} {
+    global rail_y
+    lassign $rail_y lo hi
+    rect metal1 [expr {-$x_outer}] $lo $x_outer $hi
+    rect psd    [expr {-$x_outer + 0.5}] [expr {$lo + 0.05}] [expr {$x_outer - 0.5}] [expr {$hi - 0.05}]
+    rect psc    [expr {-$x_outer + 0.6}] [expr {$lo + 0.12}] [expr {$x_outer - 0.6}] [expr {$hi - 0.12}]
+}
+
+# Via from a Metal3 lane up to a Metal4 trunk over their overlap
+proc lane_tap {net x1 x2} {
+    global lane_y
+    lassign $lane_y($net) lo hi
+    rect via3 [expr {min($x1,$x2) + 0.1}] [expr {$lo + 0.1}] [expr {max($x1,$x2) - 0.1}] [expr {$hi - 0.1}]
+}
+
+# Via stack from a Metal2 gate lane up to a Metal4 column
+proc gate_tap {net x1 x2} {
+    global gate_y
+    lassign $gate_y($net) lo hi
+    stack 2 4 $x1 [expr {$lo - 0.05}] $x2 [expr {$hi + 0.05}]
+}
+
+# Trunk on Metal4 and up, with Via3 down onto the Metal3 of a pad
+proc trunk {x1 x2 y1 y2 top pad} {
+    stack 4 $top $x1 $y1 $x2 $y2
+    lassign $pad px1 py1 px2 py2
+    rect via3 [expr {max(min($x1,$x2), $px1) + 0.1}] [expr {$py1 + 0.1}] \
+              [expr {min(max($x1,$x2), $px2) - 0.1}] [expr {$py2 - 0.1}]
+}
+
+# Pad on a resistor bar, from layer 2 up to top, reaching out by pad_h
+proc res_pad {name xc yc side top {x_from {}} {x_to {}}} {
+    set yb [expr {$yc + [bar_y $name $side]}]
+    set half [bar_half $name]
+    set x1 [expr {$xc - $half}]
+    set x2 [expr {$xc + $half}]
+    if {$x_from ne ""} {
+        set x1 [expr {min($x1, $x_from)}]
+        set x2 [expr {max($x2, $x_to)}]
+    }
+    set y1 [expr {$yb - $side * 0.145}]
+    set y2 [expr {$yb + $side * (0.145 + $::pad_h)}]
+    stack 2 $top $x1 $y1 $x2 $y2
+    return [list $x1 [expr {min($y1,$y2)}] $x2 [expr {max($y1,$y2)}]]
+}
+
+#-------------------------------------------------------------------------------
+# Column positions
+#-------------------------------------------------------------------------------
+proc half_width {fetname groups} {
+    global group_gap
+    set width [expr {-$group_gap}]
+    foreach g $groups {
+        set width [expr {$width + [group_width $fetname [lindex $g 1]] + $group_gap}]
+    }
+    return [expr {$width / 2.0}]
+}
+
+lassign $fet(M1) w l total group1
+lassign $fet(M2) w l total group2
+lassign $fet(MT1) w l tail1 tail1_row
+lassign $fet(MT2) w l tail2 tail2_row
+set pair1 [list {x 1} [list x $group1] [list x $group1] [list x $group1] [list x $group1] {x 1}]
+set pair2 [list {x 1} [list x $group2] [list x $group2] [list x $group2] [list x $group2] {x 1}]
+set half(S1) [half_width M1 $pair1]
+set half(S2) [half_width M2 $pair2]
+set half(T1) [half_width MT1 [list [list x $tail1_row]]]
+set half(T2) [half_width MT2 [list [list x $tail2_row]]]
+
+# inner trunk, second trunk and gate column, outward from each array
+foreach b {S1 S2 T1 T2} {
+    set col1($b) [list [expr {$half($b) + 1.0}] [expr {$half($b) + 1.0 + $trunk_w}]]
+    set col2($b) [list [expr {$half($b) + 2.8 + $trunk_w}] [expr {$half($b) + 2.8 + 2 * $trunk_w}]]
+    set col3($b) [list [expr {$half($b) + 4.0 + 2 * $trunk_w}] [expr {$half($b) + 4.0 + 2 * $trunk_w + $gate_w}]]
+}
+set x_block 0
+foreach b {S1 S2 T1 T2} {
+    set x_block [expr {max($x_block, [lindex $col3($b) 1])}]
+}
+set x_o1   [list [expr {$x_block + 1.5}] [expr {$x_block + 1.5 + $gate_w}]]
+set x_vbn  [list [expr {$x_block + 3.0}] [expr {$x_block + 3.0 + $gate_w}]]
+set x_vss  [list [expr {$x_block + 4.5}] [expr {$x_block + 4.5 + $trunk_w}]]
+set x_vdd  [list [expr {$x_block + 9.0}] [expr {$x_block + 9.0 + $trunk_w}]]
+set x_rail [lindex $x_vss 1]
+
+proc mirror {span side} {
+    lassign $span a b
+    return [list [expr {$side * $a}] [expr {$side * $b}]]
+}
+
+#-------------------------------------------------------------------------------
+# Pair array
+#-------------------------------------------------------------------------------
+# Rows alternate ABBA and BAAB from the top, a dummy at each end; the P nets
+# leave on the left, the N nets on the right.
+proc draw_pair {stage rows y_top nets} {
+    global cell lane_y gate_y x_rail
+    lassign $nets dp dn sp sn gp gn
+    lassign $::fet(M$stage) w l total group
+    set b S$stage
+    set dummy [list $cell(D$stage) 1 {} {} {}]
+    set a [list $cell(M$stage) $group $dp $sp $gp]
+    set n [list $cell(M$stage) $group $dn $sn $gn]
+    set tops {}
+    for {set r 0} {$r < $rows} {incr r} {
+        set yc [expr {$y_top - $r * $::row_pitch}]
+        if {$r % 2 == 0} {
+            set groups [list $dummy $a $n $n $a $dummy]
+        } else {
+            set groups [list $dummy $n $a $a $n $dummy]
+        }
+        draw_row M$stage $groups $yc [list $sp $sn $dp $dn] [list $gp $gn]
+        rail $x_rail
+        foreach side {-1 1} drain [list $dp $dn] source [list $sp $sn] {
+            set c1 [mirror $::col1($b) $side]
+            set c2 [mirror $::col2($b) $side]
+            power_lane $drain [lindex $c1 1] [lindex $c1 1]
+            power_lane $source [lindex $c2 1] {}
+            lane_tap $source {*}$c2
+        }
+        lappend tops $yc
+    }
+    return $tops
+}
+
+#-------------------------------------------------------------------------------
+# Tail array
+#-------------------------------------------------------------------------------
+# One group a row; the drain lane reaches the inner trunk on both sides, the
+# source lane and the rail reach the substrate spines.
+proc draw_tail {name rows y_top drain} {
+    global cell lane_y gate_y x_rail x_vbn x_vss
+    lassign $::fet($name) w l total group
+    set b [expr {$name eq "MT1" ? "T1" : "T2"}]
+    for {set r 0} {$r < $rows} {incr r} {
+        set yc [expr {$y_top - $r * $::row_pitch}]
+        draw_row $name [list [list $cell($name) $group $drain vss vbn]] $yc [list vss $drain] [list vbn]
+        rail $x_rail
+        foreach side {-1 1} {
+            set c1 [mirror $::col1($b) $side]
+            set xv [mirror $x_vbn $side]
+            set xs [mirror $x_vss $side]
+            power_lane $drain [lindex $c1 1] [lindex $c1 1]
+            power_lane vss [lindex $xs 1] {}
+            gate_lane vbn [lindex $xv 1]
+            gate_tap vbn {*}$xv
+        }
+    }
+}
+
+#===============================================================================
+# Stage 2 loads, pair, degeneration and tail
+#===============================================================================
+set y 0.0
+set rd2_y [expr {$y - 2.0 - [bar_y RD2 1] - 0.2}]
+set rd3_y [expr {$rd2_y + [bar_y RD2 -1] - 1.5 - [bar_y RD3 1]}]
+set rows2 [expr {$total / $group2 / 2}]
+lassign $fet(M2) w
+set s2_top [expr {$rd3_y + [bar_y RD3 -1] - $pad_h - 3.0 - $w / 2.0 - 3.0}]
+set vdd_a  [list [expr {$rd2_y + [bar_y RD2 1]}] [expr {$rd2_y + [bar_y RD2 1] + 2.0 + $pad_h}]]
+
+foreach side {-1 1} suffix {P N} drain {outp outn} gate {o1p o1n} source {s2p s2n} {
+    set xc [expr {$side * ([lindex $col1(S2) 0] + $trunk_w / 2.0)}]
+    set c1 [mirror $col1(S2) $side]
+    set c2 [mirror $col2(S2) $side]
+
+    # RD2 and RD3 joined by a Metal2/Metal3 plate (d2p, d2n)
+    place $cell(RD2) $xc $rd2_y
+    place $cell(RD3) $xc $rd3_y
+    res_pad RD2 $xc $rd2_y 1 6
+    set half3 [bar_half RD3]
+    stack 2 3 [expr {$xc - $half3}] [expr {$rd3_y + [bar_y RD3 1] - 0.145}] \
+              [expr {$xc + $half3}] [expr {$rd2_y + [bar_y RD2 -1] + 0.145}]
+
+    # drain trunk: RD3 pad to the bottom row, outp and outn on it.
+    # R about 0.02 (TopMetal1 3 um x 50 um, fed all along) + 0.01 (pad vias)
+    set pad [res_pad RD3 $xc $rd3_y -1 3]
+    trunk {*}$c1 [lindex $pad 3] [expr {$s2_top - ($rows2 - 1) * $row_pitch - $w / 2.0}] 6 $pad
+    port_label $drain metal4 [lindex $c1 0] [expr {[lindex $pad 3] - 1.0}] [lindex $c1 1] [lindex $pad 3] [expr {$side < 0 ? 5 : 6}]
+}
+
+set tops2 [draw_pair 2 $rows2 $s2_top {outp outn s2p s2n o1p o1n}]
+set s2_bottom [expr {[lindex $tops2 end] - $w / 2.0 - 1.0}]
+
+# stage 2 gate lanes to the o1 columns
+foreach yc $tops2 {
+    set gate_y(o1p) [list [expr {$yc + $w / 2.0 + 0.5}] [expr {$yc + $w / 2.0 + 0.9}]]
+    set gate_y(o1n) [list [expr {$yc + $w / 2.0 + 1.2}] [expr {$yc + $w / 2.0 + 1.6}]]
+    set row_x [list [expr {-$half(S2)}] $half(S2)]
+    foreach side {-1 1} net {o1p o1n} {
+        set xo [mirror $x_o1 $side]
+        gate_lane $net [lindex $xo 1]
+        gate_tap $net {*}$xo
+    }
+}
+
+# RS2 below the source trunks, t2 below RS2
+lassign $fet(MT2) wt
+set rs2_y [expr {$s2_bottom - 1.5 - $pad_h - [bar_y RS2 1]}]
+set t2_top [expr {$rs2_y + [bar_y RS2 -1] - $pad_h - 3.0 - $wt / 2.0}]
+set rows_t2 [expr {$tail2 / $tail2_row}]
+set t2_bottom [expr {$t2_top - ($rows_t2 - 1) * $row_pitch - $wt / 2.0}]
+foreach side {-1 1} {
+    set c1s [mirror $col1(S2) $side]
+    set c2 [mirror $col2(S2) $side]
+    set ct [mirror $col1(T2) $side]
+    set xc [expr {$side * ([lindex $col2(S2) 0] + $trunk_w / 2.0)}]
+    place $cell(RS2) $xc $rs2_y
+
+    # source trunk: bottom row to the RS2 pad.
+    # R about 0.03 (TopMetal1 3 um x 50 um, fed all along) + 0.01 (pad vias)
+    set pad [res_pad RS2 $xc $rs2_y 1 3]
+    trunk {*}$c2 [lindex $pad 1] [expr {$s2_top + $w / 2.0 - 0.5}] 6 $pad
+
+    # t2 trunk: RS2 pad to the last tail row
+    set pad [res_pad RS2 $xc $rs2_y -1 3 {*}[lsort -real $ct]]
+    trunk {*}$ct [lindex $pad 3] $t2_bottom 6 $pad
+}
+draw_tail MT2 $rows_t2 $t2_top t2
+
+#===============================================================================
+# Stage 1 loads, pair, degeneration and tail
+#===============================================================================
+lassign $fet(M1) w
+set vdd_b_top [expr {$t2_bottom - 4.0}]
+set vdd_b [list [expr {$vdd_b_top - 2.0 - $pad_h}] $vdd_b_top]
+set rd1_y [expr {[lindex $vdd_b 0] - 1.0 - [bar_y RD1 1]}]
+set s1_top [expr {$rd1_y + [bar_y RD1 -1] - $pad_h - 4.0 - $w / 2.0}]
+set rows1 [expr {[lindex $fet(M1) 3] > 0 ? [lindex $fet(M1) 2] / $group1 / 2 : 0}]
+set tops1 [draw_pair 1 $rows1 $s1_top {o1p o1n s1p s1n inp inn}]
+set s1_bottom [expr {[lindex $tops1 end] - $w / 2.0 - 1.0}]
+
+lassign $fet(MT1) wt
+set rs1_y [expr {$s1_bottom - 1.5 - $pad_h - [bar_y RS1 1]}]
+set t1_top [expr {$rs1_y + [bar_y RS1 -1] - $pad_h - 3.0 - $wt / 2.0}]
+set rows_t1 [expr {$tail1 / $tail1_row}]
+set t1_bottom [expr {$t1_top - ($rows_t1 - 1) * $row_pitch - $wt / 2.0}]
+
+foreach side {-1 1} drain {o1p o1n} source {s1p s1n} gate {inp inn} {
+    set c1 [mirror $col1(S1) $side]
+    set c2 [mirror $col2(S1) $side]
+    set c3 [mirror $col3(S1) $side]
+    set ct [mirror $col1(T1) $side]
+    set xo [mirror $x_o1 $side]
+
+    # RD1 over the drain trunk, its top on the vdd strap
+    set xc [expr {$side * ([lindex $col1(S1) 0] + $trunk_w / 2.0)}]
+    place $cell(RD1) $xc $rd1_y
+    res_pad RD1 $xc $rd1_y 1 6
+    set pad [res_pad RD1 $xc $rd1_y -1 5 {*}[lsort -real [list [lindex $c1 0] [lindex $xo 1]]]]
+    trunk {*}$c1 [lindex $pad 3] [expr {$s1_top - ($rows1 - 1) * $row_pitch - $w / 2.0}] 5 $pad
+
+    # o1 column: stage 1 drain pad down to the last stage 2 row
+    vrect metal4 $xo [lindex $pad 3] [expr {[lindex $tops2 0] + $w / 2.0 + 2.0}]
+
+    # gate trunk down to the port
+    vrect metal4 $c3 [expr {$s1_top + $w / 2.0 + 2.0}] [expr {$t1_bottom - 4.0}]
+    foreach yc $tops1 {
+        set gate_y($gate) [list [expr {$yc + $w / 2.0 + 0.5 + ($side > 0 ? 0.7 : 0.0)}] \
+                                [expr {$yc + $w / 2.0 + 0.9 + ($side > 0 ? 0.7 : 0.0)}]]
+        set row_x [list [expr {-$half(S1)}] $half(S1)]
+        gate_lane $gate [lindex $c3 1]
+        gate_tap $gate {*}$c3
+    }
+    port_label $gate metal4 [lindex $c3 0] [expr {$t1_bottom - 4.0}] [lindex $c3 1] [expr {$t1_bottom - 3.0}] [expr {$side < 0 ? 3 : 4}]
+
+    # RS1 between the source trunk and the t1 trunk
+    set xc [expr {$side * ([lindex $col2(S1) 0] + $trunk_w / 2.0)}]
+    place $cell(RS1) $xc $rs1_y
+    set pad [res_pad RS1 $xc $rs1_y 1 3]
+    trunk {*}$c2 [lindex $pad 1] [expr {$s1_top + $w / 2.0 - 0.5}] 4 $pad
+    set pad [res_pad RS1 $xc $rs1_y -1 3 {*}[lsort -real $ct]]
+    trunk {*}$ct [lindex $pad 3] $t1_bottom 5 $pad
+}
+draw_tail MT1 $rows_t1 $t1_top t1
+
+#===============================================================================
+# Supplies and bias
+#===============================================================================
+# vdd straps on TopMetal1 joined by spines at both edges
+set x_top [lindex $x_vdd 1]
+rect metal6 -$x_top [lindex $vdd_a 0] $x_top [lindex $vdd_a 1]
+rect metal6 -$x_top [lindex $vdd_b 0] $x_top [lindex $vdd_b 1]
+port_label vdd metal6 -1.0 [lindex $vdd_a 0] 1.0 [lindex $vdd_a 1] 1
+foreach side {-1 1} {
+    set xd [mirror $x_vdd $side]
+    set xs [mirror $x_vss $side]
+    set xv [mirror $x_vbn $side]
+    vrect metal6 $xd [lindex $vdd_a 1] [lindex $vdd_b 0]
+
+    # vss spines: Metal1 to Metal3 from the first rail to the last
+    vstack 1 3 $xs [expr {$s2_top + 6.0}] [expr {$t1_bottom - 4.0}]
+    vrect metal4 $xv [expr {$t2_top + 4.0}] [expr {$t1_bottom - 4.0}]
+}
+lassign [mirror $x_vss -1] xa xb
+port_label vss metal3 $xa [expr {$t1_bottom - 4.0}] $xb [expr {$t1_bottom - 3.0}] 2
+lassign [mirror $x_vbn -1] xa xb
+port_label vbn metal4 $xa [expr {$t1_bottom - 4.0}] $xb [expr {$t1_bottom - 3.0}] 7
+
+#-------------------------------------------------------------------------------
+# Output
+#-------------------------------------------------------------------------------
+select top cell
+puts "lld_core bbox [box values]"
+file mkdir build/layout
+gds write build/layout/lld_core.gds
+quit -noprompt
