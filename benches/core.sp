@@ -9,7 +9,7 @@ vvdd   vdd 0 dc {vdd}
 
 * bias diode, one tail unit fed 100 uA
 iref   vdd vbn dc 100u
-xdiode vbn vbn 0 0 sg13_lv_nmos w=5u l=1u ng=1 m=1
+xdiode vbn vbn 0 0 sg13_lv_nmos w=20u l=1u ng=4 m=1
 
 xsrc   inp inn 0 if_source vcm={vcm} acmag=1
 xload  outp outn isink 0 vcsel_load vanode={vanode} ramp=0
