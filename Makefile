@@ -6,14 +6,26 @@ NETLISTS := $(CELLS:%=build/netlists/%.spice)
 CONFIGS  := $(wildcard signoff/*.toml)
 BENCHES  := ac thd trim power function offset
 PYTHON   ?= python3
+PACKAGES := build/python.stamp
 XSCHEM   := xschem -n -s -q -x --rcfile xschem/xschemrc
 
 export PDK      := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all netlists typical test pytest signoff pending clean
+.PHONY: all netlists packages typical test pytest signoff pending clean
 
 all: typical
+
+#-------------------------------------------------------------------------------
+# Python packages
+#-------------------------------------------------------------------------------
+# Every script and bench post runs on these, so they go in before the first.
+packages: $(PACKAGES)
+
+$(PACKAGES): requirements.txt
+	@mkdir -p $(@D)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	@touch $@
 
 #-------------------------------------------------------------------------------
 # netlists
@@ -29,7 +41,7 @@ build/netlists/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 #-------------------------------------------------------------------------------
 # typical corner, schematic
 #-------------------------------------------------------------------------------
-typical: netlists
+typical: netlists $(PACKAGES)
 	signoff sim signoff/dalvcsel.toml $(BENCHES) --corner typical --samples 0
 
 #-------------------------------------------------------------------------------
@@ -37,10 +49,10 @@ typical: netlists
 #-------------------------------------------------------------------------------
 test: pytest signoff pending
 
-pytest:
+pytest: $(PACKAGES)
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists
+signoff: netlists $(PACKAGES)
 	@for config in $(CONFIGS); do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$config"; \

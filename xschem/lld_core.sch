@@ -28,8 +28,8 @@ T {matched to RD3P} 1980 -580 0 0 0.25 0.25 {}
 T {6 mA a side, gm2 near 70 mS,
 VGS2 under 0.6 V slow and cold} 1170 -420 0 0 0.25 0.25 {}
 T {matched to M2P} 1980 -420 0 0 0.25 0.25 {}
-T {7 ohm, Gm margin
-at fast and hot} 1170 -270 0 0 0.25 0.25 {}
+T {4.5 ohm, Gm margin slow
+and hot at low supply} 1170 -270 0 0 0.25 0.25 {}
 T {matched to RS2P} 1980 -270 0 0 0.25 0.25 {}
 T {tail2, 120 units of 100 uA,
 long channel} 1380 -80 0 0 0.25 0.25 {}
@@ -184,13 +184,13 @@ model=sg13_lv_nmos
 spiceprefix=X}
 C {sg13g2_pr/rsil.sym} 1500 -240 0 0 {name=RS2P
 w=10u
-l=8.7u
+l=5.2u
 model=rsil
 body=vss
 spiceprefix=X
 b=0
 m=1
-value=6.9839}
+value=4.5365}
 C {lab_pin.sym} 1500 -600 0 1 {name=l_26 sig_type=std_logic lab=d2p}
 C {lab_pin.sym} 1500 -310 0 1 {name=l_27 sig_type=std_logic lab=s2p}
 C {lab_pin.sym} 1630 -380 0 1 {name=l_28 sig_type=std_logic lab=vss}
@@ -222,13 +222,13 @@ model=sg13_lv_nmos
 spiceprefix=X}
 C {sg13g2_pr/rsil.sym} 1900 -240 0 1 {name=RS2N
 w=10u
-l=8.7u
+l=5.2u
 model=rsil
 body=vss
 spiceprefix=X
 b=0
 m=1
-value=6.9839}
+value=4.5365}
 C {lab_pin.sym} 1900 -600 0 0 {name=l_34 sig_type=std_logic lab=d2n}
 C {lab_pin.sym} 1900 -310 0 0 {name=l_35 sig_type=std_logic lab=s2n}
 C {lab_pin.sym} 1770 -380 0 0 {name=l_36 sig_type=std_logic lab=vss}
