@@ -6,6 +6,7 @@ NETLISTS := $(CELLS:%=build/netlists/%.spice)
 CONFIGS  := $(wildcard signoff/*.toml)
 BENCHES  := ac thd trim power function offset
 PYTHON   ?= python3
+PACKAGES := build/python.stamp
 XSCHEM   := xschem -n -s -q -x --rcfile xschem/xschemrc
 MAGIC    := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT   := build/layout/lld_core.gds
@@ -13,9 +14,20 @@ LAYOUT   := build/layout/lld_core.gds
 export PDK      := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all netlists layout layout-png typical test pytest signoff pending clean
+.PHONY: all netlists packages layout layout-png typical test pytest signoff pending clean
 
 all: typical
+
+#-------------------------------------------------------------------------------
+# Python packages
+#-------------------------------------------------------------------------------
+# Every script and bench post runs on these, so they go in before the first.
+packages: $(PACKAGES)
+
+$(PACKAGES): requirements.txt
+	@mkdir -p $(@D)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	@touch $@
 
 #-------------------------------------------------------------------------------
 # netlists
@@ -46,7 +58,7 @@ layout-png: $(LAYOUT)
 #-------------------------------------------------------------------------------
 # typical corner, schematic
 #-------------------------------------------------------------------------------
-typical: netlists
+typical: netlists layout $(PACKAGES)
 	signoff sim signoff/dalvcsel.toml $(BENCHES) --corner typical --samples 0
 
 #-------------------------------------------------------------------------------
@@ -54,10 +66,10 @@ typical: netlists
 #-------------------------------------------------------------------------------
 test: pytest signoff pending
 
-pytest:
+pytest: $(PACKAGES)
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists layout
+signoff: netlists layout $(PACKAGES)
 	@for config in $(CONFIGS); do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$config"; \
