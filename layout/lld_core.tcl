@@ -199,17 +199,30 @@ proc draw_row {fetname groups yc lanes gates} {
 #-------------------------------------------------------------------------------
 # Lanes, trunks and rails
 #-------------------------------------------------------------------------------
-# Power lane: Metal3 to Metal5 over the row, Metal3 alone out to x_end.
-proc power_lane {net x_end stacked_to} {
+# Power lane: Metal3 to Metal5 over the row, Metal3 alone out to x_end and
+# all three to stacked_to. Past the row a lane may widen to the band of the
+# lanes that stop there.
+proc power_lane {net x_end stacked_to {band {}}} {
     global lane_y row_x
     lassign $lane_y($net) lo hi
     lassign $row_x left right
     stack 3 5 $left $lo $right $hi
     set edge [expr {$x_end < 0 ? $left : $right}]
+    if {$band ne ""} {
+        set outward [expr {$x_end < 0 ? -0.6 : 0.6}]
+        stack 3 5 $edge $lo [expr {$edge + $outward}] $hi
+        set edge [expr {$edge + $outward}]
+        lassign $band lo hi
+    }
     rect metal3 $edge $lo $x_end $hi
     if {$stacked_to ne ""} {
         stack 3 5 $edge $lo $stacked_to $hi
     }
+}
+
+proc lane_band {first second} {
+    global lane_y
+    return [list [lindex $lane_y($first) 0] [lindex $lane_y($second) 1]]
 }
 
 proc gate_lane {net x_end} {
@@ -229,9 +242,12 @@ proc rail {x_outer} {
 }
 
 # Via from a Metal3 lane up to a Metal4 trunk over their overlap
-proc lane_tap {net x1 x2} {
+proc lane_tap {net x1 x2 {band {}}} {
     global lane_y
     lassign $lane_y($net) lo hi
+    if {$band ne ""} {
+        lassign $band lo hi
+    }
     rect via3 [expr {min($x1,$x2) + 0.1}] [expr {$lo + 0.1}] [expr {max($x1,$x2) - 0.1}] [expr {$hi - 0.1}]
 }
 
@@ -336,9 +352,9 @@ proc draw_pair {stage rows y_top nets} {
         foreach side {-1 1} drain [list $dp $dn] source [list $sp $sn] {
             set c1 [mirror $::col1($b) $side]
             set c2 [mirror $::col2($b) $side]
-            power_lane $drain [lindex $c1 1] [lindex $c1 1]
-            power_lane $source [lindex $c2 1] {}
-            lane_tap $source {*}$c2
+            power_lane $drain [lindex $c1 1] [lindex $c1 1] [lane_band $dp $dn]
+            power_lane $source [lindex $c2 1] {} [lane_band $sp $sn]
+            lane_tap $source {*}$c2 [lane_band $sp $sn]
         }
         lappend tops $yc
     }
@@ -396,7 +412,7 @@ foreach side {-1 1} suffix {P N} drain {outp outn} gate {o1p o1n} source {s2p s2
 
     # drain trunk: RD3 pad to the bottom row, outp and outn on it.
     # R about 0.02 (TopMetal1 3 um x 50 um, fed all along) + 0.01 (pad vias)
-    set pad [res_pad RD3 $xc $rd3_y -1 3]
+    set pad [res_pad RD3 $xc $rd3_y -1 6]
     trunk {*}$c1 [lindex $pad 3] [expr {$s2_top - ($rows2 - 1) * $row_pitch - $w / 2.0}] 6 $pad
     port_label $drain metal4 [lindex $c1 0] [expr {[lindex $pad 3] - 1.0}] [lindex $c1 1] [lindex $pad 3] [expr {$side < 0 ? 5 : 6}]
 }
@@ -431,11 +447,11 @@ foreach side {-1 1} {
 
     # source trunk: bottom row to the RS2 pad.
     # R about 0.03 (TopMetal1 3 um x 50 um, fed all along) + 0.01 (pad vias)
-    set pad [res_pad RS2 $xc $rs2_y 1 3]
+    set pad [res_pad RS2 $xc $rs2_y 1 6]
     trunk {*}$c2 [lindex $pad 1] [expr {$s2_top + $w / 2.0 - 0.5}] 6 $pad
 
     # t2 trunk: RS2 pad to the last tail row
-    set pad [res_pad RS2 $xc $rs2_y -1 3 {*}[lsort -real $ct]]
+    set pad [res_pad RS2 $xc $rs2_y -1 6 {*}[lsort -real $ct]]
     trunk {*}$ct [lindex $pad 3] $t2_bottom 6 $pad
 }
 draw_tail MT2 $rows_t2 $t2_top t2
