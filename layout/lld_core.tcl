@@ -47,16 +47,26 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# Metals lo to hi over one box, with every via between them
-proc stack {lo hi x1 y1 x2 y2} {
-    for {set m $lo} {$m <= $hi} {incr m} {
-        rect metal$m $x1 $y1 $x2 $y2
-    }
+# Every via between metals lo and hi over one box. Magic fills each via area
+# with its own grid of cuts, and a large array takes a wider pitch, so two
+# via areas of one layer must never touch: the inset keeps them 0.3 apart.
+proc vias {lo hi x1 y1 x2 y2} {
     for {set m $lo} {$m < $hi} {incr m} {
-        set inset [expr {$m == 5 ? 0.45 : 0.1}]
+        set inset [expr {$m == 5 ? 0.45 : 0.15}]
         rect via$m [expr {min($x1,$x2) + $inset}] [expr {min($y1,$y2) + $inset}] \
                    [expr {max($x1,$x2) - $inset}] [expr {max($y1,$y2) - $inset}]
     }
+}
+
+proc metals {lo hi x1 y1 x2 y2} {
+    for {set m $lo} {$m <= $hi} {incr m} {
+        rect metal$m $x1 $y1 $x2 $y2
+    }
+}
+
+proc stack {lo hi x1 y1 x2 y2} {
+    metals $lo $hi $x1 $y1 $x2 $y2
+    vias $lo $hi $x1 $y1 $x2 $y2
 }
 
 # Column helpers: span is {x1 x2}
@@ -216,7 +226,10 @@ proc power_lane {net x_end stacked_to {band {}}} {
     }
     rect metal3 $edge $lo $x_end $hi
     if {$stacked_to ne ""} {
-        stack 3 5 $edge $lo $stacked_to $hi
+        lassign $stacked_to inner outer
+        stack 3 5 $edge $lo $inner $hi
+        metals 3 5 $inner $lo $outer $hi
+        vias 3 4 $inner $lo $outer $hi
     }
 }
 
@@ -248,7 +261,7 @@ proc lane_tap {net x1 x2 {band {}}} {
     if {$band ne ""} {
         lassign $band lo hi
     }
-    rect via3 [expr {min($x1,$x2) + 0.1}] [expr {$lo + 0.1}] [expr {max($x1,$x2) - 0.1}] [expr {$hi - 0.1}]
+    vias 3 4 $x1 $lo $x2 $hi
 }
 
 # Via stack from a Metal2 gate lane up to a Metal4 column
@@ -258,12 +271,21 @@ proc gate_tap {net x1 x2} {
     stack 2 4 $x1 [expr {$lo - 0.05}] $x2 [expr {$hi + 0.05}]
 }
 
-# Trunk on Metal4 and up, with Via3 down onto the Metal3 of a pad
-proc trunk {x1 x2 y1 y2 top pad} {
-    stack 4 $top $x1 $y1 $x2 $y2
-    lassign $pad px1 py1 px2 py2
-    rect via3 [expr {max(min($x1,$x2), $px1) + 0.1}] [expr {$py1 + 0.1}] \
-              [expr {min(max($x1,$x2), $px2) - 0.1}] [expr {$py2 - 0.1}]
+# Trunk on Metal4 and up from a resistor pad to y_far. Its metals cover the
+# pad, its vias start past it; Via3 joins a pad that stops at Metal3.
+proc trunk {span y_far top pad} {
+    lassign $span x1 x2
+    lassign $pad px1 py1 px2 py2 ptop
+    if {$y_far < $py1} {
+        metals 4 $top $x1 $y_far $x2 $py2
+        vias 4 $top $x1 $y_far $x2 $py1
+    } else {
+        metals 4 $top $x1 $py1 $x2 $y_far
+        vias 4 $top $x1 $py2 $x2 $y_far
+    }
+    if {$ptop < 4} {
+        vias 3 4 [expr {max(min($x1,$x2), $px1)}] $py1 [expr {min(max($x1,$x2), $px2)}] $py2
+    }
 }
 
 # Pad on a resistor bar, from layer 2 up to top, reaching out by pad_h
@@ -279,7 +301,7 @@ proc res_pad {name xc yc side top {x_from {}} {x_to {}}} {
     set y1 [expr {$yb - $side * 0.145}]
     set y2 [expr {$yb + $side * (0.145 + $::pad_h)}]
     stack 2 $top $x1 $y1 $x2 $y2
-    return [list $x1 [expr {min($y1,$y2)}] $x2 [expr {max($y1,$y2)}]]
+    return [list $x1 [expr {min($y1,$y2)}] $x2 [expr {max($y1,$y2)}] $top]
 }
 
 #-------------------------------------------------------------------------------
@@ -352,7 +374,7 @@ proc draw_pair {stage rows y_top nets} {
         foreach side {-1 1} drain [list $dp $dn] source [list $sp $sn] {
             set c1 [mirror $::col1($b) $side]
             set c2 [mirror $::col2($b) $side]
-            power_lane $drain [lindex $c1 1] [lindex $c1 1] [lane_band $dp $dn]
+            power_lane $drain [lindex $c1 1] $c1 [lane_band $dp $dn]
             power_lane $source [lindex $c2 1] {} [lane_band $sp $sn]
             lane_tap $source {*}$c2 [lane_band $sp $sn]
         }
@@ -378,7 +400,7 @@ proc draw_tail {name rows y_top drain} {
             set c1 [mirror $::col1($b) $side]
             set xv [mirror $x_vbn $side]
             set xs [mirror $x_vss $side]
-            power_lane $drain [lindex $c1 1] [lindex $c1 1]
+            power_lane $drain [lindex $c1 1] $c1
             power_lane vss [lindex $xs 1] {}
             gate_lane vbn [lindex $xv 1]
             gate_tap vbn {*}$xv
@@ -413,7 +435,7 @@ foreach side {-1 1} suffix {P N} drain {outp outn} gate {o1p o1n} source {s2p s2
     # drain trunk: RD3 pad to the bottom row, outp and outn on it.
     # R about 0.02 (TopMetal1 3 um x 50 um, fed all along) + 0.01 (pad vias)
     set pad [res_pad RD3 $xc $rd3_y -1 6]
-    trunk {*}$c1 [lindex $pad 3] [expr {$s2_top - ($rows2 - 1) * $row_pitch - $w / 2.0}] 6 $pad
+    trunk $c1 [expr {$s2_top - ($rows2 - 1) * $row_pitch - $w / 2.0}] 6 $pad
     port_label $drain metal4 [lindex $c1 0] [expr {[lindex $pad 3] - 1.0}] [lindex $c1 1] [lindex $pad 3] [expr {$side < 0 ? 5 : 6}]
 }
 
@@ -448,11 +470,11 @@ foreach side {-1 1} {
     # source trunk: bottom row to the RS2 pad.
     # R about 0.03 (TopMetal1 3 um x 50 um, fed all along) + 0.01 (pad vias)
     set pad [res_pad RS2 $xc $rs2_y 1 6]
-    trunk {*}$c2 [lindex $pad 1] [expr {$s2_top + $w / 2.0 - 0.5}] 6 $pad
+    trunk $c2 [expr {$s2_top + $w / 2.0 - 0.5}] 6 $pad
 
     # t2 trunk: RS2 pad to the last tail row
     set pad [res_pad RS2 $xc $rs2_y -1 6 {*}[lsort -real $ct]]
-    trunk {*}$ct [lindex $pad 3] $t2_bottom 6 $pad
+    trunk $ct $t2_bottom 6 $pad
 }
 draw_tail MT2 $rows_t2 $t2_top t2
 
@@ -486,7 +508,7 @@ foreach side {-1 1} drain {o1p o1n} source {s1p s1n} gate {inp inn} {
     place $cell(RD1) $xc $rd1_y
     res_pad RD1 $xc $rd1_y 1 6
     set pad [res_pad RD1 $xc $rd1_y -1 5 {*}[lsort -real [list [lindex $c1 0] [lindex $xo 1]]]]
-    trunk {*}$c1 [lindex $pad 3] [expr {$s1_top - ($rows1 - 1) * $row_pitch - $w / 2.0}] 5 $pad
+    trunk $c1 [expr {$s1_top - ($rows1 - 1) * $row_pitch - $w / 2.0}] 5 $pad
 
     # o1 column: stage 1 drain pad down to the last stage 2 row
     vrect metal4 $xo [lindex $pad 3] [expr {[lindex $tops2 0] + $w / 2.0 + 2.0}]
@@ -506,9 +528,9 @@ foreach side {-1 1} drain {o1p o1n} source {s1p s1n} gate {inp inn} {
     set xc [expr {$side * ([lindex $col2(S1) 0] + $trunk_w / 2.0)}]
     place $cell(RS1) $xc $rs1_y
     set pad [res_pad RS1 $xc $rs1_y 1 3]
-    trunk {*}$c2 [lindex $pad 1] [expr {$s1_top + $w / 2.0 - 0.5}] 4 $pad
+    trunk $c2 [expr {$s1_top + $w / 2.0 - 0.5}] 4 $pad
     set pad [res_pad RS1 $xc $rs1_y -1 3 {*}[lsort -real $ct]]
-    trunk {*}$ct [lindex $pad 3] $t1_bottom 5 $pad
+    trunk $ct $t1_bottom 5 $pad
 }
 draw_tail MT1 $rows_t1 $t1_top t1
 
