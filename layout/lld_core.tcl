@@ -235,7 +235,8 @@ proc power_lane {net x_end stacked_to {band {}}} {
 
 proc lane_band {first second} {
     global lane_y
-    return [list [lindex $lane_y($first) 0] [lindex $lane_y($second) 1]]
+    return [list [expr {min([lindex $lane_y($first) 0], [lindex $lane_y($second) 0])}] \
+                 [expr {max([lindex $lane_y($first) 1], [lindex $lane_y($second) 1])}]]
 }
 
 proc gate_lane {net x_end} {
@@ -352,8 +353,9 @@ proc mirror {span side} {
 # Pair array
 #-------------------------------------------------------------------------------
 # Rows alternate ABBA and BAAB from the top, a dummy at each end; the P nets
-# leave on the left, the N nets on the right.
-proc draw_pair {stage rows y_top nets} {
+# leave on the left, the N nets on the right. The lanes of P and N swap places
+# from row to row, so both sides see the same wiring capacitance.
+proc draw_pair {stage rows y_top nets gate_spans} {
     global cell lane_y gate_y x_rail
     lassign $nets dp dn sp sn gp gn
     lassign $::fet(M$stage) w l total group
@@ -366,11 +368,16 @@ proc draw_pair {stage rows y_top nets} {
         set yc [expr {$y_top - $r * $::row_pitch}]
         if {$r % 2 == 0} {
             set groups [list $dummy $a $n $n $a $dummy]
+            draw_row M$stage $groups $yc [list $sp $sn $dp $dn] [list $gp $gn]
         } else {
             set groups [list $dummy $n $a $a $n $dummy]
+            draw_row M$stage $groups $yc [list $sn $sp $dn $dp] [list $gn $gp]
         }
-        draw_row M$stage $groups $yc [list $sp $sn $dp $dn] [list $gp $gn]
         rail $x_rail
+        foreach span $gate_spans gate [list $gp $gn] {
+            gate_lane $gate [lindex $span 1]
+            gate_tap $gate {*}$span
+        }
         foreach side {-1 1} drain [list $dp $dn] source [list $sp $sn] {
             set c1 [mirror $::col1($b) $side]
             set c2 [mirror $::col2($b) $side]
@@ -439,20 +446,9 @@ foreach side {-1 1} suffix {P N} drain {outp outn} gate {o1p o1n} source {s2p s2
     port_label $drain metal4 [lindex $c1 0] [expr {[lindex $pad 3] - 1.0}] [lindex $c1 1] [lindex $pad 3] [expr {$side < 0 ? 5 : 6}]
 }
 
-set tops2 [draw_pair 2 $rows2 $s2_top {outp outn s2p s2n o1p o1n}]
+set tops2 [draw_pair 2 $rows2 $s2_top {outp outn s2p s2n o1p o1n} \
+    [list [mirror $x_o1 -1] [mirror $x_o1 1]]]
 set s2_bottom [expr {[lindex $tops2 end] - $w / 2.0 - 1.0}]
-
-# stage 2 gate lanes to the o1 columns
-foreach yc $tops2 {
-    set gate_y(o1p) [list [expr {$yc + $w / 2.0 + 0.5}] [expr {$yc + $w / 2.0 + 0.9}]]
-    set gate_y(o1n) [list [expr {$yc + $w / 2.0 + 1.2}] [expr {$yc + $w / 2.0 + 1.6}]]
-    set row_x [list [expr {-$half(S2)}] $half(S2)]
-    foreach side {-1 1} net {o1p o1n} {
-        set xo [mirror $x_o1 $side]
-        gate_lane $net [lindex $xo 1]
-        gate_tap $net {*}$xo
-    }
-}
 
 # RS2 below the source trunks, t2 below RS2
 lassign $fet(MT2) wt
@@ -487,7 +483,8 @@ set vdd_b [list [expr {$vdd_b_top - 2.0 - $pad_h}] $vdd_b_top]
 set rd1_y [expr {[lindex $vdd_b 0] - 1.0 - [bar_y RD1 1]}]
 set s1_top [expr {$rd1_y + [bar_y RD1 -1] - $pad_h - 4.0 - $w / 2.0}]
 set rows1 [expr {[lindex $fet(M1) 3] > 0 ? [lindex $fet(M1) 2] / $group1 / 2 : 0}]
-set tops1 [draw_pair 1 $rows1 $s1_top {o1p o1n s1p s1n inp inn}]
+set tops1 [draw_pair 1 $rows1 $s1_top {o1p o1n s1p s1n inp inn} \
+    [list [mirror $col3(S1) -1] [mirror $col3(S1) 1]]]
 set s1_bottom [expr {[lindex $tops1 end] - $w / 2.0 - 1.0}]
 
 lassign $fet(MT1) wt
@@ -515,13 +512,6 @@ foreach side {-1 1} drain {o1p o1n} source {s1p s1n} gate {inp inn} {
 
     # gate trunk down to the port
     vrect metal4 $c3 [expr {$s1_top + $w / 2.0 + 2.0}] [expr {$t1_bottom - 4.0}]
-    foreach yc $tops1 {
-        set gate_y($gate) [list [expr {$yc + $w / 2.0 + 0.5 + ($side > 0 ? 0.7 : 0.0)}] \
-                                [expr {$yc + $w / 2.0 + 0.9 + ($side > 0 ? 0.7 : 0.0)}]]
-        set row_x [list [expr {-$half(S1)}] $half(S1)]
-        gate_lane $gate [lindex $c3 1]
-        gate_tap $gate {*}$c3
-    }
     port_label $gate metal4 [lindex $c3 0] [expr {$t1_bottom - 4.0}] [lindex $c3 1] [expr {$t1_bottom - 3.0}] [expr {$side < 0 ? 3 : 4}]
 
     # RS1 between the source trunk and the t1 trunk

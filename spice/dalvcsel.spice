@@ -10,12 +10,10 @@ xbias  vdd vss iref vbn vbd                               lld_bias
 xdac   vdd vss isink vbd code4 code3 code2 code1 code0    lld_dac
 
 * estimated wire loads
-xwinp  inp   vss cparasitic c=20f
-xwinn  inn   vss cparasitic c=20f
-xwoutp outp  vss cparasitic c=60f
-xwoutn outn  vss cparasitic c=60f
+* The extracted core now holds the wiring of inp, inn, outp, outn and vbn.
+* isink and vbd run between the DAC and the bias tree, which are not drawn,
+* so their estimates stay.
 xwsink isink vss cparasitic c=80f
-xwvbn  vbn   vss cparasitic c=40f
 xwvbd  vbd   vss cparasitic c=40f
 
 .ends dalvcsel
