@@ -169,11 +169,11 @@ proc draw_row {fetname groups yc lanes gates} {
     }
     set i 0
     foreach net $gates {
-        set lo [expr {$yc + $w / 2.0 + 0.5 + $i * 0.7}]
+        set lo [expr {$yc + $w / 2.0 + 0.5 + $i * 0.9}]
         set gate_y($net) [list $lo [expr {$lo + 0.4}]]
         incr i
     }
-    set rail_y [list [expr {$yc + $w / 2.0 + 2.0}] [expr {$yc + $w / 2.0 + 2.6}]]
+    set rail_y [list [expr {$yc + $w / 2.0 + 2.3}] [expr {$yc + $w / 2.0 + 2.9}]]
 
     foreach g $groups {
         lassign $g gcell nf drain source gate
@@ -209,26 +209,26 @@ proc draw_row {fetname groups yc lanes gates} {
 #-------------------------------------------------------------------------------
 # Lanes, trunks and rails
 #-------------------------------------------------------------------------------
-# Power lane: Metal3 to Metal5 over the row, Metal3 alone out to x_end and
-# all three to stacked_to. Past the row a lane may widen to the band of the
-# lanes that stop there.
-proc power_lane {net x_end stacked_to {band {}}} {
+# Power lane: Metal3 up to top over the row, Metal3 alone out to x_end and
+# all of them onto the trunk stacked_to. Past the row a lane may widen to the
+# band of the lanes that stop there.
+proc power_lane {net x_end stacked_to {band {}} {top 5}} {
     global lane_y row_x
     lassign $lane_y($net) lo hi
     lassign $row_x left right
-    stack 3 5 $left $lo $right $hi
+    stack 3 $top $left $lo $right $hi
     set edge [expr {$x_end < 0 ? $left : $right}]
     if {$band ne ""} {
         set outward [expr {$x_end < 0 ? -0.6 : 0.6}]
-        stack 3 5 $edge $lo [expr {$edge + $outward}] $hi
+        stack 3 $top $edge $lo [expr {$edge + $outward}] $hi
         set edge [expr {$edge + $outward}]
         lassign $band lo hi
     }
     rect metal3 $edge $lo $x_end $hi
     if {$stacked_to ne ""} {
         lassign $stacked_to inner outer
-        stack 3 5 $edge $lo $inner $hi
-        metals 3 5 $inner $lo $outer $hi
+        stack 3 $top $edge $lo $inner $hi
+        metals 3 $top $inner $lo $outer $hi
         vias 3 4 $inner $lo $outer $hi
     }
 }
@@ -354,7 +354,9 @@ proc mirror {span side} {
 #-------------------------------------------------------------------------------
 # Rows alternate ABBA and BAAB from the top, a dummy at each end; the P nets
 # leave on the left, the N nets on the right. The lanes of P and N swap places
-# from row to row, so both sides see the same wiring capacitance.
+# from row to row, so both sides see the same wiring capacitance. Stage 1
+# keeps its drain lanes apart and on Metal3 alone, because their coupling
+# sets the dominant pole.
 proc draw_pair {stage rows y_top nets gate_spans} {
     global cell lane_y gate_y x_rail
     lassign $nets dp dn sp sn gp gn
@@ -366,12 +368,18 @@ proc draw_pair {stage rows y_top nets gate_spans} {
     set tops {}
     for {set r 0} {$r < $rows} {incr r} {
         set yc [expr {$y_top - $r * $::row_pitch}]
+        if {$stage == 1} {
+            set lanes [list $dp $sp $sn $dn]
+        } else {
+            set lanes [list $sp $sn $dp $dn]
+        }
         if {$r % 2 == 0} {
             set groups [list $dummy $a $n $n $a $dummy]
-            draw_row M$stage $groups $yc [list $sp $sn $dp $dn] [list $gp $gn]
+            draw_row M$stage $groups $yc $lanes [list $gp $gn]
         } else {
             set groups [list $dummy $n $a $a $n $dummy]
-            draw_row M$stage $groups $yc [list $sn $sp $dn $dp] [list $gn $gp]
+            set swapped [string map [list $dp $dn $dn $dp $sp $sn $sn $sp] $lanes]
+            draw_row M$stage $groups $yc $swapped [list $gn $gp]
         }
         rail $x_rail
         foreach span $gate_spans gate [list $gp $gn] {
@@ -381,9 +389,15 @@ proc draw_pair {stage rows y_top nets gate_spans} {
         foreach side {-1 1} drain [list $dp $dn] source [list $sp $sn] {
             set c1 [mirror $::col1($b) $side]
             set c2 [mirror $::col2($b) $side]
-            power_lane $drain [lindex $c1 1] $c1 [lane_band $dp $dn]
-            power_lane $source [lindex $c2 1] {} [lane_band $sp $sn]
-            lane_tap $source {*}$c2 [lane_band $sp $sn]
+            if {$stage == 1} {
+                power_lane $drain [lindex $c1 1] $c1 {} 3
+                power_lane $source [lindex $c2 1] {}
+                lane_tap $source {*}$c2
+            } else {
+                power_lane $drain [lindex $c1 1] $c1 [lane_band $dp $dn]
+                power_lane $source [lindex $c2 1] {} [lane_band $sp $sn]
+                lane_tap $source {*}$c2 [lane_band $sp $sn]
+            }
         }
         lappend tops $yc
     }
