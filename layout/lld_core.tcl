@@ -138,6 +138,10 @@ proc bar_half {name} {
     return [expr {$w / 2.0 - 0.07}]
 }
 
+proc lane_weight {net} {
+    return [expr {$net in {s1p s1n s2p s2n} ? 1.55 : 1.0}]
+}
+
 #-------------------------------------------------------------------------------
 # One row of finger groups
 #-------------------------------------------------------------------------------
@@ -156,16 +160,20 @@ proc draw_row {fetname groups yc lanes gates} {
     set x [expr {-$width / 2.0}]
     set row_x [list $x [expr {-$x}]]
 
-    # lane bands
-    set n [llength $lanes]
+    # lane bands, source lanes the taller: their cuts onto the strips are
+    # counted in the degeneration
     set band_lo [expr {$yc - $w / 2.0 + 0.05}]
-    set band_hi [expr {$yc + $w / 2.0 - 0.45}]
-    set step [expr {($band_hi - $band_lo + 0.3) / $n}]
-    set i 0
+    set band_hi [expr {$yc + $w / 2.0 - 0.17}]
+    set weights 0.0
     foreach net $lanes {
-        set lo [expr {$band_lo + $i * $step}]
-        set lane_y($net) [list $lo [expr {$lo + $step - 0.3}]]
-        incr i
+        set weights [expr {$weights + [lane_weight $net]}]
+    }
+    set unit [expr {($band_hi - $band_lo - 0.3 * ([llength $lanes] - 1)) / $weights}]
+    set lo $band_lo
+    foreach net $lanes {
+        set hi [expr {$lo + $unit * [lane_weight $net]}]
+        set lane_y($net) [list $lo $hi]
+        set lo [expr {$hi + 0.3}]
     }
     set i 0
     foreach net $gates {
@@ -289,18 +297,22 @@ proc trunk {span y_far top pad} {
     }
 }
 
-# Pad on a resistor bar, from layer 2 up to top, reaching out by pad_h
-proc res_pad {name xc yc side top {x_from {}} {x_to {}}} {
+# Pad on a resistor bar, from layer 2 up to top, reaching out by height and
+# sideways over the span reach
+proc res_pad {name xc yc side top {reach {}} {height {}}} {
+    if {$height eq ""} {
+        set height $::pad_h
+    }
     set yb [expr {$yc + [bar_y $name $side]}]
     set half [bar_half $name]
     set x1 [expr {$xc - $half}]
     set x2 [expr {$xc + $half}]
-    if {$x_from ne ""} {
-        set x1 [expr {min($x1, $x_from)}]
-        set x2 [expr {max($x2, $x_to)}]
+    if {$reach ne ""} {
+        set x1 [expr {min($x1, [lindex $reach 0], [lindex $reach 1])}]
+        set x2 [expr {max($x2, [lindex $reach 0], [lindex $reach 1])}]
     }
     set y1 [expr {$yb - $side * 0.145}]
-    set y2 [expr {$yb + $side * (0.145 + $::pad_h)}]
+    set y2 [expr {$yb + $side * (0.145 + $height)}]
     stack 2 $top $x1 $y1 $x2 $y2
     return [list $x1 [expr {min($y1,$y2)}] $x2 [expr {max($y1,$y2)}] $top]
 }
@@ -328,10 +340,19 @@ set half(S2) [half_width M2 $pair2]
 set half(T1) [half_width MT1 [list [list x $tail1_row]]]
 set half(T2) [half_width MT2 [list [list x $tail2_row]]]
 
-# inner trunk, second trunk and gate column, outward from each array
+# Trunk columns, outward from each array: a pair has its source trunk (col2)
+# inside, so the source lanes join it on three metals, and its drain trunk
+# (col1) beyond; a tail has its drain trunk (col1) alone.
 foreach b {S1 S2 T1 T2} {
-    set col1($b) [list [expr {$half($b) + 1.0}] [expr {$half($b) + 1.0 + $trunk_w}]]
-    set col2($b) [list [expr {$half($b) + 2.8 + $trunk_w}] [expr {$half($b) + 2.8 + 2 * $trunk_w}]]
+    set inner [list [expr {$half($b) + 1.0}] [expr {$half($b) + 1.0 + $trunk_w}]]
+    set outer [list [expr {$half($b) + 2.8 + $trunk_w}] [expr {$half($b) + 2.8 + 2 * $trunk_w}]]
+    if {[string match S* $b]} {
+        set col1($b) $outer
+        set col2($b) $inner
+    } else {
+        set col1($b) $inner
+        set col2($b) $outer
+    }
     set col3($b) [list [expr {$half($b) + 4.0 + 2 * $trunk_w}] [expr {$half($b) + 4.0 + 2 * $trunk_w + $gate_w}]]
 }
 set x_block 0
@@ -389,14 +410,13 @@ proc draw_pair {stage rows y_top nets gate_spans} {
         foreach side {-1 1} drain [list $dp $dn] source [list $sp $sn] {
             set c1 [mirror $::col1($b) $side]
             set c2 [mirror $::col2($b) $side]
+            power_lane $source [lindex $c2 1] $c2 [lane_band $sp $sn]
             if {$stage == 1} {
-                power_lane $drain [lindex $c1 1] $c1 {} 3
-                power_lane $source [lindex $c2 1] {}
-                lane_tap $source {*}$c2
+                power_lane $drain [lindex $c1 1] {} {} 3
+                lane_tap $drain {*}$c1
             } else {
-                power_lane $drain [lindex $c1 1] $c1 [lane_band $dp $dn]
-                power_lane $source [lindex $c2 1] {} [lane_band $sp $sn]
-                lane_tap $source {*}$c2 [lane_band $sp $sn]
+                power_lane $drain [lindex $c1 1] {} [lane_band $dp $dn]
+                lane_tap $drain {*}$c1 [lane_band $dp $dn]
             }
         }
         lappend tops $yc
@@ -466,8 +486,9 @@ set s2_bottom [expr {[lindex $tops2 end] - $w / 2.0 - 1.0}]
 
 # RS2 below the source trunks, t2 below RS2
 lassign $fet(MT2) wt
-set rs2_y [expr {$s2_bottom - 1.5 - $pad_h - [bar_y RS2 1]}]
-set t2_top [expr {$rs2_y + [bar_y RS2 -1] - $pad_h - 3.0 - $wt / 2.0}]
+set rs2_pad_h 6.0
+set rs2_y [expr {$s2_bottom - 1.5 - $rs2_pad_h - [bar_y RS2 1]}]
+set t2_top [expr {$rs2_y + [bar_y RS2 -1] - $rs2_pad_h - 3.0 - $wt / 2.0}]
 set rows_t2 [expr {$tail2 / $tail2_row}]
 set t2_bottom [expr {$t2_top - ($rows_t2 - 1) * $row_pitch - $wt / 2.0}]
 foreach side {-1 1} {
@@ -479,11 +500,11 @@ foreach side {-1 1} {
 
     # source trunk: bottom row to the RS2 pad.
     # R about 0.03 (TopMetal1 3 um x 50 um, fed all along) + 0.01 (pad vias)
-    set pad [res_pad RS2 $xc $rs2_y 1 6]
+    set pad [res_pad RS2 $xc $rs2_y 1 6 {} $rs2_pad_h]
     trunk $c2 [expr {$s2_top + $w / 2.0 - 0.5}] 6 $pad
 
     # t2 trunk: RS2 pad to the last tail row
-    set pad [res_pad RS2 $xc $rs2_y -1 6 {*}[lsort -real $ct]]
+    set pad [res_pad RS2 $xc $rs2_y -1 6 $ct $rs2_pad_h]
     trunk $ct $t2_bottom 6 $pad
 }
 draw_tail MT2 $rows_t2 $t2_top t2
@@ -518,7 +539,7 @@ foreach side {-1 1} drain {o1p o1n} source {s1p s1n} gate {inp inn} {
     set xc [expr {$side * ([lindex $col1(S1) 0] + $trunk_w / 2.0)}]
     place $cell(RD1) $xc $rd1_y
     res_pad RD1 $xc $rd1_y 1 6
-    set pad [res_pad RD1 $xc $rd1_y -1 5 {*}[lsort -real [list [lindex $c1 0] [lindex $xo 1]]]]
+    set pad [res_pad RD1 $xc $rd1_y -1 5 [list [lindex $c1 0] [lindex $xo 1]]]
     trunk $c1 [expr {$s1_top - ($rows1 - 1) * $row_pitch - $w / 2.0}] 5 $pad
 
     # o1 column: stage 1 drain pad down to the last stage 2 row
@@ -531,9 +552,9 @@ foreach side {-1 1} drain {o1p o1n} source {s1p s1n} gate {inp inn} {
     # RS1 between the source trunk and the t1 trunk
     set xc [expr {$side * ([lindex $col2(S1) 0] + $trunk_w / 2.0)}]
     place $cell(RS1) $xc $rs1_y
-    set pad [res_pad RS1 $xc $rs1_y 1 3]
-    trunk $c2 [expr {$s1_top + $w / 2.0 - 0.5}] 4 $pad
-    set pad [res_pad RS1 $xc $rs1_y -1 3 {*}[lsort -real $ct]]
+    set pad [res_pad RS1 $xc $rs1_y 1 5]
+    trunk $c2 [expr {$s1_top + $w / 2.0 - 0.5}] 5 $pad
+    set pad [res_pad RS1 $xc $rs1_y -1 5 $ct]
     trunk $ct $t1_bottom 5 $pad
 }
 draw_tail MT1 $rows_t1 $t1_top t1
