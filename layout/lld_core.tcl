@@ -30,7 +30,7 @@ set resistors {
 #-------------------------------------------------------------------------------
 set row_pitch  8.8
 set group_gap  1.0
-set trunk_w    3.0
+set trunk_w    6.0
 set gate_w     1.0
 set pad_h      3.0
 
