@@ -1,8 +1,10 @@
 #-------------------------------------------------------------------------------
 # lld_core.tcl   drawn two-stage degenerated NMOS core
 #-------------------------------------------------------------------------------
-# Sheet values of the strap estimates, worst case: Metal1 0.135, Metal2 to
-# Metal5 0.103 and TopMetal1 0.021 ohm/sq, 20 ohm for every via cut.
+# Strap estimates take the kit's worst sheet values (Metal1 0.135, Metal2 to
+# Metal5 0.103, TopMetal1 0.021 ohm/sq) and 20 ohm for every via cut. The
+# first figure lumps each strap's current at its far end; the second lets it
+# enter along lanes and trunks, as the fingers feed it.
 
 #-------------------------------------------------------------------------------
 # Device sizes
@@ -94,7 +96,13 @@ proc port_label {name layer x1 y1 x2 y2 index} {
 #-------------------------------------------------------------------------------
 # Device cells
 #-------------------------------------------------------------------------------
+# A pair fills an even number of rows with two groups of each side, a tail
+# fills whole rows.
 foreach {name w l total group} $fets {
+    set rows [expr {[string match MT* $name] ? $total / $group : $total / $group / 2}]
+    if {$total % $group != 0 || (![string match MT* $name] && ($total % (2 * $group) != 0 || $rows % 2 != 0))} {
+        error "$name: $total fingers do not fill whole rows of $group-finger groups"
+    }
     set fet($name) [list $w $l $total $group]
     set cell($name) [magic::gencell_makecell sg13g2::sg13_lv_nmos w $w l $l \
         nf $group guard 0 botc 0 viagate 0 conn_gates 1]
@@ -473,8 +481,11 @@ foreach side {-1 1} suffix {P N} drain {outp outn} gate {o1p o1n} source {s2p s2
     stack 2 3 [expr {$xc - $half3}] [expr {$rd3_y + [bar_y RD3 1] - 0.145}] \
               [expr {$xc + $half3}] [expr {$rd2_y + [bar_y RD2 -1] + 0.145}]
 
-    # drain trunk: RD3 pad to the bottom row, outp and outn on it.
-    # R about 0.02 (TopMetal1 3 um x 50 um, fed all along) + 0.01 (pad vias)
+    # Drain path of one side, fingers to RD3: 144 Via2 cuts on the strips
+    # (0.14), 864 Via1 cuts in them (0.02), 6 lanes of 48 sq on Metal3 to
+    # Metal5 (0.27) with their Via3 and Via4 (0.08), 216 Via3 cuts onto the
+    # trunk (0.09), trunk of 8.8 sq on Metal4, Metal5 and TopMetal1 with 372
+    # TopVia1 cuts (0.18), pad of 2 x 372 cuts (0.11): 0.89 ohm, 0.65 fed along.
     set pad [res_pad RD3 $xc $rd3_y -1 6]
     trunk $c1 [expr {$s2_top - ($rows2 - 1) * $row_pitch - $w / 2.0}] 6 $pad
     port_label $drain metal4 [lindex $c1 0] [expr {[lindex $pad 3] - 1.0}] [lindex $c1 1] [lindex $pad 3] [expr {$side < 0 ? 5 : 6}]
@@ -498,12 +509,17 @@ foreach side {-1 1} {
     set xc [expr {$side * ([lindex $col2(S2) 0] + $trunk_w / 2.0)}]
     place $cell(RS2) $xc $rs2_y
 
-    # source trunk: bottom row to the RS2 pad.
-    # R about 0.03 (TopMetal1 3 um x 50 um, fed all along) + 0.01 (pad vias)
+    # Source path of one side, fingers to RS2: 180 Via2 cuts on the strips
+    # (0.11), 720 Via1 cuts in them (0.03), 6 lanes of 31 sq on Metal3 to
+    # Metal5 (0.18) with their Via3 and Via4 (0.04), trunk of 8.2 sq on three
+    # metals with 348 TopVia1 cuts (0.17), pad of 2 x 260 cuts (0.15):
+    # 0.68 ohm, 0.50 fed along.
     set pad [res_pad RS2 $xc $rs2_y 1 6 {} $rs2_pad_h]
     trunk $c2 [expr {$s2_top + $w / 2.0 - 0.5}] 6 $pad
 
-    # t2 trunk: RS2 pad to the last tail row
+    # t2 trunk, RS2 to the tail's centre line: pad of 2 x 494 cuts (0.08),
+    # trunk of 17 sq on three metals (0.25), 12 half lanes of 13 sq on three
+    # metals (0.04): 0.37 ohm, 0.26 fed along.
     set pad [res_pad RS2 $xc $rs2_y -1 6 $ct $rs2_pad_h]
     trunk $ct $t2_bottom 6 $pad
 }
@@ -517,7 +533,7 @@ set vdd_b_top [expr {$t2_bottom - 4.0}]
 set vdd_b [list [expr {$vdd_b_top - 2.0 - $pad_h}] $vdd_b_top]
 set rd1_y [expr {[lindex $vdd_b 0] - 1.0 - [bar_y RD1 1]}]
 set s1_top [expr {$rd1_y + [bar_y RD1 -1] - $pad_h - 4.0 - $w / 2.0}]
-set rows1 [expr {[lindex $fet(M1) 3] > 0 ? [lindex $fet(M1) 2] / $group1 / 2 : 0}]
+set rows1 [expr {[lindex $fet(M1) 2] / $group1 / 2}]
 set tops1 [draw_pair 1 $rows1 $s1_top {o1p o1n s1p s1n inp inn} \
     [list [mirror $col3(S1) -1] [mirror $col3(S1) 1]]]
 set s1_bottom [expr {[lindex $tops1 end] - $w / 2.0 - 1.0}]
@@ -549,7 +565,10 @@ foreach side {-1 1} drain {o1p o1n} source {s1p s1n} gate {inp inn} {
     vrect metal4 $c3 [expr {$s1_top + $w / 2.0 + 2.0}] [expr {$t1_bottom - 4.0}]
     port_label $gate metal4 [lindex $c3 0] [expr {$t1_bottom - 4.0}] [lindex $c3 1] [expr {$t1_bottom - 3.0}] [expr {$side < 0 ? 3 : 4}]
 
-    # RS1 between the source trunk and the t1 trunk
+    # RS1 between the source trunk and the t1 trunk. Source path of one
+    # side: 96 Via2 cuts on the strips (0.21), 384 Via1 cuts (0.05), 2 lanes
+    # of 42 sq on three metals (0.73), trunk of 2.3 sq on two metals (0.12),
+    # pad of 2 x 120 cuts (0.33): 1.4 ohm, 0.9 fed along.
     set xc [expr {$side * ([lindex $col2(S1) 0] + $trunk_w / 2.0)}]
     place $cell(RS1) $xc $rs1_y
     set pad [res_pad RS1 $xc $rs1_y 1 5]
