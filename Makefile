@@ -53,7 +53,7 @@ $(LAYOUT): layout/lld_core.tcl layout/fix_gds.py
 	$(PYTHON) layout/fix_gds.py $@
 
 layout-png: $(LAYOUT)
-	$(PYTHON) tools/layout_png.py $(LAYOUT) doc/lld_core_layout.png
+	$(PYTHON) tools/layout_png.py $(LAYOUT) doc/lld_core_layout.png --width 500 --height 1000
 
 #-------------------------------------------------------------------------------
 # typical corner, schematic
