@@ -35,6 +35,8 @@ set group_gap  1.0
 set trunk_w    6.0
 set gate_w     1.0
 set pad_h      3.0
+set res_gap    2.0
+set lane_h     1.5
 
 #-------------------------------------------------------------------------------
 # Drawing helpers
@@ -116,6 +118,13 @@ foreach {name kind w l} $resistors {
     set res($name) [list $kind $w $l]
     set cell($name) [magic::gencell_makecell sg13g2::$kind w $w l $l \
         bar 0 guard 0]
+}
+
+# stage 1 resistors are drawn as two halves a side, in parallel
+foreach name {RD1 RS1} {
+    lassign $res($name) kind w l
+    set cell(${name}h) [magic::gencell_makecell sg13g2::$kind w [expr {$w / 2.0}] \
+        l $l bar 0 guard 0]
 }
 
 load lld_core
@@ -288,6 +297,13 @@ proc gate_tap {net x1 x2} {
     stack 2 4 $x1 [expr {$lo - 0.05}] $x2 [expr {$hi + 0.05}]
 }
 
+# The part of a lane under a trunk, as a pad for it
+proc lane_part {lane span} {
+    lassign $lane x1 y1 x2 y2 top
+    lassign [lsort -real $span] a b
+    return [list [expr {max($x1, $a)}] $y1 [expr {min($x2, $b)}] $y2 $top]
+}
+
 # Trunk on Metal4 and up from a resistor pad to y_far. Its metals cover the
 # pad, its vias start past it; Via3 joins a pad that stops at Metal3.
 proc trunk {span y_far top pad} {
@@ -323,6 +339,62 @@ proc res_pad {name xc yc side top {reach {}} {height {}}} {
     set y2 [expr {$yb + $side * (0.145 + $height)}]
     stack 2 $top $x1 $y1 $x2 $y2
     return [list $x1 [expr {min($y1,$y2)}] $x2 [expr {max($y1,$y2)}] $top]
+}
+
+#-------------------------------------------------------------------------------
+# Interleaved resistor row
+#-------------------------------------------------------------------------------
+proc place_halves {name yc} {
+    lassign $::res($name) kind w l
+    foreach k {0 1 2 3} {
+        place $::cell(${name}h) [expr {($k - 1.5) * ($w / 2.0 + $::res_gap)}] $yc
+    }
+}
+
+# Halves of the P and N resistor in the order P N N P on the axis. Each bar
+# reaches the lane of its net by a Metal2 stub of its own width; a side with
+# two nets has the P lane next to the bars and the N lane beyond it. Lanes are
+# Metal3 to Metal5, the P lane runs out to x_left, the N lane to x_right.
+# Returns the lanes as {net {x1 y1 x2 y2 5} ...}.
+proc res_row {name yc side nets x_left x_right} {
+    global cell res_gap lane_h
+    lassign $::res($name) kind w l
+    set half_w [expr {$w / 2.0}]
+    set bar [expr {$half_w / 2.0 - 0.07}]
+    set step [expr {$half_w + $res_gap}]
+    set yb [expr {$yc + [bar_y $name $side]}]
+    set edge [expr {$yb + $side * 0.145}]
+    lassign $nets p n
+    set span [expr {1.5 * $step + $bar}]
+
+    # lanes outward from the bars
+    set near_lo [expr {$edge + $side * 0.6}]
+    set near_hi [expr {$near_lo + $side * $lane_h}]
+    set far_lo  [expr {$near_hi + $side * 1.0}]
+    set far_hi  [expr {$far_lo + $side * $lane_h}]
+    if {$p eq $n} {
+        set lanes [list $p [list $x_left $near_lo $x_right $near_hi]]
+    } else {
+        set lanes [list $p [list $x_left $near_lo $span $near_hi] \
+                        $n [list -$span $far_lo $x_right $far_hi]]
+    }
+    set out {}
+    foreach {net box} $lanes {
+        lassign $box x1 y1 x2 y2
+        stack 3 5 $x1 $y1 $x2 $y2
+        lappend out $net [list [expr {min($x1,$x2)}] [expr {min($y1,$y2)}] \
+                               [expr {max($x1,$x2)}] [expr {max($y1,$y2)}] 5]
+    }
+
+    foreach k {0 1 2 3} net [list $p $n $n $p] {
+        set xc [expr {($k - 1.5) * $step}]
+        lassign [dict get $out $net] x1 y1 x2 y2
+        set reach [expr {$side > 0 ? $y2 : $y1}]
+        set inner [expr {$side > 0 ? $y1 : $y2}]
+        rect metal2 [expr {$xc - $bar}] $edge [expr {$xc + $bar}] $reach
+        vias 2 3 [expr {$xc - $bar}] $inner [expr {$xc + $bar}] $reach
+    }
+    return $out
 }
 
 #-------------------------------------------------------------------------------
@@ -532,17 +604,41 @@ lassign $fet(M1) w
 set vdd_b_top [expr {$t2_bottom - 4.0}]
 set vdd_b [list [expr {$vdd_b_top - 2.0 - $pad_h}] $vdd_b_top]
 set rd1_y [expr {[lindex $vdd_b 0] - 1.0 - [bar_y RD1 1]}]
-set s1_top [expr {$rd1_y + [bar_y RD1 -1] - $pad_h - 4.0 - $w / 2.0}]
+set rd1_low [expr {$rd1_y + [bar_y RD1 -1] - 0.145 - 0.6 - 2 * $lane_h - 1.0}]
+set s1_top [expr {$rd1_low - 1.5 - 2.9 - $w / 2.0}]
 set rows1 [expr {[lindex $fet(M1) 2] / $group1 / 2}]
 set tops1 [draw_pair 1 $rows1 $s1_top {o1p o1n s1p s1n inp inn} \
     [list [mirror $col3(S1) -1] [mirror $col3(S1) 1]]]
 set s1_bottom [expr {[lindex $tops1 end] - $w / 2.0 - 1.0}]
 
 lassign $fet(MT1) wt
-set rs1_y [expr {$s1_bottom - 1.5 - $pad_h - [bar_y RS1 1]}]
-set t1_top [expr {$rs1_y + [bar_y RS1 -1] - $pad_h - 3.0 - $wt / 2.0}]
+set rs1_y [expr {$s1_bottom - 1.0 - 2 * $lane_h - 1.0 - 0.6 - 0.145 - [bar_y RS1 1]}]
+set rs1_low [expr {$rs1_y + [bar_y RS1 -1] - 0.145 - 0.6 - $lane_h}]
+set t1_top [expr {$rs1_low - 1.0 - 2.9 - $wt / 2.0}]
 set rows_t1 [expr {$tail1 / $tail1_row}]
 set t1_bottom [expr {$t1_top - ($rows_t1 - 1) * $row_pitch - $wt / 2.0}]
+
+# RD1 between the vdd strap and the drain lanes, whose ends take the o1
+# columns and the drain trunks
+set xo [lindex $x_o1 1]
+place_halves RD1 $rd1_y
+set lanes_rd1 [res_row RD1 $rd1_y -1 {o1p o1n} -$xo $xo]
+foreach k {0 1 2 3} {
+    lassign $res(RD1) kind w l
+    set xc [expr {($k - 1.5) * ($w / 2.0 + $res_gap)}]
+    set top [expr {$rd1_y + [bar_y RD1 1] - 0.145}]
+    stack 2 6 [expr {$xc - $w / 4.0 + 0.07}] $top [expr {$xc + $w / 4.0 - 0.07}] [lindex $vdd_b 1]
+}
+
+# RS1 between the source lanes and the t1 lane.
+# Source path of one side: 96 Via2 cuts on the strips (0.21), 384 Via1 cuts
+# (0.05), 2 row lanes of 42 sq on three metals (0.73), trunk of 3.2 sq on two
+# metals (0.17), resistor lane of 12 sq to the near half and 14 sq on to the
+# far one on three metals (0.89), 2 stubs of 33 Via2 cuts (0.30): 2.4 ohm,
+# 1.5 fed along.
+place_halves RS1 $rs1_y
+set lanes_rs1 [res_row RS1 $rs1_y 1 {s1p s1n} -[lindex $col2(S1) 1] [lindex $col2(S1) 1]]
+set lanes_t1 [res_row RS1 $rs1_y -1 {t1 t1} -[lindex $col1(T1) 1] [lindex $col1(T1) 1]]
 
 foreach side {-1 1} drain {o1p o1n} source {s1p s1n} gate {inp inn} {
     set c1 [mirror $col1(S1) $side]
@@ -551,30 +647,18 @@ foreach side {-1 1} drain {o1p o1n} source {s1p s1n} gate {inp inn} {
     set ct [mirror $col1(T1) $side]
     set xo [mirror $x_o1 $side]
 
-    # RD1 over the drain trunk, its top on the vdd strap
-    set xc [expr {$side * ([lindex $col1(S1) 0] + $trunk_w / 2.0)}]
-    place $cell(RD1) $xc $rd1_y
-    res_pad RD1 $xc $rd1_y 1 6
-    set pad [res_pad RD1 $xc $rd1_y -1 5 [list [lindex $c1 0] [lindex $xo 1]]]
-    trunk $c1 [expr {$s1_top - ($rows1 - 1) * $row_pitch - $w / 2.0}] 5 $pad
-
-    # o1 column: stage 1 drain pad down to the last stage 2 row
-    vrect metal4 $xo [lindex $pad 3] [expr {[lindex $tops2 0] + $w / 2.0 + 2.0}]
+    # drain trunk up to its lane, o1 column from there to the stage 2 rows
+    set lane [lane_part [dict get $lanes_rd1 $drain] $c1]
+    trunk $c1 [expr {$s1_top - ($rows1 - 1) * $row_pitch - $w / 2.0}] 5 $lane
+    vrect metal4 $xo [lindex $lane 1] [expr {[lindex $tops2 0] + $w / 2.0 + 2.0}]
 
     # gate trunk down to the port
     vrect metal4 $c3 [expr {$s1_top + $w / 2.0 + 2.0}] [expr {$t1_bottom - 4.0}]
     port_label $gate metal4 [lindex $c3 0] [expr {$t1_bottom - 4.0}] [lindex $c3 1] [expr {$t1_bottom - 3.0}] [expr {$side < 0 ? 3 : 4}]
 
-    # RS1 between the source trunk and the t1 trunk. Source path of one
-    # side: 96 Via2 cuts on the strips (0.21), 384 Via1 cuts (0.05), 2 lanes
-    # of 42 sq on three metals (0.73), trunk of 2.3 sq on two metals (0.12),
-    # pad of 2 x 120 cuts (0.33): 1.4 ohm, 0.9 fed along.
-    set xc [expr {$side * ([lindex $col2(S1) 0] + $trunk_w / 2.0)}]
-    place $cell(RS1) $xc $rs1_y
-    set pad [res_pad RS1 $xc $rs1_y 1 5]
-    trunk $c2 [expr {$s1_top + $w / 2.0 - 0.5}] 5 $pad
-    set pad [res_pad RS1 $xc $rs1_y -1 5 $ct]
-    trunk $ct $t1_bottom 5 $pad
+    # source trunk down to its lane, t1 trunk from the t1 lane to the tail
+    trunk $c2 [expr {$s1_top + $w / 2.0 - 0.5}] 5 [lane_part [dict get $lanes_rs1 $source] $c2]
+    trunk $ct $t1_bottom 5 [lane_part [dict get $lanes_t1 t1] $ct]
 }
 draw_tail MT1 $rows_t1 $t1_top t1
 
