@@ -120,8 +120,8 @@ foreach {name kind w l} $resistors {
         bar 0 guard 0]
 }
 
-# stage 1 resistors are drawn as two halves a side, in parallel
-foreach name {RD1 RS1} {
+# RD1, RS1 and RS2 are drawn as two halves a side, in parallel
+foreach name {RD1 RS1 RS2} {
     lassign $res($name) kind w l
     set cell(${name}h) [magic::gencell_makecell sg13g2::$kind w [expr {$w / 2.0}] \
         l $l bar 0 guard 0]
@@ -354,10 +354,10 @@ proc place_halves {name yc} {
 # Halves of the P and N resistor in the order P N N P on the axis. Each bar
 # reaches the lane of its net by a Metal2 stub of its own width; a side with
 # two nets has the P lane next to the bars and the N lane beyond it. Lanes are
-# Metal3 to Metal5, the P lane runs out to x_left, the N lane to x_right.
+# Metal3 up to top, the P lane runs out to x_left, the N lane to x_right.
 # Returns the lanes as {net {x1 y1 x2 y2 5} ...}.
-proc res_row {name yc side nets x_left x_right} {
-    global cell res_gap lane_h
+proc res_row {name yc side nets x_left x_right {lane_h 1.5} {top 5} {lane_gap 1.0}} {
+    global cell res_gap
     lassign $::res($name) kind w l
     set half_w [expr {$w / 2.0}]
     set bar [expr {$half_w / 2.0 - 0.07}]
@@ -370,7 +370,7 @@ proc res_row {name yc side nets x_left x_right} {
     # lanes outward from the bars
     set near_lo [expr {$edge + $side * 0.6}]
     set near_hi [expr {$near_lo + $side * $lane_h}]
-    set far_lo  [expr {$near_hi + $side * 1.0}]
+    set far_lo  [expr {$near_hi + $side * $lane_gap}]
     set far_hi  [expr {$far_lo + $side * $lane_h}]
     if {$p eq $n} {
         set lanes [list $p [list $x_left $near_lo $x_right $near_hi]]
@@ -381,9 +381,9 @@ proc res_row {name yc side nets x_left x_right} {
     set out {}
     foreach {net box} $lanes {
         lassign $box x1 y1 x2 y2
-        stack 3 5 $x1 $y1 $x2 $y2
+        stack 3 $top $x1 $y1 $x2 $y2
         lappend out $net [list [expr {min($x1,$x2)}] [expr {min($y1,$y2)}] \
-                               [expr {max($x1,$x2)}] [expr {max($y1,$y2)}] 5]
+                               [expr {max($x1,$x2)}] [expr {max($y1,$y2)}] $top]
     }
 
     foreach k {0 1 2 3} net [list $p $n $n $p] {
@@ -567,33 +567,37 @@ set tops2 [draw_pair 2 $rows2 $s2_top {outp outn s2p s2n o1p o1n} \
     [list [mirror $x_o1 -1] [mirror $x_o1 1]]]
 set s2_bottom [expr {[lindex $tops2 end] - $w / 2.0 - 1.0}]
 
-# RS2 below the source trunks, t2 below RS2
+# RS2 below the source trunks, t2 below RS2. Its lanes reach TopMetal1,
+# which asks 1.64 um between them.
 lassign $fet(MT2) wt
-set rs2_pad_h 6.0
-set rs2_y [expr {$s2_bottom - 1.5 - $rs2_pad_h - [bar_y RS2 1]}]
-set t2_top [expr {$rs2_y + [bar_y RS2 -1] - $rs2_pad_h - 3.0 - $wt / 2.0}]
+set rs2_lane 3.0
+set rs2_y [expr {$s2_bottom - 1.0 - 2 * $rs2_lane - 2.0 - 0.6 - 0.145 - [bar_y RS2 1]}]
+set rs2_low [expr {$rs2_y + [bar_y RS2 -1] - 0.145 - 0.6 - $rs2_lane}]
+set t2_top [expr {$rs2_low - 1.0 - 2.9 - $wt / 2.0}]
 set rows_t2 [expr {$tail2 / $tail2_row}]
 set t2_bottom [expr {$t2_top - ($rows_t2 - 1) * $row_pitch - $wt / 2.0}]
-foreach side {-1 1} {
-    set c1s [mirror $col1(S2) $side]
+
+# Source path of one side, fingers to RS2: 180 Via2 cuts on the strips
+# (0.11), 720 Via1 cuts in them (0.03), 6 lanes of 31 sq on Metal3 to Metal5
+# (0.18) with their Via3 and Via4 (0.04), trunk of 9.9 sq on three metals
+# with 420 TopVia1 cuts (0.19), resistor lane of 3.7 sq to the near half and
+# 7 sq on to the far one on four metals (0.14), 2 stubs of 60 Via2 cuts
+# (0.17): 0.86 ohm, 0.60 fed along.
+place_halves RS2 $rs2_y
+set lanes_rs2 [res_row RS2 $rs2_y 1 {s2p s2n} -[lindex $col2(S2) 1] [lindex $col2(S2) 1] \
+    $rs2_lane 6 2.0]
+
+# t2 of one side: 2 stubs of 60 Via2 cuts (0.17) and 2.3 sq of the t2 lane on
+# four metals to the next N half (0.03), where the signal current closes:
+# 0.20 ohm. Only the tail current goes on to the t2 trunks and the tail rows.
+set lanes_t2 [res_row RS2 $rs2_y -1 {t2 t2} -[lindex $col1(T2) 1] [lindex $col1(T2) 1] \
+    $rs2_lane 6 2.0]
+
+foreach side {-1 1} source {s2p s2n} {
     set c2 [mirror $col2(S2) $side]
     set ct [mirror $col1(T2) $side]
-    set xc [expr {$side * ([lindex $col2(S2) 0] + $trunk_w / 2.0)}]
-    place $cell(RS2) $xc $rs2_y
-
-    # Source path of one side, fingers to RS2: 180 Via2 cuts on the strips
-    # (0.11), 720 Via1 cuts in them (0.03), 6 lanes of 31 sq on Metal3 to
-    # Metal5 (0.18) with their Via3 and Via4 (0.04), trunk of 8.2 sq on three
-    # metals with 348 TopVia1 cuts (0.17), pad of 2 x 260 cuts (0.15):
-    # 0.68 ohm, 0.50 fed along.
-    set pad [res_pad RS2 $xc $rs2_y 1 6 {} $rs2_pad_h]
-    trunk $c2 [expr {$s2_top + $w / 2.0 - 0.5}] 6 $pad
-
-    # t2 trunk, RS2 to the tail's centre line: pad of 2 x 494 cuts (0.08),
-    # trunk of 17 sq on three metals (0.25), 12 half lanes of 13 sq on three
-    # metals (0.04): 0.37 ohm, 0.26 fed along.
-    set pad [res_pad RS2 $xc $rs2_y -1 6 $ct $rs2_pad_h]
-    trunk $ct $t2_bottom 6 $pad
+    trunk $c2 [expr {$s2_top + $w / 2.0 - 0.5}] 6 [lane_part [dict get $lanes_rs2 $source] $c2]
+    trunk $ct $t2_bottom 6 [lane_part [dict get $lanes_t2 t2] $ct]
 }
 draw_tail MT2 $rows_t2 $t2_top t2
 
@@ -622,7 +626,7 @@ set t1_bottom [expr {$t1_top - ($rows_t1 - 1) * $row_pitch - $wt / 2.0}]
 # columns and the drain trunks
 set xo [lindex $x_o1 1]
 place_halves RD1 $rd1_y
-set lanes_rd1 [res_row RD1 $rd1_y -1 {o1p o1n} -$xo $xo]
+set lanes_rd1 [res_row RD1 $rd1_y -1 {o1p o1n} -$xo $xo $lane_h]
 foreach k {0 1 2 3} {
     lassign $res(RD1) kind w l
     set xc [expr {($k - 1.5) * ($w / 2.0 + $res_gap)}]
@@ -637,8 +641,8 @@ foreach k {0 1 2 3} {
 # far one on three metals (0.89), 2 stubs of 33 Via2 cuts (0.30): 2.4 ohm,
 # 1.5 fed along.
 place_halves RS1 $rs1_y
-set lanes_rs1 [res_row RS1 $rs1_y 1 {s1p s1n} -[lindex $col2(S1) 1] [lindex $col2(S1) 1]]
-set lanes_t1 [res_row RS1 $rs1_y -1 {t1 t1} -[lindex $col1(T1) 1] [lindex $col1(T1) 1]]
+set lanes_rs1 [res_row RS1 $rs1_y 1 {s1p s1n} -[lindex $col2(S1) 1] [lindex $col2(S1) 1] $lane_h]
+set lanes_t1 [res_row RS1 $rs1_y -1 {t1 t1} -[lindex $col1(T1) 1] [lindex $col1(T1) 1] $lane_h]
 
 foreach side {-1 1} drain {o1p o1n} source {s1p s1n} gate {inp inn} {
     set c1 [mirror $col1(S1) $side]
