@@ -120,8 +120,8 @@ foreach {name kind w l} $resistors {
         bar 0 guard 0]
 }
 
-# RD1, RS1 and RS2 are drawn as two halves a side, in parallel
-foreach name {RD1 RS1 RS2} {
+# every resistor is drawn as two halves a side, in parallel
+foreach name {RD1 RS1 RD2 RD3 RS2} {
     lassign $res($name) kind w l
     set cell(${name}h) [magic::gencell_makecell sg13g2::$kind w [expr {$w / 2.0}] \
         l $l bar 0 guard 0]
@@ -344,10 +344,13 @@ proc res_pad {name xc yc side top {reach {}} {height {}}} {
 #-------------------------------------------------------------------------------
 # Interleaved resistor row
 #-------------------------------------------------------------------------------
-proc place_halves {name yc} {
+proc place_halves {name yc {step {}}} {
     lassign $::res($name) kind w l
+    if {$step eq ""} {
+        set step [expr {$w / 2.0 + $::res_gap}]
+    }
     foreach k {0 1 2 3} {
-        place $::cell(${name}h) [expr {($k - 1.5) * ($w / 2.0 + $::res_gap)}] $yc
+        place $::cell(${name}h) [expr {($k - 1.5) * $step}] $yc
     }
 }
 
@@ -366,6 +369,7 @@ proc res_row {name yc side nets x_left x_right {lane_h 1.5} {top 5} {lane_gap 1.
     set edge [expr {$yb + $side * 0.145}]
     lassign $nets p n
     set span [expr {1.5 * $step + $bar}]
+    set span_n [expr {0.5 * $step + $bar}]
 
     # lanes outward from the bars
     set near_lo [expr {$edge + $side * 0.6}]
@@ -376,7 +380,7 @@ proc res_row {name yc side nets x_left x_right {lane_h 1.5} {top 5} {lane_gap 1.
         set lanes [list $p [list $x_left $near_lo $x_right $near_hi]]
     } else {
         set lanes [list $p [list $x_left $near_lo $span $near_hi] \
-                        $n [list -$span $far_lo $x_right $far_hi]]
+                        $n [list [expr {-$span_n}] $far_lo $x_right $far_hi]]
     }
     set out {}
     foreach {net box} $lanes {
@@ -534,33 +538,50 @@ proc draw_tail {name rows y_top drain} {
 #===============================================================================
 set y 0.0
 set rd2_y [expr {$y - 2.0 - [bar_y RD2 1] - 0.2}]
-set rd3_y [expr {$rd2_y + [bar_y RD2 -1] - 1.5 - [bar_y RD3 1]}]
+set rd3_y [expr {$rd2_y + [bar_y RD2 -1] - 0.145 - 5.2 - 0.145 - [bar_y RD3 1]}]
+set out_lane 3.0
+set rd3_low [expr {$rd3_y + [bar_y RD3 -1] - 0.145 - 0.6 - 2 * $out_lane - 2.0}]
 set rows2 [expr {$total / $group2 / 2}]
 lassign $fet(M2) w
-set s2_top [expr {$rd3_y + [bar_y RD3 -1] - $pad_h - 3.0 - $w / 2.0 - 3.0}]
+set s2_top [expr {$rd3_low - 1.5 - 2.9 - $w / 2.0}]
 set vdd_a  [list [expr {$rd2_y + [bar_y RD2 1]}] [expr {$rd2_y + [bar_y RD2 1] + 2.0 + $pad_h}]]
 
-foreach side {-1 1} suffix {P N} drain {outp outn} gate {o1p o1n} source {s2p s2n} {
-    set xc [expr {$side * ([lindex $col1(S2) 0] + $trunk_w / 2.0)}]
+# RD2 over RD3 in four columns, P N N P. RD2 hangs from the vdd strap, and
+# each column is one Metal2 strip from RD3 to RD2; the d2 lanes join the
+# columns of one side.
+lassign $res(RD3) kind w3
+if {[lindex $res(RD2) 1] > $w3} {
+    error "RD2 is wider than RD3, so its halves do not fit the columns of RD3"
+}
+set step3 [expr {$w3 / 2.0 + $res_gap}]
+place_halves RD2 $rd2_y $step3
+place_halves RD3 $rd3_y
+set bar2 [expr {[lindex $res(RD2) 1] / 4.0 - 0.07}]
+foreach k {0 1 2 3} {
+    set xc [expr {($k - 1.5) * $step3}]
+    stack 2 6 [expr {$xc - $bar2}] [expr {$rd2_y + [bar_y RD2 1] - 0.145}] \
+              [expr {$xc + $bar2}] [lindex $vdd_a 1]
+    rect metal2 [expr {$xc - $bar2}] [expr {$rd3_y + [bar_y RD3 1]}] \
+                [expr {$xc + $bar2}] [expr {$rd2_y + [bar_y RD2 -1]}]
+}
+set span_p [expr {1.5 * $step3 + $w3 / 4.0 - 0.07}]
+set span_n [expr {0.5 * $step3 + $w3 / 4.0 - 0.07}]
+res_row RD3 $rd3_y 1 {d2p d2n} -$span_p $span_n 1.5 3
+
+# Drain path of one side, fingers to RD3: 144 Via2 cuts on the strips
+# (0.14), 864 Via1 cuts in them (0.02), 6 lanes of 48 sq on Metal3 to Metal5
+# (0.27) with their Via3 and Via4 (0.08), 216 Via3 cuts onto the trunk
+# (0.09), trunk of 9.7 sq on three metals with 414 TopVia1 cuts (0.19),
+# resistor lane of 1.3 sq to the near half and 17 sq on to the far one on
+# four metals (0.24), 2 stubs of 180 Via2 cuts (0.06): 1.09 ohm, 0.67 fed
+# along.
+set lanes_out [res_row RD3 $rd3_y -1 {outp outn} -[lindex $col1(S2) 1] [lindex $col1(S2) 1] \
+    $out_lane 6 2.0]
+foreach side {-1 1} drain {outp outn} {
     set c1 [mirror $col1(S2) $side]
-    set c2 [mirror $col2(S2) $side]
-
-    # RD2 and RD3 joined by a Metal2/Metal3 plate (d2p, d2n)
-    place $cell(RD2) $xc $rd2_y
-    place $cell(RD3) $xc $rd3_y
-    res_pad RD2 $xc $rd2_y 1 6
-    set half3 [bar_half RD3]
-    stack 2 3 [expr {$xc - $half3}] [expr {$rd3_y + [bar_y RD3 1] - 0.145}] \
-              [expr {$xc + $half3}] [expr {$rd2_y + [bar_y RD2 -1] + 0.145}]
-
-    # Drain path of one side, fingers to RD3: 144 Via2 cuts on the strips
-    # (0.14), 864 Via1 cuts in them (0.02), 6 lanes of 48 sq on Metal3 to
-    # Metal5 (0.27) with their Via3 and Via4 (0.08), 216 Via3 cuts onto the
-    # trunk (0.09), trunk of 8.8 sq on Metal4, Metal5 and TopMetal1 with 372
-    # TopVia1 cuts (0.18), pad of 2 x 372 cuts (0.11): 0.89 ohm, 0.65 fed along.
-    set pad [res_pad RD3 $xc $rd3_y -1 6]
-    trunk $c1 [expr {$s2_top - ($rows2 - 1) * $row_pitch - $w / 2.0}] 6 $pad
-    port_label $drain metal4 [lindex $c1 0] [expr {[lindex $pad 3] - 1.0}] [lindex $c1 1] [lindex $pad 3] [expr {$side < 0 ? 5 : 6}]
+    set lane [lane_part [dict get $lanes_out $drain] $c1]
+    trunk $c1 [expr {$s2_top - ($rows2 - 1) * $row_pitch - $w / 2.0}] 6 $lane
+    port_label $drain metal4 [lindex $c1 0] [expr {$rd3_low - 1.0}] [lindex $c1 1] $rd3_low [expr {$side < 0 ? 5 : 6}]
 }
 
 set tops2 [draw_pair 2 $rows2 $s2_top {outp outn s2p s2n o1p o1n} \
