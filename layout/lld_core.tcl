@@ -663,6 +663,8 @@ foreach k {0 1 2 3} {
 # 1.5 fed along.
 place_halves RS1 $rs1_y
 set lanes_rs1 [res_row RS1 $rs1_y 1 {s1p s1n} -[lindex $col2(S1) 1] [lindex $col2(S1) 1] $lane_h]
+# t1 of one side: 2 stubs of 33 Via2 cuts (0.30) to the t1 lane, where the
+# signal current closes on the next N half.
 set lanes_t1 [res_row RS1 $rs1_y -1 {t1 t1} -[lindex $col1(T1) 1] [lindex $col1(T1) 1] $lane_h]
 
 foreach side {-1 1} drain {o1p o1n} source {s1p s1n} gate {inp inn} {
