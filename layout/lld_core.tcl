@@ -34,7 +34,7 @@ set row_pitch  8.8
 set group_gap  1.0
 set trunk_w    6.0
 set gate_w     1.0
-set pad_h      3.0
+set strap_h    3.0
 set res_gap    2.0
 set lane_h     1.5
 
@@ -150,11 +150,6 @@ proc bar_y {name side} {
     return [expr {$side * ($l / 2.0 + $offset)}]
 }
 
-proc bar_half {name} {
-    lassign $::res($name) kind w l
-    return [expr {$w / 2.0 - 0.07}]
-}
-
 proc lane_weight {net} {
     return [expr {$net in {s1p s1n s2p s2n} ? 1.55 : 1.0}]
 }
@@ -166,7 +161,7 @@ proc lane_weight {net} {
 # the diffusion carry drain and source nets on Metal3 to Metal5; gate lanes
 # on Metal2 lie above the gate bar, and the substrate rail above them.
 proc draw_row {fetname groups yc lanes gates} {
-    global group_gap lane_y lane_x gate_y rail_y row_x
+    global group_gap lane_y gate_y rail_y row_x
     lassign $::fet($fetname) w l
     set p [pitch $fetname]
 
@@ -319,26 +314,6 @@ proc trunk {span y_far top pad} {
     if {$ptop < 4} {
         vias 3 4 [expr {max(min($x1,$x2), $px1)}] $py1 [expr {min(max($x1,$x2), $px2)}] $py2
     }
-}
-
-# Pad on a resistor bar, from layer 2 up to top, reaching out by height and
-# sideways over the span reach
-proc res_pad {name xc yc side top {reach {}} {height {}}} {
-    if {$height eq ""} {
-        set height $::pad_h
-    }
-    set yb [expr {$yc + [bar_y $name $side]}]
-    set half [bar_half $name]
-    set x1 [expr {$xc - $half}]
-    set x2 [expr {$xc + $half}]
-    if {$reach ne ""} {
-        set x1 [expr {min($x1, [lindex $reach 0], [lindex $reach 1])}]
-        set x2 [expr {max($x2, [lindex $reach 0], [lindex $reach 1])}]
-    }
-    set y1 [expr {$yb - $side * 0.145}]
-    set y2 [expr {$yb + $side * (0.145 + $height)}]
-    stack 2 $top $x1 $y1 $x2 $y2
-    return [list $x1 [expr {min($y1,$y2)}] $x2 [expr {max($y1,$y2)}] $top]
 }
 
 #-------------------------------------------------------------------------------
@@ -544,7 +519,7 @@ set rd3_low [expr {$rd3_y + [bar_y RD3 -1] - 0.145 - 0.6 - 2 * $out_lane - 2.0}]
 set rows2 [expr {$total / $group2 / 2}]
 lassign $fet(M2) w
 set s2_top [expr {$rd3_low - 1.5 - 2.9 - $w / 2.0}]
-set vdd_a  [list [expr {$rd2_y + [bar_y RD2 1]}] [expr {$rd2_y + [bar_y RD2 1] + 2.0 + $pad_h}]]
+set vdd_a  [list [expr {$rd2_y + [bar_y RD2 1]}] [expr {$rd2_y + [bar_y RD2 1] + 2.0 + $strap_h}]]
 
 # RD2 over RD3 in four columns, P N N P. RD2 hangs from the vdd strap, and
 # each column is one Metal2 strip from RD3 to RD2; the d2 lanes join the
@@ -627,7 +602,7 @@ draw_tail MT2 $rows_t2 $t2_top t2
 #===============================================================================
 lassign $fet(M1) w
 set vdd_b_top [expr {$t2_bottom - 4.0}]
-set vdd_b [list [expr {$vdd_b_top - 2.0 - $pad_h}] $vdd_b_top]
+set vdd_b [list [expr {$vdd_b_top - 2.0 - $strap_h}] $vdd_b_top]
 set rd1_y [expr {[lindex $vdd_b 0] - 1.0 - [bar_y RD1 1]}]
 set rd1_low [expr {$rd1_y + [bar_y RD1 -1] - 0.145 - 0.6 - 2 * $lane_h - 1.0}]
 set s1_top [expr {$rd1_low - 1.5 - 2.9 - $w / 2.0}]
