@@ -112,3 +112,77 @@ R1 to R10 come from the first review and S1 to S3 from the second.
        anode ramp ends, and the power bench prints the mean coupling-probe
        current.
      - power row and power_settled row at typical
+
+2 Review of the first circuit
+=============================
+
+The first landed schematic was reviewed with short simulations of its own
+benches and of probe decks at the three corners and at crossings. Rows T1 to
+T7 are the findings, each confirmed by a simulation before the fix was taken.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 12 25 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - The replica leg, the resistor chain and mirror_gate of the DAC close a
+       loop with a DC gain near 15 and three poles, and no row showed its
+       stability. A step response with no overshoot is no phase margin.
+     - blocks the stability rule
+     - The loop bench breaks the loop at the replica hv drain with a 0 V
+       source and a shunt current source and combines the two AC runs by
+       Tian's method. The margin is 94 deg or more at every corner.
+     - loop bench, dac_loop row; pytest of the arithmetic on known loops
+   * - T2
+     - While the anode rail ramps over 10 us, the cathode coupling capacitor
+       passes about 3.3 mA through the VCSEL on top of a 6 mA bias, a peak of
+       8.9 to 9.8 mA.
+     - reliability hazard
+     - Both parts are off chip, so the power-up order and the anode slew
+       limit are stated for the user.
+     - supply-sequencing run, both orders, 10 and 55 us ramps
+   * - T3
+     - ss devices with res and cap bcs at 85 C and 1.08 V gave 15.6 mS at
+       code 0, 0.35 dB above the limit, because A1 follows RD1 alone.
+     - blocks gm at a crossing
+     - The case is the corner slow_hot_low of the configuration, and RS2 was
+       cut to 4.5 ohm for 1.4 dB there on the schematic.
+     - gm, f3db, rout, function and thd_slow_hot_low rows at slow_hot_low;
+       crossings run
+   * - T4
+     - THD was simulated on the nominal netlist only, while the second
+       harmonic grows with the pair mismatch.
+     - erodes margin unseen
+     - The thd row runs 8 fixed-seed mismatch samples at every corner.
+     - thd and thd_slow_hot_low rows
+   * - T5
+     - `make test` started with pytest on a machine whose Python had neither
+       pytest nor scipy.
+     - blocks the set-up rule
+     - The Makefile installs the Python packages of requirements.txt before
+       the first script runs.
+     - `make test` in a clean clone with an empty HOME
+   * - T6
+     - Via arrays on the resistor heads add 0.4 to 0.8 ohm a side, and a
+       capacitance-only extraction hides it. Each ohm in a stage 2 source path
+       costs about 3.7 % of Gm.
+     - erodes margin unseen
+     - The layout script estimates every stage 2 source and drain path and
+       keeps each under 0.3 ohm, and the extracted figures state the Gm loss
+       that the estimate implies.
+     - layout script estimates; README table
+   * - T7
+     - At fast_hot the replica hv device of the DAC kept 66 mV and sat in
+       triode, and the bias reference cascode kept 85 mV, so code 21 read
+       +2.2 % against +0.6 % at typical.
+     - erodes bias_trimmed margin
+     - A PMOS from replica_top to cascode_gate, its gate on a one-finger
+       replica of the hv source, holds replica_top one VSG above it (342 mV
+       or more across the replica hv device). Rshift of 1.6 kohm gives the
+       reference cascode 128 mV.
+     - trim bench, replica_vds row, bias_trimmed and bias_untrimmed rows
