@@ -30,8 +30,9 @@ cself     a      b      25.3f
 * VCSEL with its coupling, bias tees and anode rail
 *-------------------------------------------------------------------------------
 * ramp = 0 holds the rail at vanode from the start, for benches that begin at
-* the operating point.
-.subckt vcsel_load outp outn isink vss vanode=3.3 ramp=10u
+* the operating point. The ramps of the rail, the supply and the reference
+* begin at start.
+.subckt vcsel_load outp outn isink vss vanode=3.3 ramp=10u start=0
 vcouplep  outp   cp     0
 ccouplep  cp     anode  10n
 vcouplen  outn   cn     0
@@ -39,7 +40,7 @@ ccouplen  cn     cathode 10n
 xteea     rail   anode  biastee
 xteek     cathode isink biastee
 xlaser    anode  cathode vcsel
-vrail     rail   vss    dc {vanode} pwl(0 {ramp > 0 ? 0 : vanode} {max(ramp, 1e-9)} {vanode})
+vrail     rail   vss    dc {vanode} pwl(0 {ramp > 0 ? 0 : vanode} {max(ramp, 1e-9)} {vanode}) td={start}
 .ends vcsel_load
 
 *-------------------------------------------------------------------------------
@@ -57,12 +58,13 @@ rsourcen  sn     inn    50
 *-------------------------------------------------------------------------------
 * supply rail, reference current and code pin
 *-------------------------------------------------------------------------------
-.subckt supply node vss value=1.2 ramp=0
-vsupply   node   vss    dc {value} pwl(0 {ramp > 0 ? 0 : value} {max(ramp, 1e-9)} {value})
+.subckt supply node vss value=1.2 ramp=0 start=0
+vsupply   node   vss    dc {value} pwl(0 {ramp > 0 ? 0 : value} {max(ramp, 1e-9)} {value}) td={start}
 .ends supply
 
-.subckt reference vdd iref ramp=0
-ireference vdd   iref   dc 100u pwl(0 {ramp > 0 ? 0 : 100e-6} {max(ramp, 1e-9)} 100e-6)
+.subckt reference vdd iref ramp=0 start=0
+* ngspice takes no td on a PWL current source, so the ramp is a single pulse
+ireference vdd   iref   dc 100u pulse({ramp > 0 ? 0 : 100e-6} 100e-6 {start} {max(ramp, 1e-9)} 1e-9 1 2)
 .ends reference
 
 * level in volts; the pin steps to it at time at, with a 1 ns edge.
