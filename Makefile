@@ -11,7 +11,7 @@ XSCHEM   := xschem -n -s -q -x --rcfile xschem/xschemrc
 export PDK      := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all netlists typical test pytest signoff pending clean
+.PHONY: all netlists typical test pytest signoff pending crossings sequencing clean
 
 all: typical
 
@@ -50,6 +50,41 @@ signoff: netlists
 pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
+
+#-------------------------------------------------------------------------------
+# recorded runs, outside CI
+#-------------------------------------------------------------------------------
+# Each run writes its table to doc/runs/ even when a row misses or a bench
+# fails, and the target then exits non-zero.
+RUN_JOBS     := 2
+RUN_COMMIT    = $(shell git rev-parse --short HEAD)$(shell git diff --quiet HEAD -- . ':!doc/runs' || echo ' with uncommitted changes')
+SWEEP_RAMPS  := 10e-6,20e-6,30e-6,40e-6,50e-6,55e-6,60e-6,70e-6,80e-6
+ORDER_RAMPS  := 10e-6,55e-6
+SEQ_CORNERS  := typical,slow_cold,fast_hot
+
+crossings: netlists
+	@mkdir -p build/runs doc/runs
+	signoff sim -j $(RUN_JOBS) --out build/runs/crossings benches/crossings.toml ac thd trim power \
+	  --samples 0 > build/runs/crossings.log 2>&1; echo $$? > build/runs/crossings.status
+	@cat build/runs/crossings.log
+	$(PYTHON) tools/crossings.py build/runs/crossings.log --config benches/crossings.toml \
+	  --command "make crossings" --commit "$(RUN_COMMIT)" > build/runs/crossings.md; \
+	  status=$$?; [ -s build/runs/crossings.md ] && cp build/runs/crossings.md doc/runs/crossings.md; \
+	  [ $$status -eq 0 ] && [ "$$(cat build/runs/crossings.status)" = 0 ]
+
+sequencing: netlists
+	@mkdir -p build/runs doc/runs
+	signoff sim -j $(RUN_JOBS) --out build/runs/sequencing_vdd benches/sequencing.toml sequencing \
+	  --corner $(SEQ_CORNERS) --at anode_first=0 --at tanode=$(SWEEP_RAMPS) \
+	  > build/runs/sequencing_vdd.log 2>&1; echo $$? > build/runs/sequencing_vdd.status
+	signoff sim -j $(RUN_JOBS) --out build/runs/sequencing_anode benches/sequencing.toml sequencing \
+	  --corner $(SEQ_CORNERS) --at anode_first=1 --at tanode=$(ORDER_RAMPS) \
+	  > build/runs/sequencing_anode.log 2>&1; echo $$? > build/runs/sequencing_anode.status
+	@cat build/runs/sequencing_vdd.log build/runs/sequencing_anode.log
+	$(PYTHON) tools/sequencing.py report build/runs/sequencing_vdd.log build/runs/sequencing_anode.log \
+	  --command "make sequencing" --commit "$(RUN_COMMIT)" > build/runs/sequencing.md; \
+	  status=$$?; [ -s build/runs/sequencing.md ] && cp build/runs/sequencing.md doc/runs/sequencing.md; \
+	  [ $$status -eq 0 ] && [ "$$(cat build/runs/sequencing_vdd.status build/runs/sequencing_anode.status)" = "$$(printf '0\n0')" ]
 
 clean:
 	rm -rf build

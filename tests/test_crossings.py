@@ -1,0 +1,154 @@
+#-------------------------------------------------------------------------------
+# test_crossings.py   tests of tools/crossings.py
+#-------------------------------------------------------------------------------
+
+import math
+
+import pytest
+
+import crossings
+
+CONFIG = """\
+kind = "models"
+
+[[corner]]
+name    = "ss_cold_low_wcs"
+process = "ss"
+vdd     = 1.08
+temp    = -40
+res     = "wcs"
+cap     = "wcs"
+
+[[corner]]
+name    = "ff_hot_low_bcs"
+process = "ff"
+vdd     = 1.08
+temp    = 85
+res     = "bcs"
+cap     = "bcs"
+
+[[spec]]
+name   = "gm"
+figure = "ac.gm_ms"
+min    = 15
+
+[[spec]]
+name   = "f3db"
+figure = "ac.f3db_mhz"
+min    = 450
+
+[[spec]]
+name   = "rout"
+figure = "ac.rout_ohm"
+min    = 35
+max    = 70
+
+[[spec]]
+name   = "thd"
+figure = "thd.thd_pct"
+max    = 3
+
+[[spec]]
+name   = "bias_trimmed"
+figure = "trim.error_pct"
+max    = 5
+
+[[spec]]
+name    = "power"
+figure  = "power.core_mw"
+stretch = true
+"""
+
+GOOD = """\
+ac ss_cold_low_wcs: gm_ms=22.3, f3db_mhz=640, rout_ohm=40.1
+thd ss_cold_low_wcs: thd_pct=1.1, gm_ms=20
+trim ss_cold_low_wcs: error_pct=2.5
+power ss_cold_low_wcs: core_mw=15.2
+ac ff_hot_low_bcs: gm_ms=16.2, f3db_mhz=700, rout_ohm=63.0
+thd ff_hot_low_bcs: thd_pct=0.8
+trim ff_hot_low_bcs: error_pct=2.6
+power ff_hot_low_bcs: core_mw=16.0
+row gm, met on the schematic: 16.2 mS (at least 15) at ff_hot_low_bcs
+Not a sign-off. Schematic of lld_core, lld_bias, lld_dac; runs in build/runs/crossings/spec
+"""
+
+
+def run(tmp_path, capsys, log_text, config_text=CONFIG):
+    config = tmp_path / "crossings.toml"
+    config.write_text(config_text)
+    log = tmp_path / "crossings.log"
+    log.write_text(log_text)
+    code = crossings.main([str(log), "--config", str(config), "--command", "make crossings",
+                           "--commit", "abc1234"])
+    return code, capsys.readouterr()
+
+
+def row(text, name):
+    return next(line for line in text.splitlines() if line.startswith(f"| {name} |"))
+
+
+def test_verdict_known_answers():
+    assert crossings.verdict(16.0, (15, None)) == ("PASS", True)
+    assert crossings.verdict(16.9, (15, None)) == ("PASS", False)
+    assert crossings.verdict(14.9, (15, None)) == ("MISS", True)
+    assert crossings.verdict(63.0, (35, 70)) == ("PASS", True)
+    assert crossings.verdict(62.0, (35, 70)) == ("PASS", False)
+    assert crossings.verdict(39.0, (35, 70)) == ("PASS", True)
+    assert crossings.verdict(34.0, (35, 70)) == ("MISS", True)
+    assert crossings.verdict(2.7, (None, 3)) == ("PASS", True)
+    assert crossings.verdict(2.6, (None, 3)) == ("PASS", False)
+    assert crossings.verdict(3.1, (None, 3)) == ("MISS", True)
+    assert crossings.verdict(18.0, None) == (None, False)
+
+
+def test_gm_margin():
+    assert crossings.gm_margin_db(15 * 10 ** (0.5 / 20), 15) == pytest.approx(0.5)
+    assert crossings.gm_margin_db(30, 15) == pytest.approx(20 * math.log10(2))
+    assert crossings.gm_margin_db(7.5, 15) == pytest.approx(-20 * math.log10(2))
+    with pytest.raises(crossings.ReportError):
+        crossings.gm_margin_db(0, 15)
+
+
+def test_table(tmp_path, capsys):
+    code, output = run(tmp_path, capsys, GOOD)
+    assert code == 0
+    text = output.out
+    assert "make crossings" in text and "abc1234" in text and "Schematic of lld_core" in text
+    cold = row(text, "ss_cold_low_wcs")
+    assert "| ss | 1.08 | -40 | wcs | wcs | 22.3 | 3.44 | 640 | 40.1 | 1.1 | 2.5 | 15.2 | PASS |" in cold
+    hot = row(text, "ff_hot_low_bcs")
+    assert "| 16.2 | 0.67 |" in hot and hot.endswith("| PASS | gm, rout |")
+    assert "| ff_hot_low_bcs | gm, rout |" in text
+    assert "row gm, met on the schematic" in text
+
+
+def test_miss_and_error_are_written(tmp_path, capsys):
+    log = GOOD.replace("gm_ms=16.2", "gm_ms=14.2").replace(
+        "thd ss_cold_low_wcs: thd_pct=1.1, gm_ms=20", "thd ss_cold_low_wcs: ngspice: Error: timestep too small")
+    code, output = run(tmp_path, capsys, log)
+    assert code == 2
+    assert row(output.out, "ff_hot_low_bcs").endswith("| MISS | gm, rout |")
+    cold = row(output.out, "ss_cold_low_wcs")
+    assert "| error |" in cold and "| ERROR |" in cold
+    assert "| ss_cold_low_wcs | thd | ngspice: Error: timestep too small |" in output.out
+
+    code, output = run(tmp_path, capsys, GOOD.replace("gm_ms=16.2", "gm_ms=14.2"))
+    assert code == 1
+
+
+def test_missing_bench_line_is_an_error(tmp_path, capsys):
+    log = "\n".join(line for line in GOOD.splitlines() if not line.startswith("trim ff_hot"))
+    code, output = run(tmp_path, capsys, log)
+    assert code == 2
+    assert "| ff_hot_low_bcs | trim | no line in the log |" in output.out
+
+
+def test_garbled_inputs_fail(tmp_path, capsys):
+    code, _ = run(tmp_path, capsys, GOOD, CONFIG.replace('min    = 15\n', ''))
+    assert code == 2
+    code, _ = run(tmp_path, capsys, GOOD, "kind = [")
+    assert code == 2
+    code, _ = run(tmp_path, capsys, GOOD.replace("Not a sign-off.", "Done."))
+    assert code == 2
+    code, _ = run(tmp_path, capsys, "")
+    assert code == 2
