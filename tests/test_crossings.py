@@ -113,7 +113,7 @@ def test_table(tmp_path, capsys):
     code, output = run(tmp_path, capsys, GOOD)
     assert code == 0
     text = output.out
-    assert "make crossings" in text and "abc1234" in text and "Schematic of lld_core" in text
+    assert "make crossings" in text and "abc1234" in text and "schematic of lld_core" in text
     cold = row(text, "ss_cold_low_wcs")
     assert "| ss | 1.08 | -40 | wcs | wcs | 22.3 | 3.44 | 640 | 40.1 | 1.1 | 2.5 | 15.2 | PASS |" in cold
     hot = row(text, "ff_hot_low_bcs")
