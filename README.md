@@ -73,7 +73,7 @@ The project adds rows of its own, with the same corners and samples.
 
 Every item not yet built or met is listed with its reason in signoff/pending,
 which CI prints. The core layout, the extracted rows, the Verilog-A model, the
-planted faults, the crossings and the supply-sequencing runs are among them.
+planted faults and the datasheet are among them.
 
 ## 3 Use
 
@@ -83,6 +83,12 @@ Two commands do all the set-up and work on a machine with the chip tools:
 |---|---|
 | `make` | netlists the xschem leaves, then runs every bench at the typical corner and prints the figures |
 | `make test` | runs the pytest tests of the measurement scripts, then `signoff run` on every configuration in signoff/, then prints signoff/pending |
+| `make crossings` | runs the ac, thd, trim and power benches once at each crossing corner of benches/crossings.toml and writes doc/runs/crossings.md |
+| `make sequencing` | powers the IP up in both supply orders over a bounded set of anode ramps at typical, slow_cold and fast_hot and writes doc/runs/sequencing.md |
+
+The last two are recorded runs outside CI. Each takes a few minutes on two
+cores and writes its table even when a row misses or a run fails, and then
+exits non-zero.
 
 CI runs `bash .ci/run`, which installs the Python packages, checks for the
 tools of the machine image and calls `make test`. `make test` took 124 s
@@ -105,4 +111,4 @@ The folders are listed below.
 | tools/ | measurement scripts: FFT THD, -3 dB point and Rout, trim search |
 | tests/ | pytest tests; tests/cases/ holds inputs that the project generates |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
-| doc/ | design review table and design notes |
+| doc/ | design review table, design notes, and the recorded runs in doc/runs/ |
