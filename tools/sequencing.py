@@ -227,10 +227,6 @@ def slowest_safe_slew(points, bound=OVERSHOOT_PCT):
     return points[-1][0], "above"
 
 
-def rating_status(value, limit):
-    return "OVER RATING" if value > limit else "within"
-
-
 def report(runs, command, commit, source):
     good = [run for run in runs if not run.error]
     failed = [run for run in runs if run.error]
