@@ -108,14 +108,14 @@ def test_netlist_check(tmp_path):
 
 def test_slew_interpolation_both_orders():
     points = [(0.33, 55.0), (0.06, 9.0), (0.1, 15.0)]
-    slew, kind = sequencing.slowest_safe_slew(points)
+    slew, kind = sequencing.fastest_safe_slew(points)
     assert kind == "crossing"
     assert slew == pytest.approx(0.06 + 0.04 / 6)
-    assert sequencing.slowest_safe_slew(list(reversed(points))) == (slew, kind)
-    assert sequencing.slowest_safe_slew([(0.1, 2.0), (0.2, 4.0)]) == (0.2, "above")
-    assert sequencing.slowest_safe_slew([(0.1, 12.0), (0.2, 24.0)]) == (0.1, "none")
+    assert sequencing.fastest_safe_slew(list(reversed(points))) == (slew, kind)
+    assert sequencing.fastest_safe_slew([(0.1, 2.0), (0.2, 4.0)]) == (0.2, "above")
+    assert sequencing.fastest_safe_slew([(0.1, 12.0), (0.2, 24.0)]) == (0.1, "none")
     with pytest.raises(sequencing.MeasureError):
-        sequencing.slowest_safe_slew([(0.1, 2.0)])
+        sequencing.fastest_safe_slew([(0.1, 2.0)])
 
 
 def run(corner, anode_first, tanode, overshoot, vds=1.0, vanode=3.3):
@@ -147,3 +147,9 @@ def test_report_keeps_failed_runs():
     assert failed
     assert "ngspice: Error: x" in text
     assert "No supply order kept the peak" in text
+
+
+def test_report_needs_the_order():
+    runs = [Run("sequencing", "typical", {"tanode": 10e-6}, run("typical", 0, 10e-6, 5.0).figures, None)]
+    with pytest.raises(sequencing.MeasureError, match="anode_first"):
+        sequencing.report(runs, "make sequencing", "abc1234", "Schematic of lld_core")

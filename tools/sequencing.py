@@ -137,7 +137,8 @@ def settled_mean(time, values, window):
     part_time, part = time[mask], values[mask]
     if len(part) < 3:
         raise MeasureError("fewer than 3 points in the settled window")
-    mean = np.trapezoid(part, part_time) / (part_time[-1] - part_time[0])
+    area = np.sum((part[1:] + part[:-1]) / 2 * np.diff(part_time))
+    mean = area / (part_time[-1] - part_time[0])
     return mean, part.max() - part.min()
 
 
@@ -198,7 +199,9 @@ def peaks_main(args):
 #-------------------------------------------------------------------------------
 
 def order_name(run):
-    return "anode first" if run.at.get("anode_first", 0) > 0.5 else "vdd first"
+    if "anode_first" not in run.at:
+        raise MeasureError(f"a run at {run.corner} has no anode_first")
+    return "anode first" if run.at["anode_first"] > 0.5 else "vdd first"
 
 
 def ramp_us(run):
@@ -207,7 +210,7 @@ def ramp_us(run):
     return run.at["tanode"] * 1e6
 
 
-def slowest_safe_slew(points, bound=OVERSHOOT_PCT):
+def fastest_safe_slew(points, bound=OVERSHOOT_PCT):
     """Fastest slew (V/us) with an overshoot within bound, from (slew, overshoot) points.
 
     Returns (slew, kind): kind is 'crossing' when interpolated, 'above' when
@@ -273,7 +276,7 @@ def report(runs, command, commit, source):
             continue
         vanode = sweep[0].figures["vanode_v"]
         points = [(run.figures["vanode_v"] / ramp_us(run), run.figures["overshoot_pct"]) for run in sweep]
-        slew, kind = slowest_safe_slew(points)
+        slew, kind = fastest_safe_slew(points)
         how = {"crossing": "interpolated", "above": "every swept ramp met it, lower limit",
                "none": "the slowest ramp missed it"}[kind]
         ramp = f"{vanode / slew:.0f}" if kind != "none" else "longer than swept"
