@@ -1,0 +1,298 @@
+#!/usr/bin/env python3
+#-------------------------------------------------------------------------------
+# loop.py   loop gain of the DAC replica loop
+#-------------------------------------------------------------------------------
+
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+CODE        = 21
+BREAK_CELL  = "lld_dac"
+BREAK_NODE  = "replica_top"
+BREAK_SIDE  = "replica_break"
+BREAK_BRANCH = "XMreplica_hv"
+START_HZ    = 10.0
+STOP_HZ     = 10e9
+PER_DECADE  = 20
+MIN_POINTS  = 50
+DC_PHASE_LIMIT_DEG = 45.0
+INJECTION_TOLERANCE = 1e-6
+
+RUNS = ("voltage", "current")
+
+FAILURES = re.compile(
+    r"^\s*(error|fatal)\b|error:|aborted|singular matrix|source stepping failed|transient op started|"
+    r"timestep too small|iteration limit|no such vector|not available or has zero length|"
+    r"undefined parameter|unable to open|could not find|not a valid|no such command|unknown subckt|"
+    r"too (few|many) parameters|no such device|no such parameter",
+    re.IGNORECASE)
+
+
+class MeasureError(Exception):
+    pass
+
+
+#-------------------------------------------------------------------------------
+# Loop arithmetic
+#-------------------------------------------------------------------------------
+
+def tian(v_voltage, i_voltage, v_current, i_current):
+    """Loop gain T from the two injections at one break, negative feedback positive.
+
+    v is the voltage of the node on the current-injection side of the series
+    source, i the current through the source from that node to the other side.
+    The first pair comes from the run with the series voltage at 1, the second
+    from the run with the shunt current at 1.
+    """
+    v_voltage, i_voltage, v_current, i_current = (
+        np.asarray(x, dtype=complex) for x in (v_voltage, i_voltage, v_current, i_current))
+    return -1.0 / (1.0 - 1.0 / (2.0 * (i_voltage * v_current - v_voltage * i_current) + v_voltage + i_current))
+
+
+def unity_crossings(freqs, gain):
+    """(frequency, phase in degrees) where |gain| crosses 1, phase unwrapped from the first point."""
+    freqs = np.asarray(freqs, dtype=float)
+    gain = np.asarray(gain, dtype=complex)
+    magnitude = np.log10(np.abs(gain))
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+    crossings = []
+    for index in range(len(freqs) - 1):
+        low, high = magnitude[index], magnitude[index + 1]
+        if (low >= 0.0) == (high >= 0.0):
+            continue
+        share = low / (low - high)
+        log_freq = math.log10(freqs[index]) + share * (math.log10(freqs[index + 1]) - math.log10(freqs[index]))
+        crossings.append((10.0 ** log_freq, phase[index] + share * (phase[index + 1] - phase[index])))
+    return crossings
+
+
+def loop_figures(freqs, gain):
+    """Phase margin, unity-gain frequency and DC gain of a loop gain sampled over freqs.
+
+    The margin is the lowest over every unity crossing, and the unity-gain
+    frequency is that of the crossing that sets it.
+    """
+    freqs = np.asarray(freqs, dtype=float)
+    gain = np.asarray(gain, dtype=complex)
+    if len(freqs) < MIN_POINTS or len(gain) != len(freqs):
+        raise MeasureError(f"{len(gain)} points of loop gain over {len(freqs)} frequencies, "
+                           f"at least {MIN_POINTS} needed")
+    if not (np.all(np.isfinite(freqs)) and np.all(np.isfinite(gain))):
+        raise MeasureError("the loop gain holds a value that is not finite")
+    if np.any(np.diff(freqs) <= 0) or freqs[0] <= 0:
+        raise MeasureError("the frequencies do not rise")
+
+    dc_phase = math.degrees(np.angle(gain[0]))
+    if abs(dc_phase) > DC_PHASE_LIMIT_DEG:
+        raise MeasureError(f"the loop gain has {dc_phase:.1f} deg at {freqs[0]:g} Hz, so the loop is not "
+                           "negative feedback there")
+    if abs(gain[0]) <= 1.0:
+        raise MeasureError(f"the loop gain is {abs(gain[0]):.3g} at {freqs[0]:g} Hz and never crosses unity")
+    if abs(gain[-1]) >= 1.0:
+        raise MeasureError(f"the loop gain is still {abs(gain[-1]):.3g} at {freqs[-1]:g} Hz")
+
+    crossings = unity_crossings(freqs, gain)
+    if not crossings:
+        raise MeasureError("the loop gain never crosses unity")
+    ugf, phase = min(crossings, key=lambda crossing: 180.0 + crossing[1])
+    return {"phase_margin_deg": 180.0 + phase,
+            "ugf_mhz":          ugf / 1e6,
+            "dc_gain_db":       20.0 * math.log10(abs(gain[0]))}
+
+
+#-------------------------------------------------------------------------------
+# Netlist with the break
+#-------------------------------------------------------------------------------
+
+def insert_break(text):
+    """The netlist with a 0 V source and a current source at the replica drain."""
+    lines = text.splitlines()
+    starts = [index for index, line in enumerate(lines)
+              if re.match(rf"^\s*\.subckt\s+{BREAK_CELL}\s", line, re.IGNORECASE)]
+    if len(starts) != 1:
+        raise MeasureError(f"the netlist holds {len(starts)} definitions of {BREAK_CELL}, not one")
+    end = next((index for index in range(starts[0] + 1, len(lines))
+                if re.match(r"^\s*\.ends\b", lines[index], re.IGNORECASE)), None)
+    if end is None:
+        raise MeasureError(f"{BREAK_CELL} has no .ends")
+
+    branches = [index for index in range(starts[0] + 1, end)
+                if lines[index].split()[:1] and lines[index].split()[0].lower() == BREAK_BRANCH.lower()]
+    if len(branches) != 1:
+        raise MeasureError(f"{BREAK_CELL} holds {len(branches)} instances {BREAK_BRANCH}, not one")
+    index = branches[0]
+    if index + 1 < len(lines) and lines[index + 1].lstrip().startswith("+"):
+        raise MeasureError(f"{BREAK_BRANCH} runs on over more than one line")
+    fields = lines[index].split()
+    if len(fields) < 5 or fields[1] != BREAK_NODE:
+        raise MeasureError(f"{BREAK_BRANCH} has no drain on {BREAK_NODE}")
+
+    fields[1] = BREAK_SIDE
+    lines[index] = " ".join(fields)
+    lines[index + 1:index + 1] = [
+        f"Vloop {BREAK_NODE} {BREAK_SIDE} dc 0 ac 1",
+        f"Iloop 0 {BREAK_NODE} dc 0 ac 0",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+#-------------------------------------------------------------------------------
+# Deck and ngspice output
+#-------------------------------------------------------------------------------
+
+def deck(header, netlist, models, vdd, vanode):
+    node = f"xdac.{BREAK_NODE}"
+    side = f"xdac.{BREAK_SIDE}"
+    source = "v.xdac.vloop"
+    sweep = f"ac dec {PER_DECADE} {START_HZ:g} {STOP_HZ:g}"
+    return "\n".join([
+        f".include {header}",
+        f".include {netlist}",
+        f".include {models}",
+        "",
+        "xbias   vdd 0 iref vbn vbd lld_bias",
+        "xdac    vdd 0 isink vbd code4 code3 code2 code1 code0 lld_dac",
+        "xref    vdd iref reference",
+        f"xsupply vdd 0 supply value={vdd}",
+        *[f"xcode{bit}  code{bit} 0 code_pin level={vdd if CODE >> bit & 1 else 0}" for bit in range(4, -1, -1)],
+        "",
+        "* The core's output loads stand in for the core, so the VCSEL load holds",
+        "* isink where the IP holds it.",
+        f"xload   outp outn isink 0 vcsel_load vanode={vanode} ramp=0",
+        "routp   vdd outp 25.5",
+        "routn   vdd outn 25.5",
+        "cvbd    vbd 0 40f",
+        "cisink  isink 0 80f",
+        "",
+        ".nodeset v(xload.anode)=3.3 v(xload.cathode)=1.4 v(isink)=1.4",
+        "",
+        ".control",
+        "set numdgt=10",
+        "option noopiter",
+        sweep,
+        f"wrdata voltage.data v({node}) v({side}) i({source})",
+        f"alter @{source}[acmag]=0",
+        "alter @i.xdac.iloop[acmag]=1",
+        sweep,
+        f"wrdata current.data v({node}) v({side}) i({source})",
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+def read_run(text, name):
+    """Frequencies, node voltage, far-side voltage and source current of one run."""
+    rows = []
+    for number, line in enumerate(text.splitlines(), 1):
+        if not line.strip():
+            continue
+        try:
+            values = [float(field) for field in line.split()]
+        except ValueError:
+            raise MeasureError(f"{name}: unparsed line {number}") from None
+        if len(values) != 9:
+            raise MeasureError(f"{name}: line {number} holds {len(values)} numbers, not 9")
+        if not (values[0] == values[3] == values[6]):
+            raise MeasureError(f"{name}: line {number} mixes frequencies")
+        rows.append(values)
+    if len(rows) < MIN_POINTS:
+        raise MeasureError(f"{name}: {len(rows)} points, at least {MIN_POINTS} needed")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{name}: a value is not finite")
+    to_complex = lambda column: data[:, column] + 1j * data[:, column + 1]
+    return data[:, 0], to_complex(1), to_complex(4), to_complex(7)
+
+
+def loop_gain(voltage_text, current_text):
+    """Frequencies and loop gain from the two runs, each checked for its own injection."""
+    freqs, v_voltage, far_voltage, i_voltage = read_run(voltage_text, "voltage run")
+    current_freqs, v_current, far_current, i_current = read_run(current_text, "current run")
+    if len(freqs) != len(current_freqs) or not np.allclose(freqs, current_freqs, rtol=1e-9, atol=0):
+        raise MeasureError("the two runs have different frequencies")
+    if np.max(np.abs(v_voltage - far_voltage - 1.0)) > INJECTION_TOLERANCE:
+        raise MeasureError("the voltage run does not hold 1 V across the break")
+    if np.max(np.abs(v_current - far_current)) > INJECTION_TOLERANCE:
+        raise MeasureError("the current run holds a voltage across the break")
+    return freqs, tian(v_voltage, i_voltage, v_current, i_current)
+
+
+#-------------------------------------------------------------------------------
+# Session
+#-------------------------------------------------------------------------------
+
+def measure(environment):
+    def needed(name):
+        value = environment.get(name, "").strip()
+        if not value:
+            raise MeasureError(f"{name} is not set")
+        return value
+
+    def number(name):
+        try:
+            return float(needed(name))
+        except ValueError:
+            raise MeasureError(f"{name} is not a number") from None
+
+    folder = Path(needed("SIGNOFF_DIR")).resolve()
+    if not folder.is_dir():
+        raise MeasureError(f"{folder}: no such folder")
+    sources = [Path(needed("SIGNOFF_HEADER")), Path(needed("SIGNOFF_NETLIST")), Path("benches/models.spice")]
+    for path in sources:
+        if not path.is_file():
+            raise MeasureError(f"{path}: no such file")
+    header, netlist, models = (path.resolve() for path in sources)
+
+    broken = folder / "cells_loop.spice"
+    broken.write_text(insert_break(netlist.read_text()))
+    for name in RUNS:
+        (folder / f"{name}.data").unlink(missing_ok=True)
+
+    path = folder / "loop.sp"
+    title = " ".join(f"{name}={environment.get('SIGNOFF_' + name.upper(), '')}"
+                     for name in ("corner", "process", "seed"))
+    path.write_text(f"* loop gain of the DAC replica loop {title}\n"
+                    + deck(header, broken, models, number("SIGNOFF_VDD"), number("SIGNOFF_VANODE")))
+
+    log = folder / "loop.log"
+    messages = folder / "loop.err"
+    with open(log, "w") as output, open(messages, "w") as errors:
+        try:
+            done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=output, stderr=errors)
+        except OSError as error:
+            raise MeasureError(f"ngspice: {error}") from None
+    if done.returncode != 0:
+        raise MeasureError(f"ngspice exited with {done.returncode}, see {log}")
+    for line in (log.read_text() + "\n" + messages.read_text()).splitlines():
+        if FAILURES.search(line):
+            raise MeasureError(f"ngspice: {line.strip()} (see {log})")
+
+    texts = []
+    for name in RUNS:
+        data = folder / f"{name}.data"
+        if not data.is_file():
+            raise MeasureError(f"{data}: no such file")
+        texts.append(data.read_text())
+    return loop_figures(*loop_gain(*texts))
+
+
+def main():
+    try:
+        figures = measure(os.environ)
+    except MeasureError as error:
+        print(f"loop.py: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
