@@ -25,6 +25,7 @@ DC_PHASE_LIMIT_DEG = 45.0
 INJECTION_TOLERANCE = 1e-6
 
 RUNS = ("voltage", "current")
+VECTORS = (f"v(xdac.{BREAK_NODE})", f"v(xdac.{BREAK_SIDE})", "i(v.xdac.vloop)")
 
 FAILURES = re.compile(
     r"^\s*(error|fatal)\b|error:|aborted|singular matrix|source stepping failed|transient op started|"
@@ -147,10 +148,8 @@ def insert_break(text):
 #-------------------------------------------------------------------------------
 
 def deck(header, netlist, models, vdd, vanode):
-    node = f"xdac.{BREAK_NODE}"
-    side = f"xdac.{BREAK_SIDE}"
-    source = "v.xdac.vloop"
     sweep = f"ac dec {PER_DECADE} {START_HZ:g} {STOP_HZ:g}"
+    vectors = " ".join(VECTORS)
     return "\n".join([
         f".include {header}",
         f".include {netlist}",
@@ -174,30 +173,37 @@ def deck(header, netlist, models, vdd, vanode):
         "",
         ".control",
         "set numdgt=10",
+        "set wr_vecnames",
         "option noopiter",
         sweep,
-        f"wrdata voltage.data v({node}) v({side}) i({source})",
-        f"alter @{source}[acmag]=0",
+        f"wrdata voltage.data {vectors}",
+        "alter @v.xdac.vloop[acmag]=0",
         "alter @i.xdac.iloop[acmag]=1",
         sweep,
-        f"wrdata current.data v({node}) v({side}) i({source})",
+        f"wrdata current.data {vectors}",
         ".endc",
         ".end",
     ]) + "\n"
 
 
-def read_run(text, name):
-    """Frequencies, node voltage, far-side voltage and source current of one run."""
+def read_run(text, name, vectors=VECTORS):
+    """Frequencies, node voltage, far-side voltage and source current of one run.
+
+    The text is wrdata output with vector names, each complex vector after its
+    own frequency column.
+    """
+    lines = [line for line in text.splitlines() if line.strip()]
+    expected = [column for vector in vectors for column in ("frequency", vector, vector)]
+    if not lines or lines[0].split() != expected:
+        raise MeasureError(f"{name}: the columns are not {' '.join(expected)}")
     rows = []
-    for number, line in enumerate(text.splitlines(), 1):
-        if not line.strip():
-            continue
+    for number, line in enumerate(lines[1:], 2):
         try:
             values = [float(field) for field in line.split()]
         except ValueError:
             raise MeasureError(f"{name}: unparsed line {number}") from None
-        if len(values) != 9:
-            raise MeasureError(f"{name}: line {number} holds {len(values)} numbers, not 9")
+        if len(values) != len(expected):
+            raise MeasureError(f"{name}: line {number} holds {len(values)} numbers, not {len(expected)}")
         if not (values[0] == values[3] == values[6]):
             raise MeasureError(f"{name}: line {number} mixes frequencies")
         rows.append(values)
