@@ -9,16 +9,18 @@ from trim import MeasureError, Point
 
 POINTS = [Point(27.0, 1.2, 3.3, 21), Point(-40.0, 1.08, 3.0, 5), Point(85.0, 1.32, 3.6, 31)]
 CURRENTS = [6.06e-3, 2.97e-3, 8.0e-3]
+DRAINS = [0.45, 0.55, 0.34]
 
 
-def log_text(points, currents):
+def log_text(points, currents, drains=DRAINS):
     """stdout of ngspice as the sweep deck prints it."""
     lines = ["Circuit: * trim sweep", ""]
-    for index, (point, current) in enumerate(zip(points, currents)):
+    for index, (point, current, drain) in enumerate(zip(points, currents, drains)):
         tag = f"{index:03d}"
         lines += [f"Doing analysis at TEMP = {point.temp:.6f} and TNOM = 27.000000", "",
                   "No. of Data Rows : 1",
                   f"ijunc_{tag} = {current:.10e}",
+                  f"replica_{tag} = {drain:.10e}",
                   f"supply_{tag} = {point.vdd:.10e}",
                   f"rail_{tag} = {point.vanode:.10e}"]
         lines += [f"bit{bit}_{tag} = {point.vdd if point.code >> bit & 1 else 0:.10e}" for bit in range(4, -1, -1)]
@@ -69,6 +71,16 @@ def test_code_sweep_with_negative_step():
     assert found["lsb_ma"] == pytest.approx(0.19, rel=1e-6)
 
 
+@pytest.mark.parametrize("voltages", [[0.45, 0.066, 0.34], [0.066, 0.34, 0.45]])
+def test_replica_vds_lowest(voltages):
+    assert trim.worst_replica_vds_mv(voltages) == pytest.approx(66.0, rel=1e-9)
+
+
+def test_replica_vds_needs_a_value():
+    with pytest.raises(MeasureError):
+        trim.worst_replica_vds_mv([])
+
+
 def test_code_sweep_needs_every_code():
     with pytest.raises(MeasureError):
         trim.code_sweep_figures({code: 1e-3 for code in range(31)})
@@ -85,6 +97,7 @@ def test_code_pins_follow_bits():
         assert f"alter v.xcode{bit}.vcode dc={level}\n" in deck
     assert "alter v.xsupply.vsupply dc=1.08" in deck
     assert "alter v.xload.vrail dc=3.0" in deck
+    assert "let replica_000 = v(xdut.xdac.replica_top) - v(xdut.xdac.replica_hv)" in deck
 
 
 #-------------------------------------------------------------------------------
@@ -92,13 +105,15 @@ def test_code_pins_follow_bits():
 #-------------------------------------------------------------------------------
 
 def test_parse_log():
-    assert trim.parse_log(log_text(POINTS, CURRENTS), "", POINTS) == CURRENTS
+    assert trim.parse_log(log_text(POINTS, CURRENTS), "", POINTS) == (CURRENTS, DRAINS)
 
 
 @pytest.mark.parametrize("old, new", [("ijunc_001 = 2.97", "ijunc_001 = 2.9x7"),
                                       ("ijunc_001 = 2.9700000000e-03", "ijunc_001 = nan"),
                                       ("ijunc_001 = 2.9700000000e-03", "ijunc_01 = 2.9700000000e-03"),
                                       ("ijunc_001 = 2.9700000000e-03\n", ""),
+                                      ("replica_002 = 3.4000000000e-01\n", ""),
+                                      ("replica_002 = 3.4000000000e-01", "replica_002 = 3.4.0"),
                                       ("supply_001 = 1.0800000000e+00", "supply_001 = 1.2000000000e+00"),
                                       ("bit0_001 = 1.0800000000e+00", "bit0_001 = 0.0000000000e+00"),
                                       ("TEMP = -40.000000", "TEMP = 27.000000"),
@@ -127,7 +142,7 @@ def test_ngspice_failure_fails(message):
 
 def test_gmin_stepping_that_converges_passes():
     messages = "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n"
-    assert trim.parse_log(log_text(POINTS, CURRENTS), messages, POINTS) == CURRENTS
+    assert trim.parse_log(log_text(POINTS, CURRENTS), messages, POINTS) == (CURRENTS, DRAINS)
 
 
 #-------------------------------------------------------------------------------

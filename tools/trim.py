@@ -22,6 +22,8 @@ SWEEP_TEMPS   = (-40.0, 27.0, 85.0)
 SWEEP_VDDS    = (1.08, 1.2, 1.32)
 SWEEP_VANODES = (3.0, 3.3, 3.6)
 PROBE         = "i(v.xload.xlaser.vjunction)"
+REPLICA_DRAIN = "v(xdut.xdac.replica_top)"
+REPLICA_SOURCE = "v(xdut.xdac.replica_hv)"
 
 # One session sweeps every temperature with 'option temp', because ngspice 45
 # applies it to the PSP and r3_cmc devices and keeps the mismatch draw. Ops
@@ -82,6 +84,13 @@ def code_sweep_figures(currents):
     }
 
 
+def worst_replica_vds_mv(voltages):
+    """Lowest drain-source voltage of the replica hv device, in mV."""
+    if not voltages:
+        raise MeasureError("no replica drain-source voltage")
+    return min(voltages) * 1e3
+
+
 def sweep_points(code):
     return [Point(temp, vdd, vanode, code)
             for temp, vdd, vanode in itertools.product(SWEEP_TEMPS, SWEEP_VDDS, SWEEP_VANODES)]
@@ -129,10 +138,11 @@ def control(points):
                   for bit in range(4, -1, -1)]
         lines += ["op",
                   f"let ijunc_{tag} = {PROBE}",
+                  f"let replica_{tag} = {REPLICA_DRAIN} - {REPLICA_SOURCE}",
                   f"let supply_{tag} = v(vdd)",
                   f"let rail_{tag} = v(xload.rail)",
                   *[f"let bit{bit}_{tag} = v(xcode{bit}.s)" for bit in range(4, -1, -1)],
-                  f"print ijunc_{tag} supply_{tag} rail_{tag} " + " ".join(f"bit{bit}_{tag}" for bit in range(4, -1, -1)),
+                  f"print ijunc_{tag} replica_{tag} supply_{tag} rail_{tag} " + " ".join(f"bit{bit}_{tag}" for bit in range(4, -1, -1)),
                   "destroy all"]
     return "\n".join(lines + [".endc"])
 
@@ -142,7 +152,7 @@ def control(points):
 #-------------------------------------------------------------------------------
 
 def parse_log(text, messages, points):
-    """Junction currents of points, in order, from ngspice's stdout and stderr.
+    """Junction currents and replica hv drain-source voltages of points, in order.
 
     Every op must converge at its own temperature, supply, rail and code, and
     print each value exactly once, or the whole run is refused.
@@ -176,9 +186,9 @@ def parse_log(text, messages, points):
             raise MeasureError(f"ngspice: bad or repeated value {line.strip()!r}")
         values[key] = number
 
-    currents = []
+    currents, drains = [], []
     for index, point in enumerate(points):
-        expected = {"ijunc": None, "supply": point.vdd, "rail": point.vanode}
+        expected = {"ijunc": None, "replica": None, "supply": point.vdd, "rail": point.vanode}
         expected |= {f"bit{bit}": point.vdd if point.code >> bit & 1 else 0.0 for bit in range(5)}
         for name, level in expected.items():
             if (name, index) not in values:
@@ -186,9 +196,10 @@ def parse_log(text, messages, points):
             if level is not None and abs(values.pop((name, index)) - level) > 1e-6:
                 raise MeasureError(f"{name}_{index:03d} is not {level} V")
         currents.append(values.pop(("ijunc", index)))
+        drains.append(values.pop(("replica", index)))
     if values:
         raise MeasureError(f"ngspice printed values that no op asked for: {sorted(values)[:3]}")
-    return currents
+    return currents, drains
 
 
 #-------------------------------------------------------------------------------
@@ -246,14 +257,14 @@ class Bench:
 
 def trim(bench):
     search = [Point(TRIM_TEMP, TRIM_VDD, TRIM_VANODE, code) for code in CODES]
-    found = dict(zip(CODES, bench.run("search", search)))
+    found = dict(zip(CODES, bench.run("search", search)[0]))
     code = nearest_code(found)
 
     trimmed = sweep_points(code)
     untrimmed = sweep_points(NOMINAL_CODE)
     temp, vdd, vanode = bench.corner
     codes = [Point(temp, vdd, vanode, each) for each in CODES]
-    currents = bench.run("sweep", trimmed + untrimmed + codes)
+    currents, drains = bench.run("sweep", trimmed + untrimmed + codes)
 
     # same draw in both sessions
     repeat = currents[trimmed.index(Point(TRIM_TEMP, TRIM_VDD, TRIM_VANODE, code))]
@@ -264,6 +275,7 @@ def trim(bench):
                "error_pct": worst_error_pct(currents[:len(trimmed)]),
                "untrimmed_error_pct": worst_error_pct(currents[len(trimmed):len(trimmed) + len(untrimmed)])}
     figures |= code_sweep_figures(dict(zip(CODES, currents[-len(codes):])))
+    figures["replica_vds_mv"] = worst_replica_vds_mv(drains)
     return figures
 
 

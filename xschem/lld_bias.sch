@@ -19,20 +19,20 @@ T {reference} 0 -520 0 0 0.5 0.5 {}
 L 4 0 -485 700 -485 {}
 C {sg13g2_pr/rppd.sym} 60 -400 0 0 {name=Rshift
 w=1e-6
-l=9e-6
+l=6e-6
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
-value=2396
+value=1597
 }
 N 60 -430 60 -450 {lab=iref}
 C {lab_pin.sym} 60 -450 0 1 {name=l6 sig_type=std_logic lab=iref}
 N 60 -370 60 -350 {lab=vbn}
 C {lab_pin.sym} 60 -350 0 1 {name=l7 sig_type=std_logic lab=vbn}
-T {2.4 kohm, holds the unit drain
-near 0.3 V, mid tail range} 120 -430 0 0 0.25 0.25 {}
+T {1.6 kohm, leaves the cascode 0.13 V
+at ff and the unit drain 0.23 V} 120 -430 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 60 -220 0 0 {name=Mreference_cascode
 l=4u
 w=160u

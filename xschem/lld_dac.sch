@@ -192,22 +192,24 @@ C {lab_pin.sym} 1620 -760 0 0 {name=l44 sig_type=std_logic lab=vdd}
 N 1680 -760 1760 -760 {lab=vss}
 C {lab_pin.sym} 1760 -760 0 1 {name=l45 sig_type=std_logic lab=vss}
 T {leg switch density, always on} 1800 -790 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 2360 -1300 0 0 {name=Rchain_top
-w=1e-6
-l=0.000128
-model=rppd
-body=vss
-spiceprefix=X
-b=0
+C {sg13g2_pr/sg13_lv_pmos.sym} 2340 -1300 0 0 {name=Mlevel_shift
+l=1u
+w=20u
+ng=4
 m=1
-value=33152
+model=sg13_lv_pmos
+spiceprefix=X
 }
 N 2360 -1330 2360 -1350 {lab=replica_top}
 C {lab_pin.sym} 2360 -1350 0 1 {name=l46 sig_type=std_logic lab=replica_top}
 N 2360 -1270 2360 -1250 {lab=cascode_gate}
 C {lab_pin.sym} 2360 -1250 0 1 {name=l47 sig_type=std_logic lab=cascode_gate}
-T {33 kohm, replica_top 0.2 V
-above the cascode gate} 2420 -1330 0 0 0.25 0.25 {}
+N 2320 -1300 2300 -1300 {lab=level_hv}
+C {lab_pin.sym} 2300 -1300 0 0 {name=l264 sig_type=std_logic lab=level_hv}
+N 2360 -1300 2440 -1300 {lab=vdd}
+C {lab_pin.sym} 2440 -1300 0 1 {name=l265 sig_type=std_logic lab=vdd}
+T {one VSG above level_hv, so the
+replica hv device keeps 0.3 V at ff} 2480 -1330 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 2360 -1120 0 0 {name=Rchain_bottom
 w=1e-6
 l=2.76e-05
@@ -224,6 +226,40 @@ N 2360 -1090 2360 -1070 {lab=mirror_gate}
 C {lab_pin.sym} 2360 -1070 0 1 {name=l49 sig_type=std_logic lab=mirror_gate}
 T {7.2 kohm, sets the mirror
 drains near 0.13 V} 2420 -1150 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2340 -940 0 0 {name=Mlevel_hv
+l=0.45u
+w=4.84u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+N 2360 -970 2360 -990 {lab=vdd}
+C {lab_pin.sym} 2360 -990 0 1 {name=l266 sig_type=std_logic lab=vdd}
+N 2360 -910 2360 -890 {lab=level_hv}
+C {lab_pin.sym} 2360 -890 0 1 {name=l267 sig_type=std_logic lab=level_hv}
+N 2320 -940 2300 -940 {lab=vdd}
+C {lab_pin.sym} 2300 -940 0 0 {name=l268 sig_type=std_logic lab=vdd}
+N 2360 -940 2440 -940 {lab=vss}
+C {lab_pin.sym} 2440 -940 0 1 {name=l269 sig_type=std_logic lab=vss}
+T {gate at vdd like the legs, its
+source follows the leg hv sources} 2480 -970 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 2360 -760 0 0 {name=Rlevel
+w=1e-6
+l=0.000128
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+value=33152
+}
+N 2360 -790 2360 -810 {lab=level_hv}
+C {lab_pin.sym} 2360 -810 0 1 {name=l270 sig_type=std_logic lab=level_hv}
+N 2360 -730 2360 -710 {lab=vss}
+C {lab_pin.sym} 2360 -710 0 1 {name=l271 sig_type=std_logic lab=vss}
+T {33 kohm, 7 to 18 uA, near
+twice the leg density} 2420 -790 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3060 -1300 0 0 {name=Msink_cascode
 l=1u
 w=3u
