@@ -4,7 +4,7 @@
 CELLS    := lld_core lld_bias lld_dac
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
 CONFIGS  := $(wildcard signoff/*.toml)
-BENCHES  := ac thd trim power function offset
+BENCHES  := ac thd trim loop power function offset
 PYTHON   ?= python3
 XSCHEM   := xschem -n -s -q -x --rcfile xschem/xschemrc
 

@@ -58,6 +58,7 @@ corner.
 | function_typical, function | function.gm_ms | >= 15 mS | 23.8 | 19.7 (fast_hot) | schematic |
 | modulation_index (reported) | thd.mod_index | none | 0.233 | | schematic |
 | offset (reported) | offset.offset_mv | none | -6.0 to 0.03 | | schematic |
+| dac_loop | loop.phase_margin_deg | >= 45 deg | 97.5 | 94.0 (slow_cold) | schematic, signoff sim |
 | model_gm | model.gm_error_db | <= 0.5 dB | open | | model not written |
 | model_im3 (stretch) | model.im3_dbc | <= -40 dBc | open | | model not written |
 
@@ -70,6 +71,13 @@ The project adds rows of its own, with the same corners and samples.
 | dac_step_min | trim.step_min_ma | >= 0.12 mA | 0.186 | 0.185 (slow_cold) | schematic |
 | dac_step_max | trim.step_max_ma | <= 0.27 mA | 0.199 | 0.201 (fast_hot) | schematic |
 | power_settled | power.probe_avg_ua | <= 10 uA | 0.06 | | schematic |
+| replica_vds (reported) | trim.replica_vds_mv | none | 405 | 338 (fast_hot, sample) | schematic, signoff sim |
+
+The dac_loop and replica_vds rows come from `signoff sim` runs of the loop
+and trim benches, with slow_hot_low included, after the DAC replica was
+referenced to a replica of the hv source (see the note on the replica in
+triode). The other rows predate that change, and the next `signoff run`
+replaces them.
 
 Every item not yet built or met is listed with its reason in signoff/pending,
 which CI prints. The core layout, the extracted rows, the Verilog-A model, the
@@ -102,7 +110,7 @@ The folders are listed below.
 | xschem/ | leaf schematics and symbols, project xschemrc |
 | spice/ | hand-written top level |
 | benches/ | ngspice decks, the bench models of the VCSEL, bias tees and sources, the harness |
-| tools/ | measurement scripts: FFT THD, -3 dB point and Rout, trim search |
+| tools/ | measurement scripts: FFT THD, -3 dB point and Rout, trim search, loop gain |
 | tests/ | pytest tests; tests/cases/ holds inputs that the project generates |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | doc/ | design review table and design notes |
