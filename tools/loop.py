@@ -12,16 +12,16 @@ from pathlib import Path
 
 import numpy as np
 
-CODE        = 21
-BREAK_CELL  = "lld_dac"
-BREAK_NODE  = "replica_top"
-BREAK_SIDE  = "replica_break"
-BREAK_BRANCH = "XMreplica_hv"
-START_HZ    = 10.0
-STOP_HZ     = 10e9
-PER_DECADE  = 20
-MIN_POINTS  = 50
-DC_PHASE_LIMIT_DEG = 45.0
+CODE                = 21
+BREAK_CELL          = "lld_dac"
+BREAK_NODE          = "replica_top"
+BREAK_SIDE          = "replica_break"
+BREAK_BRANCH        = "XMreplica_hv"
+START_HZ            = 10.0
+STOP_HZ             = 10e9
+PER_DECADE          = 20
+MIN_POINTS          = 50
+DC_PHASE_LIMIT_DEG  = 45.0
 INJECTION_TOLERANCE = 1e-6
 
 RUNS = ("voltage", "current")
