@@ -27,3 +27,8 @@ crossing, because the chain now feeds cascode_gate from the low resistance of
 the level-shift PMOS. The first loop, with the 33 kohm top resistor, gave
 90.1 deg at 3.75 MHz and 22.9 dB at typical, and 83.7 deg at slow_cold, from
 the same bench.
+
+The code changes which mirror gates carry a channel, so codes 0 and 31 were
+also run once, at slow_cold and fast_hot, with the code constant of a copy of
+the script changed. The lowest margin was 88.9 deg at 6.65 MHz (code 0,
+slow_cold), and code 31 gave 95.1 and 103.0 deg.
