@@ -9,7 +9,8 @@ The plan was reviewed twice against the specification by reviewers with no
 part in it, by hand calculation on the kit's models and corners. Each finding
 below was a concrete failing case. The table gives the case, its severity, the
 fix taken or the reason for none, and the bench or run that covers it. Rows
-R1 to R10 come from the first review and S1 to S3 from the second.
+R1 to R10 come from the first review, S1 to S3 from the second, and the T
+rows from the review of the first circuit.
 
 .. list-table::
    :header-rows: 1
@@ -112,3 +113,21 @@ R1 to R10 come from the first review and S1 to S3 from the second.
        anode ramp ends, and the power bench prints the mean coupling-probe
        current.
      - power row and power_settled row at typical
+   * - T1
+     - The replica leg, the chain and mirror_gate close a loop with a DC gain
+       near 15, and no row showed its stability.
+     - blocks the stability rule
+     - The loop bench breaks the loop at the replica hv drain with a 0 V
+       source and a shunt current source and combines the two AC runs by
+       Tian's method. The margin is 94 deg or more at every corner.
+     - loop bench, dac_loop row; pytest of the arithmetic on known loops
+   * - T7
+     - At fast_hot replica_top sat at 0.63 V while the replica hv source
+       followed vdd to 0.6 V, so the replica hv device had 66 mV and was in
+       triode. The lld_bias reference cascode had 85 mV.
+     - erodes bias_trimmed margin
+     - A PMOS from replica_top to cascode_gate, its gate on a one-finger
+       replica of the hv source, holds replica_top one VSG above it (342 mV
+       or more across the replica hv device). Rshift of 1.6 kohm gives the
+       reference cascode 128 mV.
+     - trim bench, replica_vds row, bias_trimmed and bias_untrimmed rows
