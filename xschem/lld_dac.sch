@@ -258,8 +258,8 @@ N 2360 -790 2360 -810 {lab=level_hv}
 C {lab_pin.sym} 2360 -810 0 1 {name=l270 sig_type=std_logic lab=level_hv}
 N 2360 -730 2360 -710 {lab=vss}
 C {lab_pin.sym} 2360 -710 0 1 {name=l271 sig_type=std_logic lab=vss}
-T {33 kohm, 7 to 18 uA, near
-twice the leg density} 2420 -790 0 0 0.25 0.25 {}
+T {33 kohm, 7 to 18 uA,
+1 to 3 times the leg density} 2420 -790 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3060 -1300 0 0 {name=Msink_cascode
 l=1u
 w=3u
