@@ -140,6 +140,27 @@ def test_ngspice_failure_fails(message):
         trim.parse_log(log_text(POINTS, CURRENTS), message, POINTS)
 
 
+RECOVERED = ("Note: Starting dynamic gmin stepping\n"
+             "Warning: singular matrix:  check node xdut.xdac.bit4_hv\n\n"
+             "Note: Dynamic gmin stepping completed\n")
+
+
+def test_singular_step_of_completed_gmin_stepping_passes():
+    assert trim.parse_log(log_text(POINTS, CURRENTS), RECOVERED, POINTS) == (CURRENTS, DRAINS)
+
+
+@pytest.mark.parametrize("messages", [
+    RECOVERED.replace("Note: Dynamic gmin stepping completed\n", ""),
+    RECOVERED.replace("Note: Dynamic gmin stepping completed", "Warning: Dynamic gmin stepping failed"),
+    "Warning: singular matrix:  check node xdut.xdac.bit4_hv\n" + RECOVERED,
+    RECOVERED + "Warning: singular matrix:  check node xdut.xdac.bit3_hv\n",
+    RECOVERED.replace("Warning: singular", "Error: singular"),
+])
+def test_singular_outside_completed_gmin_stepping_fails(messages):
+    with pytest.raises(MeasureError, match="singular"):
+        trim.parse_log(log_text(POINTS, CURRENTS), messages, POINTS)
+
+
 def test_gmin_stepping_that_converges_passes():
     messages = "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n"
     assert trim.parse_log(log_text(POINTS, CURRENTS), messages, POINTS) == (CURRENTS, DRAINS)

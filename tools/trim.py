@@ -40,6 +40,9 @@ FAILURES = re.compile(
     r"undefined parameter|unable to open|could not find|not a valid|no such command|unknown subckt|"
     r"too (few|many) parameters",
     re.IGNORECASE)
+GMIN_START = re.compile(r"starting dynamic gmin stepping", re.IGNORECASE)
+GMIN_DONE = re.compile(r"dynamic gmin stepping completed", re.IGNORECASE)
+SINGULAR = re.compile(r"^\s*warning: singular matrix:\s+check node \S+\s*$", re.IGNORECASE)
 VALUE = re.compile(r"^\s*([a-z][a-z0-9]*)_(\d{3})\s*=\s*(\S+)\s*$")
 LOOKS_LIKE_VALUE = re.compile(r"^\s*[a-z][a-z0-9]*_\d+\s*=")
 TEMPERATURE = re.compile(r"^Doing analysis at TEMP = (-?\d+\.\d+) and TNOM")
@@ -151,13 +154,34 @@ def control(points):
 # ngspice log
 #-------------------------------------------------------------------------------
 
+def recovered_messages(messages):
+    """Lines of stderr, less singular-matrix warnings of a gmin stepping that completed.
+
+    Dynamic gmin stepping retries a step that meets a singular matrix, and an
+    op whose stepping completes has converged. Warnings of a stepping that
+    never completes stay in, so they still fail the run.
+    """
+    kept, held, stepping = [], [], False
+    for line in messages.splitlines():
+        if GMIN_START.search(line):
+            kept += held
+            held, stepping = [], True
+        elif GMIN_DONE.search(line):
+            held, stepping = [], False
+        elif stepping and SINGULAR.match(line):
+            held.append(line)
+            continue
+        kept.append(line)
+    return kept + held
+
+
 def parse_log(text, messages, points):
     """Junction currents and replica hv drain-source voltages of points, in order.
 
     Every op must converge at its own temperature, supply, rail and code, and
     print each value exactly once, or the whole run is refused.
     """
-    for line in (text + "\n" + messages).splitlines():
+    for line in text.splitlines() + recovered_messages(messages):
         if FAILURES.search(line):
             raise MeasureError(f"ngspice: {line.strip()}")
 

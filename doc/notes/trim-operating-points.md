@@ -19,3 +19,16 @@ are now compared at the trim point to the solver's tolerance, 1e-4, in place
 of 1e-6, which one fast_hot sample missed by 1.2e-6. All 24 runs (three
 corners, eight samples) then gave figures, and so did 48 more under two other
 seeds (`signoff sim ... trim --seed 1` and `--seed 2`).
+
+With the replica referenced to a replica of the hv source, the planted fault of
+reversed code pins left two slow_cold samples without figures. In both, the
+dynamic gmin stepping of one op met a singular matrix at the hv source of an
+off leg (bit4_hv, base_hv), retried the step and completed. The bench had
+refused the warning itself, so the fault's row gave no value instead of
+failing. A singular-matrix warning is now excused only when it falls inside a
+gmin stepping that completes. Any other, or one whose stepping never
+completes, still refuses the run. 10 nS in place of 1 nS to ground also
+removed the warning, but it moved every code by about 0.16 % through the soft
+start resistors of the switch gates, so it was not kept. With the change, the
+faulted trim row gave a figure in all 24 runs (three corners, eight samples)
+and missed dac_step_min in every one (at most -5.47 mA).
