@@ -28,7 +28,7 @@ refused the warning itself, so the fault's row gave no value instead of
 failing. A singular-matrix warning is now excused only when it falls inside a
 gmin stepping that completes. Any other, or one whose stepping never
 completes, still refuses the run. 10 nS in place of 1 nS to ground also
-removed the warning, but it moved every code by about 0.16 % through the soft
-start resistors of the switch gates, so it was not kept. With the change, the
+removed the warning, but it moved code 31 by -0.16 % at typical (8.0175 to
+8.0043 mA), far more than a shunt should, so it was not kept. With the change, the
 faulted trim row gave a figure in all 24 runs (three corners, eight samples)
 and missed dac_step_min in every one (at most -5.47 mA).
