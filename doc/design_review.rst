@@ -114,26 +114,7 @@ R1 to R10 come from the first review and S1 to S3 from the second.
      - power row and power_settled row at typical
 
 2 Review of the first circuit
-=============================
-
-The first landed schematic was reviewed with short simulations of its own
-benches and of probe decks at the three corners and at crossings. Rows T1 to
-T7 are the findings, each confirmed by a simulation before the fix was taken.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 5 38 12 25 20
-
-   * - ID
-     - Failing case
-     - Severity
-     - Fix
-     - Covered by
-   * - T1
-     - The replica leg, the resistor chain and mirror_gate of the DAC close a
-       loop with a DC gain near 15 and three poles, and no row showed its
-       stability. A step response with no overshoot is no phase margin.
-     - blocks the stability rule
+======================     - blocks the stability rule
      - The loop bench breaks the loop at the replica hv drain with a 0 V
        source and a shunt current source and combines the two AC runs by
        Tian's method. The margin is 94 deg or more at every corner.
