@@ -56,14 +56,14 @@ R1 to R10 come from the first review and S1 to S3 from the second.
        its hv cascode gate at 0 V, beyond the oxide rating.
      - reliability hazard
      - Every hv cascode gate sits at vdd and the code switches the lv legs.
-     - supply-sequencing run (pending)
+     - supply-sequencing run (make sequencing)
    * - R6
      - A fast anode-rail edge rings 1 uH with 10 nF and drives the stage 2
        drains above their drain-source rating.
      - reliability hazard
      - The anode rail must ramp over 10 us or slower, and every bench ramps it
        so.
-     - supply-sequencing run for both supply orders (pending)
+     - supply-sequencing run for both supply orders (make sequencing)
    * - R7
      - The THD budget took x1 as 0.15 and named the wrong worst corner. At
        slow_cold A1 near 3 drives stage 2 to x2 near 0.6.
@@ -114,7 +114,26 @@ R1 to R10 come from the first review and S1 to S3 from the second.
      - power row and power_settled row at typical
 
 2 Review of the first circuit
-======================     - blocks the stability rule
+=============================
+
+The first landed schematic was reviewed with short simulations of its own
+benches and of probe decks at the three corners and at crossings. Rows T1 to
+T7 are the findings, each confirmed by a simulation before the fix was taken.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 12 25 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - The replica leg, the resistor chain and mirror_gate of the DAC close a
+       loop with a DC gain near 15 and three poles, and no row showed its
+       stability. A step response with no overshoot is no phase margin.
+     - blocks the stability rule
      - The loop bench breaks the loop at the replica hv drain with a 0 V
        source and a shunt current source and combines the two AC runs by
        Tian's method. The margin is 94 deg or more at every corner.
