@@ -122,8 +122,8 @@ PMOS gate to vdd} 820 -970 0 0 0.25 0.25 {}
 T {replica leg and level chain} 1600 -1420 0 0 0.5 0.5 {}
 L 4 1600 -1385 3700 -1385 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1660 -1300 0 0 {name=Mreplica_hv
-l=0.45u
-w=72.6u
+l=0.6u
+w=96.8u
 ng=8
 m=1
 model=sg13_hv_nmos
@@ -227,8 +227,8 @@ C {lab_pin.sym} 2360 -1070 0 1 {name=l49 sig_type=std_logic lab=mirror_gate}
 T {7.2 kohm, sets the mirror
 drains near 0.13 V} 2420 -1150 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2340 -940 0 0 {name=Mlevel_hv
-l=0.45u
-w=4.84u
+l=0.6u
+w=6.45u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -328,9 +328,9 @@ T {40.5 pF, puts the cathode
 choke resonance at 25 MHz} 4520 -470 0 0 0.25 0.25 {}
 T {2.0 mA base} 20 -560 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 60 -440 0 0 {name=Mhv_base
-l=0.45u
-w=1550u
-ng=155
+l=0.6u
+w=2070u
+ng=207
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -343,8 +343,8 @@ N 40 -440 20 -440 {lab=vdd}
 C {lab_pin.sym} 20 -440 0 0 {name=l66 sig_type=std_logic lab=vdd}
 N 80 -440 160 -440 {lab=vss}
 C {lab_pin.sym} 160 -440 0 1 {name=l67 sig_type=std_logic lab=vss}
-T {15 fingers a unit, source
-above 0.2 V at 1.08 V cold} 200 -470 0 0 0.25 0.25 {}
+T {20 fingers a unit at the rated
+0.6 um, source above 0.2 V cold} 200 -470 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 60 -260 0 0 {name=Mcascode_base
 l=1u
 w=960u
@@ -425,9 +425,9 @@ C {lab_pin.sym} 80 530 0 1 {name=l83 sig_type=std_logic lab=vss}
 T {4 pF, 2 us with Rsoft} 140 450 0 0 0.25 0.25 {}
 T {1 unit of 193.75 uA} 740 -560 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 780 -440 0 0 {name=Mhv_bit0
-l=0.45u
-w=150u
-ng=15
+l=0.6u
+w=200u
+ng=20
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -440,8 +440,8 @@ N 760 -440 740 -440 {lab=vdd}
 C {lab_pin.sym} 740 -440 0 0 {name=l86 sig_type=std_logic lab=vdd}
 N 800 -440 880 -440 {lab=vss}
 C {lab_pin.sym} 880 -440 0 1 {name=l87 sig_type=std_logic lab=vss}
-T {15 fingers a unit, source
-above 0.2 V at 1.08 V cold} 920 -470 0 0 0.25 0.25 {}
+T {20 fingers a unit at the rated
+0.6 um, source above 0.2 V cold} 920 -470 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 780 -260 0 0 {name=Mcascode_bit0
 l=1u
 w=93u
@@ -591,9 +591,9 @@ C {lab_pin.sym} 880 1220 0 1 {name=l119 sig_type=std_logic lab=vss}
 T {drives Rsoft to vss} 920 1190 0 0 0.25 0.25 {}
 T {2 units of 193.75 uA} 1460 -560 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1500 -440 0 0 {name=Mhv_bit1
-l=0.45u
-w=300u
-ng=30
+l=0.6u
+w=400u
+ng=40
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -606,8 +606,8 @@ N 1480 -440 1460 -440 {lab=vdd}
 C {lab_pin.sym} 1460 -440 0 0 {name=l122 sig_type=std_logic lab=vdd}
 N 1520 -440 1600 -440 {lab=vss}
 C {lab_pin.sym} 1600 -440 0 1 {name=l123 sig_type=std_logic lab=vss}
-T {15 fingers a unit, source
-above 0.2 V at 1.08 V cold} 1640 -470 0 0 0.25 0.25 {}
+T {20 fingers a unit at the rated
+0.6 um, source above 0.2 V cold} 1640 -470 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -260 0 0 {name=Mcascode_bit1
 l=1u
 w=186u
@@ -757,9 +757,9 @@ C {lab_pin.sym} 1600 1220 0 1 {name=l155 sig_type=std_logic lab=vss}
 T {drives Rsoft to vss} 1640 1190 0 0 0.25 0.25 {}
 T {4 units of 193.75 uA} 2180 -560 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2220 -440 0 0 {name=Mhv_bit2
-l=0.45u
-w=600u
-ng=60
+l=0.6u
+w=800u
+ng=80
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -772,8 +772,8 @@ N 2200 -440 2180 -440 {lab=vdd}
 C {lab_pin.sym} 2180 -440 0 0 {name=l158 sig_type=std_logic lab=vdd}
 N 2240 -440 2320 -440 {lab=vss}
 C {lab_pin.sym} 2320 -440 0 1 {name=l159 sig_type=std_logic lab=vss}
-T {15 fingers a unit, source
-above 0.2 V at 1.08 V cold} 2360 -470 0 0 0.25 0.25 {}
+T {20 fingers a unit at the rated
+0.6 um, source above 0.2 V cold} 2360 -470 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2220 -260 0 0 {name=Mcascode_bit2
 l=1u
 w=372u
@@ -923,9 +923,9 @@ C {lab_pin.sym} 2320 1220 0 1 {name=l191 sig_type=std_logic lab=vss}
 T {drives Rsoft to vss} 2360 1190 0 0 0.25 0.25 {}
 T {8 units of 193.75 uA} 2900 -560 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2940 -440 0 0 {name=Mhv_bit3
-l=0.45u
-w=1200u
-ng=120
+l=0.6u
+w=1600u
+ng=160
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -938,8 +938,8 @@ N 2920 -440 2900 -440 {lab=vdd}
 C {lab_pin.sym} 2900 -440 0 0 {name=l194 sig_type=std_logic lab=vdd}
 N 2960 -440 3040 -440 {lab=vss}
 C {lab_pin.sym} 3040 -440 0 1 {name=l195 sig_type=std_logic lab=vss}
-T {15 fingers a unit, source
-above 0.2 V at 1.08 V cold} 3080 -470 0 0 0.25 0.25 {}
+T {20 fingers a unit at the rated
+0.6 um, source above 0.2 V cold} 3080 -470 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2940 -260 0 0 {name=Mcascode_bit3
 l=1u
 w=744u
@@ -1089,9 +1089,9 @@ C {lab_pin.sym} 3040 1220 0 1 {name=l227 sig_type=std_logic lab=vss}
 T {drives Rsoft to vss} 3080 1190 0 0 0.25 0.25 {}
 T {16 units of 193.75 uA} 3620 -560 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3660 -440 0 0 {name=Mhv_bit4
-l=0.45u
-w=2400u
-ng=240
+l=0.6u
+w=3200u
+ng=320
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -1104,8 +1104,8 @@ N 3640 -440 3620 -440 {lab=vdd}
 C {lab_pin.sym} 3620 -440 0 0 {name=l230 sig_type=std_logic lab=vdd}
 N 3680 -440 3760 -440 {lab=vss}
 C {lab_pin.sym} 3760 -440 0 1 {name=l231 sig_type=std_logic lab=vss}
-T {15 fingers a unit, source
-above 0.2 V at 1.08 V cold} 3800 -470 0 0 0.25 0.25 {}
+T {20 fingers a unit at the rated
+0.6 um, source above 0.2 V cold} 3800 -470 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3660 -260 0 0 {name=Mcascode_bit4
 l=1u
 w=1488u
