@@ -15,4 +15,5 @@ lanes lie apart, and its drain lanes stay on Metal3 alone, because they carry
 only 1.5 mA into 186 ohm. The gate lanes are 0.5 um apart, and the P and N
 lanes swap places from row to row. o1p fell to 254 fF with 25 fF to o1n, the
 two sides agree within 1 %, and f3db at typical rose to 544 MHz. Most of what
-is left is the source and drain strips inside the fingers.
+is left is the source and drain strips inside the fingers. Interleaving the
+resistors later brought o1p to 262 fF and f3db at typical to 542 MHz.
