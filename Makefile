@@ -10,11 +10,12 @@ PACKAGES := build/python.stamp
 XSCHEM   := xschem -n -s -q -x --rcfile xschem/xschemrc
 MAGIC    := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT   := build/layout/lld_core.gds
+PEX      := build/pex/lld_core.spice
 
 export PDK      := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all netlists packages layout layout-png typical test pytest signoff pending crossings sequencing clean
+.PHONY: all netlists packages layout pex layout-png typical test pytest signoff pending crossings sequencing clean
 
 all: typical
 
@@ -52,13 +53,23 @@ $(LAYOUT): layout/lld_core.tcl layout/fix_gds.py
 	@test -s $@ || { echo "$@: not written"; exit 1; }
 	$(PYTHON) layout/fix_gds.py $@
 
+# Magic writes each finger as a device of its own, which makes every bench of
+# the whole IP an order of magnitude slower. The benches take the extraction
+# with the parallel fingers of each device merged and every capacitor kept.
+pex: $(PEX)
+
+$(PEX): $(LAYOUT) build/netlists/lld_core.spice signoff/lld_core.toml tools/merge_fingers.py
+	@mkdir -p $(@D)
+	signoff extract signoff/lld_core.toml lld_core
+	$(PYTHON) tools/merge_fingers.py build/extracted/lld_core.spice $@
+
 layout-png: $(LAYOUT)
 	$(PYTHON) tools/layout_png.py $(LAYOUT) doc/lld_core_layout.png --width 500 --height 1000
 
 #-------------------------------------------------------------------------------
 # typical corner, schematic
 #-------------------------------------------------------------------------------
-typical: netlists layout $(PACKAGES)
+typical: netlists $(PEX) $(PACKAGES)
 	signoff sim signoff/dalvcsel.toml $(BENCHES) --corner typical --samples 0
 
 #-------------------------------------------------------------------------------
@@ -69,7 +80,7 @@ test: pytest signoff pending
 pytest: $(PACKAGES)
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists layout $(PACKAGES)
+signoff: netlists $(PEX) $(PACKAGES)
 	@for config in $(CONFIGS); do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$config"; \

@@ -21,7 +21,7 @@ set fets {
 # Resistors: kind, width and length in um (one straight segment each).
 set resistors {
     RD1  rppd  4.0   2.6
-    RS1  rppd  10.0  0.5
+    RS1  rppd  12.0  0.5
     RD2  rsil  10.0  26.0
     RD3  rppd  30.0  0.6
     RS2  rsil  10.0  5.2

@@ -14,8 +14,8 @@ T {matched to M1P} 920 -420 0 0 0.25 0.25 {}
 T {186 ohm, o1 drop under 0.3 V
 at res wcs, A1 near 2.4} 110 -580 0 0 0.25 0.25 {}
 T {matched to RD1P} 920 -580 0 0 0.25 0.25 {}
-T {20 ohm with contacts,
-sets stage 1 linearity} 110 -270 0 0 0.25 0.25 {}
+T {16.7 ohm with contacts, Gm
+margin with low resistors} 110 -270 0 0 0.25 0.25 {}
 T {matched to RS1P} 920 -270 0 0 0.25 0.25 {}
 T {tail1, 30 units of 100 uA,
 long channel} 320 -80 0 0 0.25 0.25 {}
@@ -109,14 +109,14 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 440 -240 0 0 {name=RS1P
-w=10u
+w=12u
 l=0.5u
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
-value=19.992}
+value=16.661}
 C {lab_pin.sym} 520 -440 0 1 {name=l_10 sig_type=std_logic lab=o1p}
 C {lab_pin.sym} 440 -310 0 1 {name=l_11 sig_type=std_logic lab=s1p}
 C {lab_pin.sym} 570 -380 0 1 {name=l_12 sig_type=std_logic lab=vss}
@@ -137,14 +137,14 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 840 -240 0 1 {name=RS1N
-w=10u
+w=12u
 l=0.5u
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
-value=19.992}
+value=16.661}
 C {lab_pin.sym} 760 -440 0 0 {name=l_16 sig_type=std_logic lab=o1n}
 C {lab_pin.sym} 840 -310 0 0 {name=l_17 sig_type=std_logic lab=s1n}
 C {lab_pin.sym} 710 -380 0 0 {name=l_18 sig_type=std_logic lab=vss}
