@@ -102,9 +102,9 @@ SWEEP_RAMPS  := 10e-6,20e-6,30e-6,40e-6,50e-6,55e-6,60e-6,70e-6,80e-6
 ORDER_RAMPS  := 10e-6,55e-6
 SEQ_CORNERS  := typical,slow_cold,fast_hot
 
-crossings: netlists $(PACKAGES)
+crossings: netlists $(PEX) $(PACKAGES)
 	@mkdir -p build/runs doc/runs
-	signoff sim -j $(RUN_JOBS) --out build/runs/crossings benches/crossings.toml ac thd trim power \
+	signoff sim -j $(RUN_JOBS) --out build/runs/crossings benches/crossings.toml ac thd trim power loop \
 	  --samples 0 > build/runs/crossings.log 2>&1; echo $$? > build/runs/crossings.status
 	@cat build/runs/crossings.log
 	$(PYTHON) tools/crossings.py build/runs/crossings.log --config benches/crossings.toml \
@@ -112,7 +112,7 @@ crossings: netlists $(PACKAGES)
 	  status=$$?; [ -s build/runs/crossings.md ] && cp build/runs/crossings.md doc/runs/crossings.md; \
 	  [ $$status -eq 0 ] && [ "$$(cat build/runs/crossings.status)" = 0 ]
 
-sequencing: netlists $(PACKAGES)
+sequencing: netlists $(PEX) $(PACKAGES)
 	@mkdir -p build/runs doc/runs
 	signoff sim -j $(RUN_JOBS) --out build/runs/sequencing_vdd benches/sequencing.toml sequencing \
 	  --corner $(SEQ_CORNERS) --at anode_first=0 --at tanode=$(SWEEP_RAMPS) \

@@ -1,4 +1,4 @@
-* dalvcsel core bench: transconductance of lld_core alone at 100 MHz
+* dalvcsel core bench: transconductance and bandwidth of lld_core alone
 *-------------------------------------------------------------------------------
 * core.sp   core into the VCSEL load, 6 mA bias, vbn from a 100 uA diode
 *-------------------------------------------------------------------------------
@@ -16,11 +16,16 @@ xload  outp outn isink 0 vcsel_load vanode={vanode} ramp=0
 isink  isink 0 dc 6m
 
 .control
-ac dec 40 10meg 1g
+ac dec 40 10meg 5g
 let vdiff = v(inp) - v(inn)
 let gm_s = abs(i(v.xload.xlaser.vjunction) / vdiff)
 meas ac gm_at find gm_s at=100e6
 let gm_ms = gm_at * 1e3
-print gm_ms
+
+* -3 dB below the 100 MHz value
+let gm_corner = gm_at / sqrt(2)
+meas ac f3db_hz when gm_s=gm_corner fall=1
+let f3db_mhz = f3db_hz / 1e6
+print gm_ms f3db_mhz
 .endc
 .end

@@ -18,6 +18,7 @@ COLUMNS = [
     ("thd",          "thd.thd_pct",    "THD (%)"),
     ("bias_trimmed", "trim.error_pct", "Bias error (%)"),
     ("power",        "power.core_mw",  "Power (mW)"),
+    ("dac_loop",     "loop.phase_margin_deg", "Loop margin (deg)"),
 ]
 NEAR_DB   = 1.0
 GM_FIGURE = "ac.gm_ms"
