@@ -122,7 +122,7 @@ sequencing: netlists $(PEX) $(PACKAGES)
 	  > build/runs/sequencing_anode.log 2>&1; echo $$? > build/runs/sequencing_anode.status
 	@cat build/runs/sequencing_vdd.log build/runs/sequencing_anode.log
 	$(PYTHON) tools/sequencing.py report build/runs/sequencing_vdd.log build/runs/sequencing_anode.log \
-	  --command "make sequencing" --commit "$(RUN_COMMIT)" > build/runs/sequencing.md; \
+	  --config benches/sequencing.toml --command "make sequencing" --commit "$(RUN_COMMIT)" > build/runs/sequencing.md; \
 	  status=$$?; [ -s build/runs/sequencing.md ] && cp build/runs/sequencing.md doc/runs/sequencing.md; \
 	  [ $$status -eq 0 ] && [ "$$(cat build/runs/sequencing_vdd.status build/runs/sequencing_anode.status)" = "$$(printf '0\n0')" ]
 

@@ -54,3 +54,25 @@ def test_missing_or_empty_log_fails(tmp_path):
         simlog.read_runs(empty, {"ac"})
     with pytest.raises(simlog.LogError):
         simlog.source_line(empty)
+
+
+def test_netlists_text_names_the_drawn_cells(tmp_path):
+    config = tmp_path / "runs.toml"
+    config.write_text('[[cell]]\nname = "lld_core"\nlayout = "core.gds"\nextracted = "pex/core.spice"\n'
+                      '[[cell]]\nname = "lld_dac"\n')
+    text = simlog.netlists_text("Schematic of lld_bias, lld_dac", config)
+    assert text == ("schematic of lld_bias, lld_dac; extracted layout of lld_core "
+                    "(pex/core.spice, capacitance only)")
+
+
+def test_netlists_text_refuses_missing_and_garbled_configs(tmp_path):
+    with pytest.raises(simlog.LogError):
+        simlog.netlists_text("Schematic of lld_core", tmp_path / "none.toml")
+    garbled = tmp_path / "garbled.toml"
+    garbled.write_text("[[cell]\n")
+    with pytest.raises(simlog.LogError):
+        simlog.netlists_text("Schematic of lld_core", garbled)
+    empty = tmp_path / "empty.toml"
+    empty.write_text("")
+    with pytest.raises(simlog.LogError):
+        simlog.netlists_text("", empty)

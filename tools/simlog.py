@@ -4,6 +4,7 @@
 
 import math
 import re
+import tomllib
 
 LINE = re.compile(r"^(?P<bench>\w+) (?P<where>[^\s:]+(?: \w+=[^\s:]+)*): (?P<body>.*)$")
 PAIR = re.compile(r"^(?P<name>\w+)=(?P<value>\S+)$")
@@ -98,3 +99,22 @@ def source_line(path):
     except OSError as error:
         raise LogError(f"{path}: {error.strerror}") from None
     raise LogError(f"{path}: no line saying which netlists were simulated")
+
+
+def netlists_text(source, config_path):
+    """The netlists simulated, with the drawn cells that the log line leaves out."""
+    try:
+        with open(config_path, "rb") as handle:
+            config = tomllib.load(handle)
+    except OSError as error:
+        raise LogError(f"{config_path}: {error.strerror}") from None
+    except tomllib.TOMLDecodeError as error:
+        raise LogError(f"{config_path}: {error}") from None
+    parts = [source[0].lower() + source[1:]] if source else []
+    for cell in config.get("cell", []):
+        if "layout" in cell:
+            netlist = cell.get("extracted", "Magic's extraction")
+            parts.append(f"extracted layout of {cell['name']} ({netlist}, capacitance only)")
+    if not parts:
+        raise LogError("no netlist is named")
+    return "; ".join(parts)

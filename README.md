@@ -31,57 +31,79 @@ The blocks are listed in the table below.
 
 | Block | Source | Contents |
 |---|---|---|
-| lld_core | xschem/lld_core.sch | both pairs, RD1, RS1, RD2, RS2, both tails |
+| lld_core | xschem/lld_core.sch, layout/lld_core.tcl | both pairs, RD1, RS1, RD2, RS2, both tails, drawn common-centroid |
 | lld_bias | xschem/lld_bias.sch | cascoded reference for iref giving vbn, a 100 uA copy sunk from the DAC (vbd), decoupling |
-| lld_dac | xschem/lld_dac.sch | PMOS turnaround, replica leg, base leg, five binary bits with lv cascodes and hv cascodes, source switches, soft start, isink bypass |
-| dalvcsel | spice/dalvcsel.spice | the three leaves and the estimated wire loads |
+| lld_dac | xschem/lld_dac.sch | PMOS turnaround, replica leg with its level shift, base leg, five binary bits with lv cascodes and hv cascodes, source switches, soft start, isink bypass |
+| dalvcsel | spice/dalvcsel.spice | the three leaves and the estimated loads of the wires between them |
+
+The core is drawn by one Magic script with the kit's device generators. Both
+pairs sit in ABBA over BAAB rows with end dummies, the tails on the axis, and
+the resistors in interleaved halves, as described in doc/core_layout.md. The
+cell measures 119.5 um by 311.4 um.
+
+![lld_core](doc/lld_core_layout.png)
 
 ## 2 Results
 
-The figures below come from `signoff run signoff/dalvcsel.toml` on
-2026-12-22, on the schematic netlists of all three blocks (no block is drawn
-yet). Typical is tt, 1.2 V, 27 C; the worst value is taken over typical,
-slow_cold (ss, 1.08 V, -40 C, res and cap wcs) and fast_hot (ff, 1.32 V,
-85 C, res and cap bcs). Rows with samples ran 8 fixed-seed mismatch samples a
-corner.
+### 2.1 Whole IP
+
+The figures below come from RESULTS_RUN. The core is simulated from its
+extracted layout (capacitance only, parallel fingers merged, see 2.3), and
+lld_bias and lld_dac from their schematics, which is why signoff labels
+every row "schematic". Typical is tt, 1.2 V, 27 C. The worst value is taken
+over typical, slow_cold (ss, 1.08 V, -40 C, res and cap wcs), fast_hot (ff,
+1.32 V, 85 C, res and cap bcs) and the project's corner slow_hot_low (ss,
+1.08 V, 85 C, res and cap bcs), each row at its own corners. Rows with samples
+ran 8 fixed-seed mismatch samples a corner.
 
 | Row | Figure | Limit | Typical | Worst (where) | Source |
 |---|---|---|---|---|---|
-| gm | ac.gm_ms, lowest of codes 0, 21, 31 | >= 15 mS | 20.9 | 17.3 (fast_hot) | schematic |
-| f3db | ac.f3db_mhz | >= 450 MHz | 705 | 644 (slow_cold) | schematic |
-| rout | ac.rout_ohm at -40, 27, 85 C | 35 to 70 ohm | 50.0 | 38.3 (fast_hot, -40 C), 62.7 high | schematic |
-| thd | thd.thd_pct | <= 3 % | 0.69 | 1.12 (slow_cold) | schematic |
-| thd_typical (stretch) | thd.thd_pct | <= 1 % | 0.69 | | schematic |
-| bias_trimmed | trim.error_pct | <= 5 % | 2.50 | 2.57 (fast_hot) | schematic |
-| bias_untrimmed (reported) | trim.untrimmed_error_pct | none | 3.68 | 4.40 (fast_hot) | schematic |
-| power | power.core_mw | <= 22 mW | 18.9 | | schematic |
-| function_typical, function | function.gm_ms | >= 15 mS | 23.8 | 19.7 (fast_hot) | schematic |
-| modulation_index (reported) | thd.mod_index | none | 0.233 | | schematic |
-| offset (reported) | offset.offset_mv | none | -6.0 to 0.03 | | schematic |
-| dac_loop | loop.phase_margin_deg | >= 45 deg | 97.5 | 94.0 (slow_cold) | schematic, signoff sim |
-| model_gm | model.gm_error_db | <= 0.5 dB | open | | model not written |
-| model_im3 (stretch) | model.im3_dbc | <= -40 dBc | open | | model not written |
+RESULTS_MAIN
 
 The project adds rows of its own, with the same corners and samples.
 
-| Row | Figure | Bound | Typical | Worst | Source |
+| Row | Figure | Bound | Range | Worst (where) | Source |
 |---|---|---|---|---|---|
-| dac_code0 | trim.i_code0_ma | 1.7 to 2.3 mA | 1.97 to 2.04 | 1.95 to 2.07 | schematic |
-| dac_code31 | trim.i_code31_ma | 6.8 to 9.2 mA | 7.89 to 8.15 | 7.78 to 8.26 | schematic |
-| dac_step_min | trim.step_min_ma | >= 0.12 mA | 0.186 | 0.185 (slow_cold) | schematic |
-| dac_step_max | trim.step_max_ma | <= 0.27 mA | 0.199 | 0.201 (fast_hot) | schematic |
-| power_settled | power.probe_avg_ua | <= 10 uA | 0.06 | | schematic |
-| replica_vds (reported) | trim.replica_vds_mv | none | 405 | 338 (fast_hot, sample) | schematic, signoff sim |
+RESULTS_OWN
 
-The dac_loop and replica_vds rows come from `signoff sim` runs of the loop
-and trim benches, with slow_hot_low included, after the DAC replica was
-referenced to a replica of the hv source (see the note on the replica in
-triode). The other rows predate that change, and the next `signoff run`
-replaces them.
+### 2.2 Drawn core
+
+`signoff run signoff/lld_core.toml` judges the core alone on Magic's own
+extraction, one device a finger. CORE_RUN
+
+| Item | Result | Source |
+|---|---|---|
+CORE_TABLE
+
+Extraction gives capacitance only, so the straps of the core carry no
+resistance in any simulation. The layout script estimates each strap beside
+it (squares at the kit's worst sheet values and 20 ohm a via cut). STRAP_TEXT
+
+### 2.3 Extracted netlists
+
+Magic writes one device a finger, 976 devices for the 8 of the schematic,
+which made the benches of the whole IP an order of magnitude slower. `make
+pex` writes Magic's extraction again with the parallel fingers of each device
+merged and every capacitor kept, and the whole IP simulates that netlist. The
+kit's model gives a finger written as its own device the fringe capacitance
+of a whole device, so Magic's own netlist carries more gate capacitance on o1
+than the merged one. The bandwidth is therefore also held on Magic's netlist,
+by the row core_f3db of the drawn core. The figures of both netlists are
+compared in the note on extracted fingers.
+
+### 2.4 Recorded runs
+
+`make crossings` ran the ac, thd, trim, power and loop benches once at ten
+crossings of process, supply, temperature and passives (doc/runs/crossings.md).
+CROSS_TEXT
+
+`make sequencing` powered the IP up in both supply orders at typical,
+slow_cold and fast_hot (doc/runs/sequencing.md). SEQ_TEXT
 
 Every item not yet built or met is listed with its reason in signoff/pending,
-which CI prints. The core layout, the extracted rows, the Verilog-A model, the
-planted faults and the datasheet are among them.
+which CI prints. The Verilog-A model and its two rows, the planted fault that
+moves a model figure, the strap resistance target of the core and the
+datasheet are among them.
 
 ## 3 Use
 
@@ -89,23 +111,33 @@ Two commands do all the set-up and work on a machine with the chip tools:
 
 | Command | What it does |
 |---|---|
-| `make` | netlists the xschem leaves, then runs every bench at the typical corner and prints the figures |
-| `make test` | runs the pytest tests of the measurement scripts, then `signoff run` on every configuration in signoff/, then prints signoff/pending |
-| `make crossings` | runs the ac, thd, trim and power benches once at each crossing corner of benches/crossings.toml and writes doc/runs/crossings.md |
+| `make` | installs the Python packages of requirements.txt, netlists the xschem leaves, draws and extracts the core, then runs every bench of the whole IP at the typical corner and prints the figures |
+| `make test` | runs the pytest tests of the scripts, then `signoff run` on every configuration in signoff/, then prints signoff/pending |
+
+Further targets build parts or make the recorded runs:
+
+| Command | What it does |
+|---|---|
+| `make layout` | draws the core with layout/lld_core.tcl and writes build/layout/lld_core.gds |
+| `make pex` | extracts the core and writes build/pex/lld_core.spice with its parallel fingers merged |
+| `make layout-png` | draws doc/lld_core_layout.png from the GDS |
+| `make crossings` | runs the ac, thd, trim, power and loop benches once at each crossing of benches/crossings.toml and writes doc/runs/crossings.md |
 | `make sequencing` | powers the IP up in both supply orders over a bounded set of anode ramps at typical, slow_cold and fast_hot and writes doc/runs/sequencing.md |
 
-The last two are recorded runs outside CI. Each takes a few minutes on two
-cores and writes its table even when a row misses or a run fails, and then
-exits non-zero.
+The recorded runs are not part of CI. Each takes a few minutes on two cores
+and writes its table even when a row misses or a run fails, and then exits
+non-zero.
 
-CI runs `bash .ci/run`, which installs the Python packages, checks for the
-tools of the machine image and calls `make test`. `make test` took 124 s
-in a fresh clone on 8 cores, with an empty HOME.
+CI runs `bash .ci/run`, which installs the apt packages it needs, checks for
+the tools of the machine image and calls `make test`. CI_TIME
 
 The project needs `signoff`, the sign-off command of the machine image, along
-with ngspice, xschem and the IHP SG13G2 kit under $PDK_ROOT. Only a run whose
-last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
-failing item stands in signoff/pending.
+with ngspice, xschem, Magic and the IHP SG13G2 kit under $PDK_ROOT. Only a run
+whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+every failing item stands in signoff/pending.
+
+The IP has no clocked logic, because the trim code is a static pin bus decoded
+by inverters inside the DAC, so there is no synthesis or place-and-route flow.
 
 ## 4 Layout of the repository
 
@@ -115,8 +147,9 @@ The folders are listed below.
 |---|---|
 | xschem/ | leaf schematics and symbols, project xschemrc |
 | spice/ | hand-written top level |
-| benches/ | ngspice decks, the bench models of the VCSEL, bias tees and sources, the harness |
-| tools/ | measurement scripts: FFT THD, -3 dB point and Rout, trim search, loop gain |
-| tests/ | pytest tests; tests/cases/ holds inputs that the project generates |
-| signoff/ | sign-off configuration, the locked limits and the pending list |
-| doc/ | design review table, design notes, and the recorded runs in doc/runs/ |
+| layout/ | Magic script of the core and the GDS fix-up for rppd |
+| benches/ | ngspice decks, the bench models of the VCSEL, bias tees and sources, the harness, the configurations of the recorded runs |
+| tools/ | measurement scripts: FFT THD, -3 dB point and Rout, trim search, loop gain, finger merging, recorded-run tables, layout picture |
+| tests/ | pytest tests; tests/cases/ holds inputs that the project generates, tests/faults/ the planted faults |
+| signoff/ | sign-off configurations, the locked limits and the pending list |
+| doc/ | design review table, core layout description, design notes, and the recorded runs in doc/runs/ |
