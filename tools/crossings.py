@@ -6,9 +6,8 @@
 import argparse
 import math
 import sys
-import tomllib
 
-from simlog import LogError, netlists_text, read_runs, source_line
+from simlog import LogError, load_config, netlists_text, read_runs, source_line
 
 # figure of the table, its bench figure and heading
 COLUMNS = [
@@ -34,13 +33,7 @@ class ReportError(Exception):
 
 def read_config(path):
     """Corners in file order, and {figure: (min, max)} of the rows that bound one."""
-    try:
-        with open(path, "rb") as handle:
-            config = tomllib.load(handle)
-    except OSError as error:
-        raise ReportError(f"{path}: {error.strerror}") from None
-    except tomllib.TOMLDecodeError as error:
-        raise ReportError(f"{path}: {error}") from None
+    config = load_config(path)
 
     corners = config.get("corner", [])
     if not corners:

@@ -12,6 +12,8 @@ from pathlib import Path
 
 import numpy as np
 
+from settings import Settings
+
 CODE                = 21
 BREAK_CELL          = "lld_dac"
 BREAK_NODE          = "replica_top"
@@ -234,17 +236,8 @@ def loop_gain(voltage_text, current_text):
 #-------------------------------------------------------------------------------
 
 def measure(environment):
-    def needed(name):
-        value = environment.get(name, "").strip()
-        if not value:
-            raise MeasureError(f"{name} is not set")
-        return value
-
-    def number(name):
-        try:
-            return float(needed(name))
-        except ValueError:
-            raise MeasureError(f"{name} is not a number") from None
+    settings = Settings(environment, MeasureError)
+    needed, number = settings.text, settings.number
 
     folder = Path(needed("SIGNOFF_DIR")).resolve()
     if not folder.is_dir():

@@ -101,15 +101,20 @@ def source_line(path):
     raise LogError(f"{path}: no line saying which netlists were simulated")
 
 
+def load_config(path):
+    """A configuration of signoff, read as TOML."""
+    try:
+        with open(path, "rb") as handle:
+            return tomllib.load(handle)
+    except OSError as error:
+        raise LogError(f"{path}: {error.strerror}") from None
+    except tomllib.TOMLDecodeError as error:
+        raise LogError(f"{path}: {error}") from None
+
+
 def netlists_text(source, config_path):
     """The netlists simulated, with the drawn cells that the log line leaves out."""
-    try:
-        with open(config_path, "rb") as handle:
-            config = tomllib.load(handle)
-    except OSError as error:
-        raise LogError(f"{config_path}: {error.strerror}") from None
-    except tomllib.TOMLDecodeError as error:
-        raise LogError(f"{config_path}: {error}") from None
+    config = load_config(config_path)
     parts = [source[0].lower() + source[1:]] if source else []
     for cell in config.get("cell", []):
         if "layout" in cell:

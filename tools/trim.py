@@ -12,6 +12,8 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+from settings import Settings
+
 TARGET_A      = 6e-3
 NOMINAL_CODE  = 21
 CODES         = range(32)
@@ -232,17 +234,8 @@ def parse_log(text, messages, points):
 
 class Bench:
     def __init__(self, environment):
-        def needed(name):
-            value = environment.get(name, "").strip()
-            if not value:
-                raise MeasureError(f"{name} is not set")
-            return value
-
-        def number(name):
-            try:
-                return float(needed(name))
-            except ValueError:
-                raise MeasureError(f"{name} is not a number") from None
+        settings = Settings(environment, MeasureError)
+        needed, number = settings.text, settings.number
 
         self.folder = Path(needed("SIGNOFF_DIR")).resolve()
         files = [Path(needed("SIGNOFF_HEADER")), Path(needed("SIGNOFF_NETLIST")),
