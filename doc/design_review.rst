@@ -150,8 +150,9 @@ T7 are the findings, each confirmed by a simulation before the fix was taken.
      - ss devices with res and cap bcs at 85 C and 1.08 V gave 15.6 mS at
        code 0, 0.35 dB above the limit, because A1 follows RD1 alone.
      - blocks gm at a crossing
-     - The case is the corner slow_hot_low of the configuration, and RS2 was
-       cut to 4.5 ohm for 1.4 dB there on the schematic.
+     - The case is the corner slow_hot_low of the configuration. RS2 was cut
+       to 4.5 ohm and RS1 to 16.7 ohm, for 1.9 dB there on the extracted
+       core, or 1.3 dB with the strap estimate of the layout taken off.
      - gm, f3db, rout, function and thd_slow_hot_low rows at slow_hot_low;
        crossings run
    * - T4
