@@ -402,9 +402,14 @@ set half(T2) [half_width MT2 [list [list x $tail2_row]]]
 # Trunk columns, outward from each array: a pair has its source trunk (col2)
 # inside, so the source lanes join it on three metals, and its drain trunk
 # (col1) beyond; a tail has its drain trunk (col1) alone.
+# Stage 2 takes the room that the wider tail 2 leaves beside it for wider
+# trunks, the drain trunk the wider of the two because the drain lanes cross
+# the source trunk on Metal3 alone.
+set trunk_widths {S1 {6.0 6.0} S2 {9.5 12.0} T1 {6.0 6.0} T2 {6.0 6.0}}
 foreach b {S1 S2 T1 T2} {
-    set inner [list [expr {$half($b) + 1.0}] [expr {$half($b) + 1.0 + $trunk_w}]]
-    set outer [list [expr {$half($b) + 2.8 + $trunk_w}] [expr {$half($b) + 2.8 + 2 * $trunk_w}]]
+    lassign [dict get $trunk_widths $b] w_in w_out
+    set inner [list [expr {$half($b) + 1.0}] [expr {$half($b) + 1.0 + $w_in}]]
+    set outer [list [expr {$half($b) + 2.8 + $w_in}] [expr {$half($b) + 2.8 + $w_in + $w_out}]]
     if {[string match S* $b]} {
         set col1($b) $outer
         set col2($b) $inner
@@ -412,7 +417,7 @@ foreach b {S1 S2 T1 T2} {
         set col1($b) $inner
         set col2($b) $outer
     }
-    set col3($b) [list [expr {$half($b) + 4.0 + 2 * $trunk_w}] [expr {$half($b) + 4.0 + 2 * $trunk_w + $gate_w}]]
+    set col3($b) [list [expr {[lindex $outer 1] + 1.2}] [expr {[lindex $outer 1] + 1.2 + $gate_w}]]
 }
 set x_block 0
 foreach b {S1 S2 T1 T2} {
@@ -514,7 +519,7 @@ proc draw_tail {name rows y_top drain} {
 set y 0.0
 set rd2_y [expr {$y - 2.0 - [bar_y RD2 1] - 0.2}]
 set rd3_y [expr {$rd2_y + [bar_y RD2 -1] - 0.145 - 5.2 - 0.145 - [bar_y RD3 1]}]
-set out_lane 3.0
+set out_lane 5.0
 set rd3_low [expr {$rd3_y + [bar_y RD3 -1] - 0.145 - 0.6 - 2 * $out_lane - 2.0}]
 set rows2 [expr {$total / $group2 / 2}]
 lassign $fet(M2) w
@@ -566,7 +571,7 @@ set s2_bottom [expr {[lindex $tops2 end] - $w / 2.0 - 1.0}]
 # RS2 below the source trunks, t2 below RS2. Its lanes reach TopMetal1,
 # which asks 1.64 um between them.
 lassign $fet(MT2) wt
-set rs2_lane 3.0
+set rs2_lane 6.0
 set rs2_y [expr {$s2_bottom - 1.0 - 2 * $rs2_lane - 2.0 - 0.6 - 0.145 - [bar_y RS2 1]}]
 set rs2_low [expr {$rs2_y + [bar_y RS2 -1] - 0.145 - 0.6 - $rs2_lane}]
 set t2_top [expr {$rs2_low - 1.0 - 2.9 - $wt / 2.0}]
