@@ -571,7 +571,7 @@ set s2_bottom [expr {[lindex $tops2 end] - $w / 2.0 - 1.0}]
 # RS2 below the source trunks, t2 below RS2. Its lanes reach TopMetal1,
 # which asks 1.64 um between them.
 lassign $fet(MT2) wt
-set rs2_lane 6.0
+set rs2_lane 8.0
 set rs2_y [expr {$s2_bottom - 1.0 - 2 * $rs2_lane - 2.0 - 0.6 - 0.145 - [bar_y RS2 1]}]
 set rs2_low [expr {$rs2_y + [bar_y RS2 -1] - 0.145 - 0.6 - $rs2_lane}]
 set t2_top [expr {$rs2_low - 1.0 - 2.9 - $wt / 2.0}]
