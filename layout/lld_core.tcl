@@ -232,7 +232,7 @@ proc draw_row {fetname groups yc lanes gates} {
 # Power lane: Metal3 up to top over the row, Metal3 alone out to x_end and
 # all of them onto the trunk stacked_to. Past the row a lane may widen to the
 # band of the lanes that stop there.
-proc power_lane {net x_end stacked_to {band {}} {top 5}} {
+proc power_lane {net x_end stacked_to {band {}} {top 5} {crossing 3}} {
     global lane_y row_x
     lassign $lane_y($net) lo hi
     lassign $row_x left right
@@ -244,7 +244,7 @@ proc power_lane {net x_end stacked_to {band {}} {top 5}} {
         set edge [expr {$edge + $outward}]
         lassign $band lo hi
     }
-    rect metal3 $edge $lo $x_end $hi
+    metals 3 $crossing $edge $lo $x_end $hi
     if {$stacked_to ne ""} {
         lassign $stacked_to inner outer
         stack 3 $top $edge $lo $inner $hi
@@ -310,6 +310,42 @@ proc trunk {span y_far top pad} {
     } else {
         metals 4 $top $x1 $py1 $x2 $y_far
         vias 4 $top $x1 $py2 $x2 $y_far
+    }
+    if {$ptop < 4} {
+        vias 3 4 [expr {max(min($x1,$x2), $px1)}] $py1 [expr {min(max($x1,$x2), $px2)}] $py2
+    }
+}
+
+# Trunk whose Metal4 and Via4 leave gaps (list of {lo hi}) for lanes of
+# another net that cross it on Metal3 and Metal4.
+proc notched_trunk {span y_far top pad gaps} {
+    lassign $span x1 x2
+    lassign $pad px1 py1 px2 py2 ptop
+    set lo [expr {min($y_far, $py1)}]
+    set hi [expr {max($y_far, $py2)}]
+    metals 5 $top $x1 $lo $x2 $hi
+    if {$y_far < $py1} {
+        vias 5 $top $x1 $y_far $x2 $py1
+    } else {
+        vias 5 $top $x1 $py2 $x2 $y_far
+    }
+    set pieces {}
+    set from $lo
+    foreach gap [lsort -real -index 0 $gaps] {
+        lassign $gap glo ghi
+        lappend pieces [list $from $glo]
+        set from $ghi
+    }
+    lappend pieces [list $from $hi]
+    foreach piece $pieces {
+        lassign $piece a b
+        if {$b <= $a} continue
+        rect metal4 $x1 $a $x2 $b
+        set va [expr {$y_far < $py1 ? $a : max($a, $py2)}]
+        set vb [expr {$y_far < $py1 ? min($b, $py1) : $b}]
+        if {$vb - $va > 0.6} {
+            vias 4 5 $x1 $va $x2 $vb
+        }
     }
     if {$ptop < 4} {
         vias 3 4 [expr {max(min($x1,$x2), $px1)}] $py1 [expr {min(max($x1,$x2), $px2)}] $py2
@@ -479,7 +515,9 @@ proc draw_pair {stage rows y_top nets gate_spans} {
                 power_lane $drain [lindex $c1 1] {} {} 3
                 lane_tap $drain {*}$c1
             } else {
-                power_lane $drain [lindex $c1 1] {} [lane_band $dp $dn]
+                lassign [lane_band $dp $dn] lo hi
+                lappend ::notches($b) [list [expr {$lo - 0.3}] [expr {$hi + 0.3}]]
+                power_lane $drain [lindex $c1 1] {} [lane_band $dp $dn] 5 4
                 lane_tap $drain {*}$c1 [lane_band $dp $dn]
             }
         }
@@ -597,7 +635,7 @@ set lanes_t2 [res_row RS2 $rs2_y -1 {t2 t2} -[lindex $col1(T2) 1] [lindex $col1(
 foreach side {-1 1} source {s2p s2n} {
     set c2 [mirror $col2(S2) $side]
     set ct [mirror $col1(T2) $side]
-    trunk $c2 [expr {$s2_top + $w / 2.0 - 0.5}] 6 [lane_part [dict get $lanes_rs2 $source] $c2]
+    notched_trunk $c2 [expr {$s2_top + $w / 2.0 - 0.5}] 6 [lane_part [dict get $lanes_rs2 $source] $c2] $notches(S2)
     trunk $ct $t2_bottom 6 [lane_part [dict get $lanes_t2 t2] $ct]
 }
 draw_tail MT2 $rows_t2 $t2_top t2
