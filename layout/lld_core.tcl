@@ -3,8 +3,10 @@
 #-------------------------------------------------------------------------------
 # Strap estimates take the kit's worst sheet values (Metal1 0.135, Metal2 to
 # Metal5 0.103, TopMetal1 0.021 ohm/sq) and 20 ohm for every via cut. The
-# first figure lumps each strap's current at its far end; the second lets it
-# enter along lanes and trunks, as the fingers feed it.
+# first figure lumps each strap's current at its far end. The second lets it
+# enter along lanes and trunks as the fingers feed it, so a lane and the part
+# of a trunk beside the rows count a third, and the far resistor half takes
+# half the current.
 
 #-------------------------------------------------------------------------------
 # Device sizes
@@ -229,9 +231,9 @@ proc draw_row {fetname groups yc lanes gates} {
 #-------------------------------------------------------------------------------
 # Lanes, trunks and rails
 #-------------------------------------------------------------------------------
-# Power lane: Metal3 up to top over the row, Metal3 alone out to x_end and
-# all of them onto the trunk stacked_to. Past the row a lane may widen to the
-# band of the lanes that stop there.
+# Power lane: Metal3 up to top over the row, Metal3 up to crossing out to
+# x_end and all of them onto the trunk stacked_to. Past the row a lane may
+# widen to the band of the lanes that stop there.
 proc power_lane {net x_end stacked_to {band {}} {top 5} {crossing 3}} {
     global lane_y row_x
     lassign $lane_y($net) lo hi
@@ -515,6 +517,7 @@ proc draw_pair {stage rows y_top nets gate_spans} {
                 power_lane $drain [lindex $c1 1] {} {} 3
                 lane_tap $drain {*}$c1
             } else {
+                # the source trunk leaves its Metal4 to the drain crossing
                 lassign [lane_band $dp $dn] lo hi
                 lappend ::notches($b) [list [expr {$lo - 0.3}] [expr {$hi + 0.3}]]
                 power_lane $drain [lindex $c1 1] {} [lane_band $dp $dn] 5 4
@@ -587,12 +590,12 @@ set span_n [expr {0.5 * $step3 + $w3 / 4.0 - 0.07}]
 res_row RD3 $rd3_y 1 {d2p d2n} -$span_p $span_n 1.5 3
 
 # Drain path of one side, fingers to RD3: 144 Via2 cuts on the strips
-# (0.14), 864 Via1 cuts in them (0.02), 6 lanes of 48 sq on Metal3 to Metal5
-# (0.27) with their Via3 and Via4 (0.08), 216 Via3 cuts onto the trunk
-# (0.09), trunk of 9.7 sq on three metals with 414 TopVia1 cuts (0.19),
-# resistor lane of 1.3 sq to the near half and 17 sq on to the far one on
-# four metals (0.24), 2 stubs of 180 Via2 cuts (0.06): 1.09 ohm, 0.67 fed
-# along.
+# (0.14), 864 Via1 cuts in them (0.02), 6 lanes of 47 sq on Metal3 to Metal5
+# (0.27), 6 crossings of the source trunk of 6.4 sq on Metal3 and Metal4
+# (0.06), 432 Via3 cuts onto the trunk (0.05), trunk of 5.5 sq on three
+# metals with 923 TopVia1 cuts (0.10), resistor lane of 2.1 sq to the near
+# half and 10 sq on to the far one on four metals (0.16), 2 stubs of 300
+# Via2 cuts (0.03): 0.83 ohm, 0.54 fed along.
 set lanes_out [res_row RD3 $rd3_y -1 {outp outn} -[lindex $col1(S2) 1] [lindex $col1(S2) 1] \
     $out_lane 6 2.0]
 foreach side {-1 1} drain {outp outn} {
@@ -607,7 +610,8 @@ set tops2 [draw_pair 2 $rows2 $s2_top {outp outn s2p s2n o1p o1n} \
 set s2_bottom [expr {[lindex $tops2 end] - $w / 2.0 - 1.0}]
 
 # RS2 below the source trunks, t2 below RS2. Its lanes reach TopMetal1,
-# which asks 1.64 um between them.
+# which asks 1.64 um between them, and are 8 um tall for the Via2 cuts of
+# the stubs.
 lassign $fet(MT2) wt
 set rs2_lane 8.0
 set rs2_y [expr {$s2_bottom - 1.0 - 2 * $rs2_lane - 2.0 - 0.6 - 0.145 - [bar_y RS2 1]}]
@@ -616,19 +620,20 @@ set t2_top [expr {$rs2_low - 1.0 - 2.9 - $wt / 2.0}]
 set rows_t2 [expr {$tail2 / $tail2_row}]
 set t2_bottom [expr {$t2_top - ($rows_t2 - 1) * $row_pitch - $wt / 2.0}]
 
-# Source path of one side, fingers to RS2: 180 Via2 cuts on the strips
-# (0.11), 720 Via1 cuts in them (0.03), 6 lanes of 31 sq on Metal3 to Metal5
-# (0.18) with their Via3 and Via4 (0.04), trunk of 9.9 sq on three metals
-# with 420 TopVia1 cuts (0.19), resistor lane of 3.7 sq to the near half and
-# 7 sq on to the far one on four metals (0.14), 2 stubs of 60 Via2 cuts
-# (0.17): 0.86 ohm, 0.60 fed along.
+# Source path of one side (P, whose trunk passes the N lane), fingers to
+# RS2: 180 Via2 cuts on the strips (0.11), 720 Via1 cuts in them (0.03), 6
+# lanes of 31 sq on Metal3 to Metal5 (0.18) with 570 Via3 cuts into the
+# trunk (0.04), trunk of 7.2 sq on three metals with 798 TopVia1 cuts
+# (0.13), resistor lane of 1.6 sq to the near half and 2.6 sq on to the far
+# one on four metals (0.06), 2 stubs of 160 Via2 cuts (0.06): 0.60 ohm,
+# 0.41 fed along.
 place_halves RS2 $rs2_y
 set lanes_rs2 [res_row RS2 $rs2_y 1 {s2p s2n} -[lindex $col2(S2) 1] [lindex $col2(S2) 1] \
     $rs2_lane 6 2.0]
 
-# t2 of one side: 2 stubs of 60 Via2 cuts (0.17) and 2.3 sq of the t2 lane on
-# four metals to the next N half (0.03), where the signal current closes:
-# 0.20 ohm. Only the tail current goes on to the t2 trunks and the tail rows.
+# t2 of one side: 2 stubs of 160 Via2 cuts (0.06) and 0.9 sq of the t2 lane
+# on four metals to the next N half (0.01), where the signal current closes:
+# 0.07 ohm. Only the tail current goes on to the t2 trunks and the tail rows.
 set lanes_t2 [res_row RS2 $rs2_y -1 {t2 t2} -[lindex $col1(T2) 1] [lindex $col1(T2) 1] \
     $rs2_lane 6 2.0]
 
