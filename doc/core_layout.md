@@ -3,7 +3,7 @@
 The core is drawn by layout/lld_core.tcl, which places the kit's Magic
 generators (sg13_lv_nmos, rppd, rsil) and draws every wire. `make layout`
 writes build/layout/lld_core.gds and adds the EXTBlock that Magic leaves off
-rppd. The cell measures 119.5 um by 311.4 um (37 217 um2, the area figure of
+rppd. The cell measures 119.5 um by 330.4 um (39 488 um2, the area figure of
 `signoff run signoff/lld_core.toml`). All device sizes sit in one table at the
 top of the script.
 
@@ -29,9 +29,13 @@ top to bottom.
 Lanes on Metal3 (and Metal4 and Metal5 where they carry current) run over the
 diffusion of each row and take the drain and source strips of their net. The
 P nets leave each array on the left and the N nets on the right, in a source
-trunk next to the array and a drain trunk beyond it. The P and N lanes swap
-places from row to row, so the two sides carry nearly the same wiring (outp
-406 fF and outn 401 fF, o1p and o1n 262 fF each, extracted).
+trunk next to the array and a drain trunk beyond it. The stage 2 trunks are
+9.5 um (source) and 12 um (drain) wide, in the room that tail 2 leaves beside
+the pair, and its drain lanes cross the source trunk on Metal3 and Metal4,
+in gaps left in the trunk's Metal4. The P and N lanes swap places from row to
+row, so the two sides carry nearly the same wiring (outp 449 fF and outn
+444 fF, o1p and o1n 266 fF each, extracted by `signoff extract
+signoff/lld_core.toml lld_core`).
 
 Every resistor is drawn as two parallel halves a side, straight and with
 equal contacts, in a row of the order P N N P on the axis. A Metal2 stub as
@@ -46,25 +50,46 @@ Metal3 spines at both edges.
 Extraction gives capacitance only, so the resistance of the straps is
 estimated by hand from the drawn geometry, with the kit's worst sheet values
 and 20 ohm for every via cut. The lumped figure puts each strap's current at
-its far end, and the distributed one lets it enter along the lanes and trunks
-as the fingers feed it. The Gm loss takes 3.7 % an ohm in a stage 2 source
-path and 1.3 % an ohm in a stage 1 source path. The estimates per side are
-given in the table below.
+its far end. The fed-along figure lets it enter along the lanes and trunks as
+the fingers feed it, so a lane and the part of a trunk beside the rows count
+a third of their resistance, and the far resistor half carries half the
+current. The Gm loss takes 3.7 % an ohm in a stage 2 source path and 1.3 %
+an ohm in a stage 1 source path. The estimates per side, for the worse side
+where the two differ, are given in the table below.
 
-| Path | Lumped (ohm) | Distributed (ohm) | Gm loss |
+| Path | Lumped (ohm) | Fed along (ohm) | Gm loss |
 |---|---|---|---|
-| stage 2 source, fingers to RS2 | 0.86 | 0.60 | 2.2 to 3.2 % |
-| stage 2 source, RS2 to the t2 lane | 0.20 | 0.20 | 0.7 % |
-| stage 2 drain, fingers to RD3 | 1.09 | 0.67 | none (adds to the 26 ohm load) |
+| stage 2 source, fingers to RS2 | 0.60 | 0.41 | 1.5 to 2.2 % |
+| stage 2 source, RS2 to the t2 lane | 0.07 | 0.07 | 0.3 % |
+| stage 2 drain, fingers to RD3 | 0.83 | 0.54 | none (adds to the 26 ohm load) |
 | stage 1 source, fingers to RS1 | 2.4 | 1.5 | 2.0 to 3.1 % |
 | stage 1 source, RS1 to the t1 lane | 0.30 | 0.30 | 0.4 % |
 
-Together the source paths cost 5.3 to 7.4 % of Gm, which no simulated figure
-includes. Both stage 2 paths miss the 0.3 ohm target by two to three times.
-The via cuts on the finger strips (0.11 to 0.14 ohm), the lanes over the rows
-and the lanes that reach the far resistor halves take most of it. The
-interleaved resistors cost about 0.2 ohm more in each stage 2 path than
-single resistors beside the trunks did.
+Together the source paths cost 4.1 to 6.0 % of Gm, which no simulated figure
+includes. Both stage 2 paths still miss the 0.3 ohm target. The parts of the
+stage 2 source path are listed below for the P side, whose trunk passes the
+N lane of RS2 on its way to the P lane.
+
+| Part | Lumped (ohm) | Fed along (ohm) |
+|---|---|---|
+| 180 Via2 cuts on the source strips | 0.11 | 0.11 |
+| 720 Via1 cuts in the strips | 0.03 | 0.03 |
+| 6 row lanes of 31 sq on Metal3 to Metal5 | 0.18 | 0.06 |
+| 570 Via3 cuts from the lanes into the trunk | 0.04 | 0.04 |
+| trunk of 7.2 sq on three metals, 798 TopVia1 cuts | 0.13 | 0.07 |
+| RS2 lane of 1.6 and 2.6 sq on four metals | 0.06 | 0.04 |
+| 2 stubs of 160 Via2 cuts | 0.06 | 0.06 |
+
+The strip cuts and the row lanes are set by the finger width. Four lanes
+share the 4.8 um band over each row, so a source lane is 1.18 um tall, takes
+3 Via2 cuts on each strip and runs 31 squares, and these two parts make
+0.20 ohm fed along whatever is done outside the array. With no resistance
+at all in the lanes and the trunk, the strip cuts, the Via3 cuts and the RS2
+lane and stubs would still make 0.27 ohm. A second trunk of each net on the
+far side of the array can save at most the fed-along lane part (0.06 ohm),
+because the room beside the pair then holds four trunks instead of two. The
+drain path has the same bound at the strips and lanes (0.25 ohm fed along)
+and adds the 51 um run of the output lane to the far P half of RD3.
 
 ## 3 Figures
 
@@ -77,30 +102,35 @@ temperature. They are listed below.
 
 | Figure | Corner | Extracted | Schematic |
 |---|---|---|---|
-| core.gm_ms | typical | 26.56 | 26.77 |
-| core.gm_ms | slow_cold | 32.46 | 32.76 |
-| core.gm_ms | fast_hot | 21.81 | 21.96 |
-| ac.gm_ms | typical | 24.18 | 24.37 |
-| ac.f3db_mhz | typical | 542 | 660 |
-| ac.rout_ohm | typical | 49.27 | 49.53 |
-| ac.gm_ms | slow_hot_low | 17.84 | 17.97 |
-| ac.f3db_mhz | slow_hot_low | 601 | 741 |
-| ac.rout_ohm | slow_hot_low | 49.30 | 49.52 |
-| ac.gm_ms | slow_cold | 29.85 | not run |
-| ac.f3db_mhz | slow_cold | 495 | not run |
-| ac.gm_ms | fast_hot | 19.72 | not run |
-| ac.f3db_mhz | fast_hot | 585 | not run |
+| core.gm_ms | typical | 27.93 | 28.16 |
+| core.gm_ms | slow_cold | 34.36 | 34.68 |
+| core.gm_ms | fast_hot | 22.81 | 22.97 |
+| ac.gm_ms | typical | 25.61 | 25.67 |
+| ac.f3db_mhz | typical | 668 | 664 |
+| ac.rout_ohm | typical | 49.52 | 49.53 |
+| ac.gm_ms | slow_hot_low | 18.74 | 18.79 |
+| ac.f3db_mhz | slow_hot_low | 740 | 746 |
+| ac.rout_ohm | slow_hot_low | 49.49 | 49.53 |
+| ac.gm_ms | slow_cold | 31.89 | not run |
+| ac.f3db_mhz | slow_cold | 610 | not run |
+| ac.gm_ms | fast_hot | 20.75 | not run |
+| ac.f3db_mhz | fast_hot | 716 | not run |
 
-Extracted, ac.f3db_mhz is lowest at slow_cold and -40 C (495 MHz), and
-ac.rout_ohm spans 37.9 ohm (fast_hot, -40 C) to 61.6 ohm (slow_cold, 85 C)
-over the three temperatures of the four corners. DRC, LVS, extraction,
-core_gm at the three corners and the planted layout fault
+The extracted figures take the netlist of `make pex`, with the parallel
+fingers merged. Extracted, ac.f3db_mhz is lowest at slow_cold and -40 C
+(610 MHz), and ac.rout_ohm spans 38.0 ohm (fast_hot, -40 C) to 62.0 ohm
+(slow_cold, 85 C) over the three temperatures of the four corners. DRC, LVS,
+extraction, core_gm at the three corners and the planted layout fault
 (stage1_drain_net_slip, caught by LVS) pass in the run of lld_core.toml.
 
 ## 4 Open items
 
-The stage 2 straps miss the 0.3 ohm target. Trunks on both sides of each
-array would halve the lane and trunk parts. The lane of the N halves lies
-beyond that of the P halves, so their stubs are a few micrometres longer
-(s2p 372 fF against s2n 367 fF). The thd rows with mismatch have not been run
-on the extracted core.
+The stage 2 straps miss the 0.3 ohm target (source path 0.41 ohm and drain
+path 0.54 ohm fed along), for the reasons of section 2. The lane of the N
+halves lies beyond that of the P halves, so their stubs are a few
+micrometres longer (s2p 408 fF against s2n 403 fF). With the fingers merged
+the extracted ac.f3db_mhz at typical (668 MHz) lies above the schematic one
+(664 MHz), where the extraction with one device a finger gave 542 MHz. The
+merge keeps every capacitor, so the difference lies in the parameters of the
+merged devices and has not been explained. The thd rows with mismatch have
+not been run on the extracted core.
