@@ -560,7 +560,7 @@ proc draw_tail {name rows y_top drain} {
 set y 0.0
 set rd2_y [expr {$y - 2.0 - [bar_y RD2 1] - 0.2}]
 set rd3_y [expr {$rd2_y + [bar_y RD2 -1] - 0.145 - 5.2 - 0.145 - [bar_y RD3 1]}]
-set out_lane 5.0
+set out_lane 7.0
 set rd3_low [expr {$rd3_y + [bar_y RD3 -1] - 0.145 - 0.6 - 2 * $out_lane - 2.0}]
 set rows2 [expr {$total / $group2 / 2}]
 lassign $fet(M2) w
@@ -592,10 +592,10 @@ res_row RD3 $rd3_y 1 {d2p d2n} -$span_p $span_n 1.5 3
 # Drain path of one side, fingers to RD3: 144 Via2 cuts on the strips
 # (0.14), 864 Via1 cuts in them (0.02), 6 lanes of 47 sq on Metal3 to Metal5
 # (0.27), 6 crossings of the source trunk of 6.4 sq on Metal3 and Metal4
-# (0.06), 432 Via3 cuts onto the trunk (0.05), trunk of 5.5 sq on three
-# metals with 923 TopVia1 cuts (0.10), resistor lane of 2.1 sq to the near
-# half and 10 sq on to the far one on four metals (0.16), 2 stubs of 300
-# Via2 cuts (0.03): 0.83 ohm, 0.54 fed along.
+# (0.06), 432 Via3 cuts onto the trunk (0.05), trunk of 5.8 sq on three
+# metals with 949 TopVia1 cuts (0.11), resistor lane of 1.5 sq to the near
+# half and 7.3 sq on to the far one on four metals (0.11), 2 stubs of 420
+# Via2 cuts (0.02): 0.78 ohm, 0.51 fed along.
 set lanes_out [res_row RD3 $rd3_y -1 {outp outn} -[lindex $col1(S2) 1] [lindex $col1(S2) 1] \
     $out_lane 6 2.0]
 foreach side {-1 1} drain {outp outn} {
@@ -610,10 +610,10 @@ set tops2 [draw_pair 2 $rows2 $s2_top {outp outn s2p s2n o1p o1n} \
 set s2_bottom [expr {[lindex $tops2 end] - $w / 2.0 - 1.0}]
 
 # RS2 below the source trunks, t2 below RS2. Its lanes reach TopMetal1,
-# which asks 1.64 um between them, and are 8 um tall for the Via2 cuts of
+# which asks 1.64 um between them, and are 12 um tall for the Via2 cuts of
 # the stubs.
 lassign $fet(MT2) wt
-set rs2_lane 8.0
+set rs2_lane 12.0
 set rs2_y [expr {$s2_bottom - 1.0 - 2 * $rs2_lane - 2.0 - 0.6 - 0.145 - [bar_y RS2 1]}]
 set rs2_low [expr {$rs2_y + [bar_y RS2 -1] - 0.145 - 0.6 - $rs2_lane}]
 set t2_top [expr {$rs2_low - 1.0 - 2.9 - $wt / 2.0}]
@@ -623,17 +623,17 @@ set t2_bottom [expr {$t2_top - ($rows_t2 - 1) * $row_pitch - $wt / 2.0}]
 # Source path of one side (P, whose trunk passes the N lane), fingers to
 # RS2: 180 Via2 cuts on the strips (0.11), 720 Via1 cuts in them (0.03), 6
 # lanes of 31 sq on Metal3 to Metal5 (0.18) with 570 Via3 cuts into the
-# trunk (0.04), trunk of 7.2 sq on three metals with 798 TopVia1 cuts
-# (0.13), resistor lane of 1.6 sq to the near half and 2.6 sq on to the far
-# one on four metals (0.06), 2 stubs of 160 Via2 cuts (0.06): 0.60 ohm,
-# 0.41 fed along.
+# trunk (0.04), trunk of 8.1 sq on three metals with 893 TopVia1 cuts
+# (0.14), resistor lane of 1.1 sq to the near half and 1.8 sq on to the far
+# one on four metals (0.04), 2 stubs of 240 Via2 cuts (0.04): 0.57 ohm,
+# 0.38 fed along.
 place_halves RS2 $rs2_y
 set lanes_rs2 [res_row RS2 $rs2_y 1 {s2p s2n} -[lindex $col2(S2) 1] [lindex $col2(S2) 1] \
     $rs2_lane 6 2.0]
 
-# t2 of one side: 2 stubs of 160 Via2 cuts (0.06) and 0.9 sq of the t2 lane
+# t2 of one side: 2 stubs of 240 Via2 cuts (0.04) and 0.6 sq of the t2 lane
 # on four metals to the next N half (0.01), where the signal current closes:
-# 0.07 ohm. Only the tail current goes on to the t2 trunks and the tail rows.
+# 0.05 ohm. Only the tail current goes on to the t2 trunks and the tail rows.
 set lanes_t2 [res_row RS2 $rs2_y -1 {t2 t2} -[lindex $col1(T2) 1] [lindex $col1(T2) 1] \
     $rs2_lane 6 2.0]
 
