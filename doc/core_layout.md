@@ -3,7 +3,7 @@
 The core is drawn by layout/lld_core.tcl, which places the kit's Magic
 generators (sg13_lv_nmos, rppd, rsil) and draws every wire. `make layout`
 writes build/layout/lld_core.gds and adds the EXTBlock that Magic leaves off
-rppd. The cell measures 119.5 um by 330.4 um (39 488 um2, the area figure of
+rppd. The cell measures 119.5 um by 346.4 um (41 400 um2, the area figure of
 `signoff run signoff/lld_core.toml`). All device sizes sit in one table at the
 top of the script.
 
@@ -33,8 +33,8 @@ trunk next to the array and a drain trunk beyond it. The stage 2 trunks are
 9.5 um (source) and 12 um (drain) wide, in the room that tail 2 leaves beside
 the pair, and its drain lanes cross the source trunk on Metal3 and Metal4,
 in gaps left in the trunk's Metal4. The P and N lanes swap places from row to
-row, so the two sides carry nearly the same wiring (outp 449 fF and outn
-444 fF, o1p and o1n 266 fF each, extracted by `signoff extract
+row, so the two sides carry nearly the same wiring (outp 456 fF and outn
+452 fF, o1p and o1n 267 fF each, extracted by `signoff extract
 signoff/lld_core.toml lld_core`).
 
 Every resistor is drawn as two parallel halves a side, straight and with
@@ -59,13 +59,13 @@ where the two differ, are given in the table below.
 
 | Path | Lumped (ohm) | Fed along (ohm) | Gm loss |
 |---|---|---|---|
-| stage 2 source, fingers to RS2 | 0.60 | 0.41 | 1.5 to 2.2 % |
-| stage 2 source, RS2 to the t2 lane | 0.07 | 0.07 | 0.3 % |
-| stage 2 drain, fingers to RD3 | 0.83 | 0.54 | none (adds to the 26 ohm load) |
+| stage 2 source, fingers to RS2 | 0.57 | 0.38 | 1.4 to 2.1 % |
+| stage 2 source, RS2 to the t2 lane | 0.05 | 0.05 | 0.2 % |
+| stage 2 drain, fingers to RD3 | 0.78 | 0.51 | none (adds to the 26 ohm load) |
 | stage 1 source, fingers to RS1 | 2.4 | 1.5 | 2.0 to 3.1 % |
 | stage 1 source, RS1 to the t1 lane | 0.30 | 0.30 | 0.4 % |
 
-Together the source paths cost 4.1 to 6.0 % of Gm, which no simulated figure
+Together the source paths cost 3.9 to 5.8 % of Gm, which no simulated figure
 includes. Both stage 2 paths still miss the 0.3 ohm target. The parts of the
 stage 2 source path are listed below for the P side, whose trunk passes the
 N lane of RS2 on its way to the P lane.
@@ -76,18 +76,20 @@ N lane of RS2 on its way to the P lane.
 | 720 Via1 cuts in the strips | 0.03 | 0.03 |
 | 6 row lanes of 31 sq on Metal3 to Metal5 | 0.18 | 0.06 |
 | 570 Via3 cuts from the lanes into the trunk | 0.04 | 0.04 |
-| trunk of 7.2 sq on three metals, 798 TopVia1 cuts | 0.13 | 0.07 |
-| RS2 lane of 1.6 and 2.6 sq on four metals | 0.06 | 0.04 |
-| 2 stubs of 160 Via2 cuts | 0.06 | 0.06 |
+| trunk of 8.1 sq on three metals, 893 TopVia1 cuts | 0.14 | 0.08 |
+| RS2 lane of 1.1 and 1.8 sq on four metals | 0.04 | 0.03 |
+| 2 stubs of 240 Via2 cuts | 0.04 | 0.04 |
 
 The strip cuts and the row lanes are set by the finger width. Four lanes
 share the 4.8 um band over each row, so a source lane is 1.18 um tall, takes
 3 Via2 cuts on each strip and runs 31 squares, and these two parts make
-0.20 ohm fed along whatever is done outside the array. With no resistance
-at all in the lanes and the trunk, the strip cuts, the Via3 cuts and the RS2
-lane and stubs would still make 0.27 ohm. A second trunk of each net on the
-far side of the array can save at most the fed-along lane part (0.06 ohm),
-because the room beside the pair then holds four trunks instead of two. The
+0.20 ohm fed along whatever is done outside the array. The strip cuts, the
+Via3 cuts and the RS2 lane and stubs make 0.24 ohm, which leaves 0.06 ohm
+for the row lanes and the trunk together, and the row lanes alone take it.
+The trunk already fills the room that tail 2 leaves beside the pair. A
+second trunk of each net on the far side of the array can save at most the
+fed-along lane part, because that room would then hold four narrower trunks
+instead of two. The
 drain path has the same bound at the strips and lanes (0.25 ohm fed along)
 and adds the 51 um run of the output lane to the far P half of RD3.
 
@@ -106,15 +108,15 @@ temperature. They are listed below.
 | core.gm_ms | slow_cold | 34.36 | 34.68 |
 | core.gm_ms | fast_hot | 22.81 | 22.97 |
 | ac.gm_ms | typical | 25.61 | 25.67 |
-| ac.f3db_mhz | typical | 668 | 664 |
-| ac.rout_ohm | typical | 49.52 | 49.53 |
+| ac.f3db_mhz | typical | 667 | 664 |
+| ac.rout_ohm | typical | 49.51 | 49.53 |
 | ac.gm_ms | slow_hot_low | 18.74 | 18.79 |
 | ac.f3db_mhz | slow_hot_low | 740 | 746 |
-| ac.rout_ohm | slow_hot_low | 49.49 | 49.53 |
+| ac.rout_ohm | slow_hot_low | 49.48 | 49.53 |
 | ac.gm_ms | slow_cold | 31.89 | not run |
 | ac.f3db_mhz | slow_cold | 610 | not run |
 | ac.gm_ms | fast_hot | 20.75 | not run |
-| ac.f3db_mhz | fast_hot | 716 | not run |
+| ac.f3db_mhz | fast_hot | 715 | not run |
 
 The extracted figures take the netlist of `make pex`, with the parallel
 fingers merged. Extracted, ac.f3db_mhz is lowest at slow_cold and -40 C
@@ -125,11 +127,11 @@ extraction, core_gm at the three corners and the planted layout fault
 
 ## 4 Open items
 
-The stage 2 straps miss the 0.3 ohm target (source path 0.41 ohm and drain
-path 0.54 ohm fed along), for the reasons of section 2. The lane of the N
+The stage 2 straps miss the 0.3 ohm target (source path 0.38 ohm and drain
+path 0.51 ohm fed along), for the reasons of section 2. The lane of the N
 halves lies beyond that of the P halves, so their stubs are a few
-micrometres longer (s2p 408 fF against s2n 403 fF). With the fingers merged
-the extracted ac.f3db_mhz at typical (668 MHz) lies above the schematic one
+micrometres longer (s2p 415 fF against s2n 411 fF). With the fingers merged
+the extracted ac.f3db_mhz at typical (667 MHz) lies above the schematic one
 (664 MHz), where the extraction with one device a finger gave 542 MHz. The
 merge keeps every capacitor, so the difference lies in the parameters of the
 merged devices and has not been explained. The thd rows with mismatch have
