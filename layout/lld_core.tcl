@@ -3,8 +3,10 @@
 #-------------------------------------------------------------------------------
 # Strap estimates take the kit's worst sheet values (Metal1 0.135, Metal2 to
 # Metal5 0.103, TopMetal1 0.021 ohm/sq) and 20 ohm for every via cut. The
-# first figure lumps each strap's current at its far end; the second lets it
-# enter along lanes and trunks, as the fingers feed it.
+# first figure lumps each strap's current at its far end. The second lets it
+# enter along lanes and trunks as the fingers feed it, so a lane and the part
+# of a trunk beside the rows count a third, and the far resistor half takes
+# half the current.
 
 #-------------------------------------------------------------------------------
 # Device sizes
@@ -229,10 +231,10 @@ proc draw_row {fetname groups yc lanes gates} {
 #-------------------------------------------------------------------------------
 # Lanes, trunks and rails
 #-------------------------------------------------------------------------------
-# Power lane: Metal3 up to top over the row, Metal3 alone out to x_end and
-# all of them onto the trunk stacked_to. Past the row a lane may widen to the
-# band of the lanes that stop there.
-proc power_lane {net x_end stacked_to {band {}} {top 5}} {
+# Power lane: Metal3 up to top over the row, Metal3 up to crossing out to
+# x_end and all of them onto the trunk stacked_to. Past the row a lane may
+# widen to the band of the lanes that stop there.
+proc power_lane {net x_end stacked_to {band {}} {top 5} {crossing 3}} {
     global lane_y row_x
     lassign $lane_y($net) lo hi
     lassign $row_x left right
@@ -244,7 +246,7 @@ proc power_lane {net x_end stacked_to {band {}} {top 5}} {
         set edge [expr {$edge + $outward}]
         lassign $band lo hi
     }
-    rect metal3 $edge $lo $x_end $hi
+    metals 3 $crossing $edge $lo $x_end $hi
     if {$stacked_to ne ""} {
         lassign $stacked_to inner outer
         stack 3 $top $edge $lo $inner $hi
@@ -310,6 +312,42 @@ proc trunk {span y_far top pad} {
     } else {
         metals 4 $top $x1 $py1 $x2 $y_far
         vias 4 $top $x1 $py2 $x2 $y_far
+    }
+    if {$ptop < 4} {
+        vias 3 4 [expr {max(min($x1,$x2), $px1)}] $py1 [expr {min(max($x1,$x2), $px2)}] $py2
+    }
+}
+
+# Trunk whose Metal4 and Via4 leave gaps (list of {lo hi}) for lanes of
+# another net that cross it on Metal3 and Metal4.
+proc notched_trunk {span y_far top pad gaps} {
+    lassign $span x1 x2
+    lassign $pad px1 py1 px2 py2 ptop
+    set lo [expr {min($y_far, $py1)}]
+    set hi [expr {max($y_far, $py2)}]
+    metals 5 $top $x1 $lo $x2 $hi
+    if {$y_far < $py1} {
+        vias 5 $top $x1 $y_far $x2 $py1
+    } else {
+        vias 5 $top $x1 $py2 $x2 $y_far
+    }
+    set pieces {}
+    set from $lo
+    foreach gap [lsort -real -index 0 $gaps] {
+        lassign $gap glo ghi
+        lappend pieces [list $from $glo]
+        set from $ghi
+    }
+    lappend pieces [list $from $hi]
+    foreach piece $pieces {
+        lassign $piece a b
+        if {$b <= $a} continue
+        rect metal4 $x1 $a $x2 $b
+        set va [expr {$y_far < $py1 ? $a : max($a, $py2)}]
+        set vb [expr {$y_far < $py1 ? min($b, $py1) : $b}]
+        if {$vb - $va > 0.6} {
+            vias 4 5 $x1 $va $x2 $vb
+        }
     }
     if {$ptop < 4} {
         vias 3 4 [expr {max(min($x1,$x2), $px1)}] $py1 [expr {min(max($x1,$x2), $px2)}] $py2
@@ -402,9 +440,14 @@ set half(T2) [half_width MT2 [list [list x $tail2_row]]]
 # Trunk columns, outward from each array: a pair has its source trunk (col2)
 # inside, so the source lanes join it on three metals, and its drain trunk
 # (col1) beyond; a tail has its drain trunk (col1) alone.
+# Stage 2 takes the room that the wider tail 2 leaves beside it for wider
+# trunks, the drain trunk the wider of the two because the drain lanes cross
+# the source trunk on Metal3 alone.
+set trunk_widths {S1 {6.0 6.0} S2 {9.5 12.0} T1 {6.0 6.0} T2 {6.0 6.0}}
 foreach b {S1 S2 T1 T2} {
-    set inner [list [expr {$half($b) + 1.0}] [expr {$half($b) + 1.0 + $trunk_w}]]
-    set outer [list [expr {$half($b) + 2.8 + $trunk_w}] [expr {$half($b) + 2.8 + 2 * $trunk_w}]]
+    lassign [dict get $trunk_widths $b] w_in w_out
+    set inner [list [expr {$half($b) + 1.0}] [expr {$half($b) + 1.0 + $w_in}]]
+    set outer [list [expr {$half($b) + 2.8 + $w_in}] [expr {$half($b) + 2.8 + $w_in + $w_out}]]
     if {[string match S* $b]} {
         set col1($b) $outer
         set col2($b) $inner
@@ -412,7 +455,7 @@ foreach b {S1 S2 T1 T2} {
         set col1($b) $inner
         set col2($b) $outer
     }
-    set col3($b) [list [expr {$half($b) + 4.0 + 2 * $trunk_w}] [expr {$half($b) + 4.0 + 2 * $trunk_w + $gate_w}]]
+    set col3($b) [list [expr {[lindex $outer 1] + 1.2}] [expr {[lindex $outer 1] + 1.2 + $gate_w}]]
 }
 set x_block 0
 foreach b {S1 S2 T1 T2} {
@@ -474,7 +517,10 @@ proc draw_pair {stage rows y_top nets gate_spans} {
                 power_lane $drain [lindex $c1 1] {} {} 3
                 lane_tap $drain {*}$c1
             } else {
-                power_lane $drain [lindex $c1 1] {} [lane_band $dp $dn]
+                # the source trunk leaves its Metal4 to the drain crossing
+                lassign [lane_band $dp $dn] lo hi
+                lappend ::notches($b) [list [expr {$lo - 0.3}] [expr {$hi + 0.3}]]
+                power_lane $drain [lindex $c1 1] {} [lane_band $dp $dn] 5 4
                 lane_tap $drain {*}$c1 [lane_band $dp $dn]
             }
         }
@@ -514,7 +560,7 @@ proc draw_tail {name rows y_top drain} {
 set y 0.0
 set rd2_y [expr {$y - 2.0 - [bar_y RD2 1] - 0.2}]
 set rd3_y [expr {$rd2_y + [bar_y RD2 -1] - 0.145 - 5.2 - 0.145 - [bar_y RD3 1]}]
-set out_lane 3.0
+set out_lane 7.0
 set rd3_low [expr {$rd3_y + [bar_y RD3 -1] - 0.145 - 0.6 - 2 * $out_lane - 2.0}]
 set rows2 [expr {$total / $group2 / 2}]
 lassign $fet(M2) w
@@ -544,12 +590,12 @@ set span_n [expr {0.5 * $step3 + $w3 / 4.0 - 0.07}]
 res_row RD3 $rd3_y 1 {d2p d2n} -$span_p $span_n 1.5 3
 
 # Drain path of one side, fingers to RD3: 144 Via2 cuts on the strips
-# (0.14), 864 Via1 cuts in them (0.02), 6 lanes of 48 sq on Metal3 to Metal5
-# (0.27) with their Via3 and Via4 (0.08), 216 Via3 cuts onto the trunk
-# (0.09), trunk of 9.7 sq on three metals with 414 TopVia1 cuts (0.19),
-# resistor lane of 1.3 sq to the near half and 17 sq on to the far one on
-# four metals (0.24), 2 stubs of 180 Via2 cuts (0.06): 1.09 ohm, 0.67 fed
-# along.
+# (0.14), 864 Via1 cuts in them (0.02), 6 lanes of 47 sq on Metal3 to Metal5
+# (0.27), 6 crossings of the source trunk of 6.4 sq on Metal3 and Metal4
+# (0.06), 432 Via3 cuts onto the trunk (0.05), trunk of 5.8 sq on three
+# metals with 949 TopVia1 cuts (0.11), resistor lane of 1.5 sq to the near
+# half and 7.3 sq on to the far one on four metals (0.11), 2 stubs of 420
+# Via2 cuts (0.02): 0.78 ohm, 0.51 fed along.
 set lanes_out [res_row RD3 $rd3_y -1 {outp outn} -[lindex $col1(S2) 1] [lindex $col1(S2) 1] \
     $out_lane 6 2.0]
 foreach side {-1 1} drain {outp outn} {
@@ -564,35 +610,37 @@ set tops2 [draw_pair 2 $rows2 $s2_top {outp outn s2p s2n o1p o1n} \
 set s2_bottom [expr {[lindex $tops2 end] - $w / 2.0 - 1.0}]
 
 # RS2 below the source trunks, t2 below RS2. Its lanes reach TopMetal1,
-# which asks 1.64 um between them.
+# which asks 1.64 um between them, and are 12 um tall for the Via2 cuts of
+# the stubs.
 lassign $fet(MT2) wt
-set rs2_lane 3.0
+set rs2_lane 12.0
 set rs2_y [expr {$s2_bottom - 1.0 - 2 * $rs2_lane - 2.0 - 0.6 - 0.145 - [bar_y RS2 1]}]
 set rs2_low [expr {$rs2_y + [bar_y RS2 -1] - 0.145 - 0.6 - $rs2_lane}]
 set t2_top [expr {$rs2_low - 1.0 - 2.9 - $wt / 2.0}]
 set rows_t2 [expr {$tail2 / $tail2_row}]
 set t2_bottom [expr {$t2_top - ($rows_t2 - 1) * $row_pitch - $wt / 2.0}]
 
-# Source path of one side, fingers to RS2: 180 Via2 cuts on the strips
-# (0.11), 720 Via1 cuts in them (0.03), 6 lanes of 31 sq on Metal3 to Metal5
-# (0.18) with their Via3 and Via4 (0.04), trunk of 9.9 sq on three metals
-# with 420 TopVia1 cuts (0.19), resistor lane of 3.7 sq to the near half and
-# 7 sq on to the far one on four metals (0.14), 2 stubs of 60 Via2 cuts
-# (0.17): 0.86 ohm, 0.60 fed along.
+# Source path of one side (P, whose trunk passes the N lane), fingers to
+# RS2: 180 Via2 cuts on the strips (0.11), 720 Via1 cuts in them (0.03), 6
+# lanes of 31 sq on Metal3 to Metal5 (0.18) with 570 Via3 cuts into the
+# trunk (0.04), trunk of 8.1 sq on three metals with 893 TopVia1 cuts
+# (0.14), resistor lane of 1.1 sq to the near half and 1.8 sq on to the far
+# one on four metals (0.04), 2 stubs of 240 Via2 cuts (0.04): 0.57 ohm,
+# 0.38 fed along.
 place_halves RS2 $rs2_y
 set lanes_rs2 [res_row RS2 $rs2_y 1 {s2p s2n} -[lindex $col2(S2) 1] [lindex $col2(S2) 1] \
     $rs2_lane 6 2.0]
 
-# t2 of one side: 2 stubs of 60 Via2 cuts (0.17) and 2.3 sq of the t2 lane on
-# four metals to the next N half (0.03), where the signal current closes:
-# 0.20 ohm. Only the tail current goes on to the t2 trunks and the tail rows.
+# t2 of one side: 2 stubs of 240 Via2 cuts (0.04) and 0.6 sq of the t2 lane
+# on four metals to the next N half (0.01), where the signal current closes:
+# 0.05 ohm. Only the tail current goes on to the t2 trunks and the tail rows.
 set lanes_t2 [res_row RS2 $rs2_y -1 {t2 t2} -[lindex $col1(T2) 1] [lindex $col1(T2) 1] \
     $rs2_lane 6 2.0]
 
 foreach side {-1 1} source {s2p s2n} {
     set c2 [mirror $col2(S2) $side]
     set ct [mirror $col1(T2) $side]
-    trunk $c2 [expr {$s2_top + $w / 2.0 - 0.5}] 6 [lane_part [dict get $lanes_rs2 $source] $c2]
+    notched_trunk $c2 [expr {$s2_top + $w / 2.0 - 0.5}] 6 [lane_part [dict get $lanes_rs2 $source] $c2] $notches(S2)
     trunk $ct $t2_bottom 6 [lane_part [dict get $lanes_t2 t2] $ct]
 }
 draw_tail MT2 $rows_t2 $t2_top t2
