@@ -130,9 +130,15 @@ extraction, core_gm at the three corners and the planted layout fault
 The stage 2 straps miss the 0.3 ohm target (source path 0.38 ohm and drain
 path 0.51 ohm fed along), for the reasons of section 2. The lane of the N
 halves lies beyond that of the P halves, so their stubs are a few
-micrometres longer (s2p 415 fF against s2n 411 fF). With the fingers merged
-the extracted ac.f3db_mhz at typical (667 MHz) lies above the schematic one
-(664 MHz), where the extraction with one device a finger gave 542 MHz. The
-merge keeps every capacitor, so the difference lies in the parameters of the
-merged devices and has not been explained. The thd rows with mismatch have
-not been run on the extracted core.
+micrometres longer (s2p 415 fF against s2n 411 fF).
+
+With the fingers merged the extracted ac.f3db_mhz at typical (667 MHz) lies
+above the schematic one (664 MHz), where Magic's netlist with one device a
+finger gives about 545 MHz. The merged devices take the kit's multi-finger
+parameters, which divide the outer fringe capacitance by ng (see the note on
+extracted fingers). The extracted devices also carry pre_layout=0, which
+lowers the overlap parameters of the model against the schematic's
+pre_layout=1, so the extraction's wiring capacitance is partly offset. How
+much of the rest each effect takes was not resolved. The bandwidth is
+therefore held on Magic's own netlist as well, by the row core_f3db of the
+drawn core.

@@ -19,8 +19,11 @@ core's extraction, and signoff checks that it matches the schematic. The ac
 bench of the whole IP then takes seconds again.
 
 The two netlists are not alike in one respect. The kit's PSP parameters
-divide the outer fringe capacitance by ng, so a finger written as its own
-device carries the fringe capacitance of a whole device. Magic's netlist then
+divide the outer fringe capacitance by ng (cfrw of the lv NMOS), so a finger
+written as its own device carries the fringe capacitance of a whole device.
+In a probe deck, 120 fingers of 5 um written one a device drew 15 % more
+drain current at 100 MHz from an AC gate drive than the same fingers as one
+device with ng = 120 and the same summed areas, at the same operating point. Magic's netlist then
 loads o1p and o1n with more gate capacitance than the same fingers as one
 device, as the schematic simulates them. The figures of both are listed below
 (`signoff sim` of the ac bench at typical, slow_cold, fast_hot and
