@@ -24,6 +24,7 @@ save vdd outp outn isink v.xload.xlaser.vjunction#branch
 + xdut.vbn xdut.xcore.o1p xdut.xcore.o1n xdut.xcore.s2p xdut.xcore.s2n xdut.xcore.t2
 + xdut.xdac.replica_top xdut.xdac.replica_hv xdut.xdac.base_hv
 + xdut.xdac.bit0_hv xdut.xdac.bit1_hv xdut.xdac.bit2_hv xdut.xdac.bit3_hv xdut.xdac.bit4_hv
++ xdut.xdac.level_hv
 run
 
 let ijunc = i(v.xload.xlaser.vjunction)
@@ -41,7 +42,8 @@ let bit1_hv = v(xdut.xdac.bit1_hv)
 let bit2_hv = v(xdut.xdac.bit2_hv)
 let bit3_hv = v(xdut.xdac.bit3_hv)
 let bit4_hv = v(xdut.xdac.bit4_hv)
+let level_hv = v(xdut.xdac.level_hv)
 wrdata sequencing.data ijunc vdd outp outn isink vbn o1p o1n s2p s2n t2
-+ replica_top replica_hv base_hv bit0_hv bit1_hv bit2_hv bit3_hv bit4_hv
++ replica_top replica_hv base_hv bit0_hv bit1_hv bit2_hv bit3_hv bit4_hv level_hv
 .endc
 .end

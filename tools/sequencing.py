@@ -23,6 +23,7 @@ DEVICES = [
     ("M2N",         "lld_core", "lv", "outn",        "o1n", "s2n"),
     ("MT2",         "lld_core", "lv", "t2",          "vbn", "vss"),
     ("Mreplica_hv", "lld_dac",  "hv", "replica_top", "vdd", "replica_hv"),
+    ("Mlevel_hv",   "lld_dac",  "hv", "vdd",         "vdd", "level_hv"),
     ("Mhv_base",    "lld_dac",  "hv", "isink",       "vdd", "base_hv"),
     ("Mhv_bit0",    "lld_dac",  "hv", "isink",       "vdd", "bit0_hv"),
     ("Mhv_bit1",    "lld_dac",  "hv", "isink",       "vdd", "bit1_hv"),
@@ -47,11 +48,11 @@ NETS = {
     "lld_dac":  {"vdd": "vdd", "isink": "isink", "replica_top": "replica_top",
                  "replica_hv": "replica_hv", "base_hv": "base_hv", "bit0_hv": "bit0_hv",
                  "bit1_hv": "bit1_hv", "bit2_hv": "bit2_hv", "bit3_hv": "bit3_hv",
-                 "bit4_hv": "bit4_hv"},
+                 "bit4_hv": "bit4_hv", "level_hv": "level_hv"},
 }
 HEADER = ["time", "ijunc", "vdd", "outp", "outn", "isink", "vbn", "o1p", "o1n", "s2p", "s2n",
           "t2", "replica_top", "replica_hv", "base_hv", "bit0_hv", "bit1_hv", "bit2_hv",
-          "bit3_hv", "bit4_hv"]
+          "bit3_hv", "bit4_hv", "level_hv"]
 
 SETTLED_WINDOW_S = 2e-6
 SETTLED_SPREAD   = 0.01
