@@ -77,7 +77,12 @@ CORE_TABLE
 
 Extraction gives capacitance only, so the straps of the core carry no
 resistance in any simulation. The layout script estimates each strap beside
-it (squares at the kit's worst sheet values and 20 ohm a via cut). STRAP_TEXT
+it (squares at the kit's worst sheet values and 20 ohm a via cut). The stage 2 source path
+comes to 0.38 ohm fed along (0.57 ohm lumped) and the drain path to 0.51 ohm
+(0.78 ohm), against a target of 0.3 ohm that two attempts have not reached
+(doc/core_layout.md, section 2). All source paths together cost an estimated
+3.9 to 5.8 % of Gm, which the extracted figures above do not include. With
+5.8 % taken off, the lowest Gm (slow_hot_low, code 0) is GM_LESS mS.
 
 ### 2.3 Extracted netlists
 
@@ -95,10 +100,22 @@ compared in the note on extracted fingers.
 
 `make crossings` ran the ac, thd, trim, power and loop benches once at ten
 crossings of process, supply, temperature and passives (doc/runs/crossings.md).
-CROSS_TEXT
+Every row held at every crossing. The lowest Gm was 18.74 mS (ss, 1.08 V, 85 C,
+res and cap bcs), which is the corner slow_hot_low. Rout came within 1 dB of
+35 ohm with ss devices, low resistors and -40 C at both supply ends (38.27 and
+38.36 ohm). The case at 1.08 V is slow_hot_low at -40 C, where the rout row
+is already judged, and the case at 1.32 V became the corner slow_cold_high.
+Core power reached 22.5 mW at 1.32 V with ff devices and -40 C. The
+specification bounds core power at the typical corner only (19.5 mW).
 
 `make sequencing` powered the IP up in both supply orders at typical,
-slow_cold and fast_hot (doc/runs/sequencing.md). SEQ_TEXT
+slow_cold and fast_hot (doc/runs/sequencing.md). With the anode rail first, the VCSEL
+current never rose above its settled bias. With vdd first and a 10 us anode
+ramp it peaked at 8.98 to 9.72 mA for a 6.05 to 6.14 mA bias, because the
+cathode coupling capacitor passes C dV/dt through the laser. The anode rail
+must therefore come up first, or rise no faster than 0.060 V/us (55 us for
+3.3 V). No stage 2 or hv device came near its rating (2.64 V drain to source
+and 2.19 V gate to drain at most on the hv cascodes).
 
 Every item not yet built or met is listed with its reason in signoff/pending,
 which CI prints. The Verilog-A model and its two rows, the planted fault that
