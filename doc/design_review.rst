@@ -173,10 +173,12 @@ T7 are the findings, each confirmed by a simulation before the fix was taken.
        capacitance-only extraction hides it. Each ohm in a stage 2 source path
        costs about 3.7 % of Gm.
      - erodes margin unseen
-     - The layout script estimates every stage 2 source and drain path and
-       keeps each under 0.3 ohm, and the extracted figures state the Gm loss
-       that the estimate implies.
-     - layout script estimates; README table
+     - The layout script estimates every stage 2 source and drain path
+       beside its strap, and the extracted figures state the Gm loss that the
+       estimate implies. Two attempts reached 0.38 ohm in the source path and
+       0.51 ohm in the drain path (fed along), short of the 0.3 ohm target,
+       which stays open.
+     - layout script estimates; README table; open item of the pending list
    * - T7
      - At fast_hot the replica hv device of the DAC kept 66 mV and sat in
        triode, and the bias reference cascode kept 85 mV, so code 21 read

@@ -39,7 +39,7 @@ The blocks are listed in the table below.
 The core is drawn by one Magic script with the kit's device generators. Both
 pairs sit in ABBA over BAAB rows with end dummies, the tails on the axis, and
 the resistors in interleaved halves, as described in doc/core_layout.md. The
-cell measures 119.5 um by 311.4 um.
+cell measures 119.5 um by 346.4 um.
 
 ![lld_core](doc/lld_core_layout.png)
 
@@ -47,33 +47,64 @@ cell measures 119.5 um by 311.4 um.
 
 ### 2.1 Whole IP
 
-The figures below come from RESULTS_RUN. The core is simulated from its
+The figures below come from the `signoff run signoff/dalvcsel.toml` that `bash .ci/run` made in a fresh clone of commit b037b74 on 2026-12-23. The core is simulated from its
 extracted layout (capacitance only, parallel fingers merged, see 2.3), and
 lld_bias and lld_dac from their schematics, which is why signoff labels
 every row "schematic". Typical is tt, 1.2 V, 27 C. The worst value is taken
 over typical, slow_cold (ss, 1.08 V, -40 C, res and cap wcs), fast_hot (ff,
-1.32 V, 85 C, res and cap bcs) and the project's corner slow_hot_low (ss,
-1.08 V, 85 C, res and cap bcs), each row at its own corners. Rows with samples
+1.32 V, 85 C, res and cap bcs) and the project's corners slow_hot_low (ss,
+1.08 V, 85 C, res and cap bcs) and slow_cold_high (ss, 1.32 V, -40 C, res and
+cap bcs), each row at its own corners. Rows with samples
 ran 8 fixed-seed mismatch samples a corner.
 
 | Row | Figure | Limit | Typical | Worst (where) | Source |
 |---|---|---|---|---|---|
-RESULTS_MAIN
+| gm | ac.gm_ms, lowest of codes 0, 21, 31 | >= 15 mS | 25.61 | 18.74 (slow_hot_low) | extracted core |
+| f3db | ac.f3db_mhz | >= 450 MHz | 667 | 610 (slow_cold) | extracted core |
+| rout | ac.rout_ohm at -40, 27, 85 C | 35 to 70 ohm | 49.51 | 38.03 (fast_hot, -40 C), 61.95 (slow_cold, 85 C) | extracted core |
+| thd | thd.thd_pct, 8 samples | <= 3 % | 0.93 to 1.07 | 1.82 (slow_cold) | extracted core |
+| thd_typical (stretch) | thd.thd_pct, nominal | <= 1 % | 0.996 | | extracted core |
+| bias_trimmed | trim.error_pct, 8 samples | <= 5 % | 0.86 to 2.02 | 2.09 (fast_hot) | schematic |
+| bias_untrimmed (reported) | trim.untrimmed_error_pct | none | 0.86 to 2.58 | 2.86 | schematic |
+| power | power.core_mw | <= 22 mW | 19.52 | | extracted core |
+| function_typical, function | function.gm_ms | >= 15 mS | 28.90 | 21.35 (slow_hot_low) | extracted core |
+| dac_loop | loop.phase_margin_deg | >= 45 deg | 97.4 | 94.3 (slow_cold) | schematic |
+| modulation_index (reported) | thd.mod_index | none | 0.284 | 0.211 to 0.348 | extracted core |
+| offset (reported) | offset.offset_mv, 8 samples | none | -4.78 to 6.22 | | extracted core |
+| model_gm | model.gm_error_db | <= 0.5 dB | open | | model not written |
+| model_im3 (stretch) | model.im3_dbc | <= -40 dBc | open | | model not written |
 
 The project adds rows of its own, with the same corners and samples.
 
 | Row | Figure | Bound | Range | Worst (where) | Source |
 |---|---|---|---|---|---|
-RESULTS_OWN
+| dac_code0 | trim.i_code0_ma | 1.7 to 2.3 mA | 1.97 to 2.02 | 1.96 (slow_cold) | schematic |
+| dac_code31 | trim.i_code31_ma | 6.8 to 9.2 mA | 7.90 to 8.09 | 7.83 (slow_cold), 8.15 | schematic |
+| dac_step_min | trim.step_min_ma | >= 0.12 mA | 0.188 to 0.194 | 0.186 (slow_cold) | schematic |
+| dac_step_max | trim.step_max_ma | <= 0.27 mA | 0.192 to 0.198 | 0.200 (fast_hot) | schematic |
+| thd_slow_hot_low | thd.thd_pct, 8 samples | <= 3 % | | 0.72 (slow_hot_low) | extracted core |
+| power_settled | power.probe_avg_ua | <= 10 uA | 0.06 | | extracted core |
+| replica_vds (reported) | trim.replica_vds_mv | none | 406 | 345 (fast_hot) | schematic |
+
+The DAC and bias rows depend on lld_bias and lld_dac alone at DC, which are
+schematics. The planted fault reversed_code_pins (the code pins reversed in
+the top level) was caught by dac_step_min in the same run.
 
 ### 2.2 Drawn core
 
 `signoff run signoff/lld_core.toml` judges the core alone on Magic's own
-extraction, one device a finger. CORE_RUN
+extraction, one device a finger. The figures below come from the run of `bash .ci/run` named
+above, which ended SIGNOFF PASS.
 
 | Item | Result | Source |
 |---|---|---|
-CORE_TABLE
+| DRC (the kit's KLayout deck) | no error | layout |
+| LVS (Magic and netgen) | match | layout |
+| area | 41 400 um2 (119.5 um by 346.4 um) | layout |
+| extracted wiring capacitance | 3 747 fF | layout |
+| core_gm, core.gm_ms >= 15 mS | 27.93 typical, 22.81 worst (fast_hot) | extracted core, one device a finger |
+| core_f3db, core.f3db_mhz >= 450 MHz (project row) | 552 typical, 504 worst (slow_cold) | extracted core, one device a finger |
+| planted fault stage1_drain_net_slip (o1p named twice in the stage 1 nets) | caught by LVS | layout |
 
 Extraction gives capacitance only, so the straps of the core carry no
 resistance in any simulation. The layout script estimates each strap beside
@@ -82,7 +113,7 @@ comes to 0.38 ohm fed along (0.57 ohm lumped) and the drain path to 0.51 ohm
 (0.78 ohm), against a target of 0.3 ohm that two attempts have not reached
 (doc/core_layout.md, section 2). All source paths together cost an estimated
 3.9 to 5.8 % of Gm, which the extracted figures above do not include. With
-5.8 % taken off, the lowest Gm (slow_hot_low, code 0) is GM_LESS mS.
+5.8 % taken off, the lowest Gm (slow_hot_low, code 0) is 17.65 mS, 1.4 dB above the limit.
 
 ### 2.3 Extracted netlists
 
@@ -146,7 +177,8 @@ and writes its table even when a row misses or a run fails, and then exits
 non-zero.
 
 CI runs `bash .ci/run`, which installs the apt packages it needs, checks for
-the tools of the machine image and calls `make test`. CI_TIME
+the tools of the machine image and calls `make test`. `make test` took 463 s in a fresh clone on 8 cores,
+with an empty HOME (the run named in 2.1).
 
 The project needs `signoff`, the sign-off command of the machine image, along
 with ngspice, xschem, Magic and the IHP SG13G2 kit under $PDK_ROOT. Only a run

@@ -27,7 +27,8 @@ device with ng = 120 and the same summed areas, at the same operating point. Mag
 loads o1p and o1n with more gate capacitance than the same fingers as one
 device, as the schematic simulates them. The figures of both are listed below
 (`signoff sim` of the ac bench at typical, slow_cold, fast_hot and
-slow_hot_low, worst value).
+slow_hot_low, worst value, on the drawing before the second pass on the
+straps).
 
 | Figure | Merged fingers | One device a finger |
 |---|---|---|
@@ -37,4 +38,4 @@ slow_hot_low, worst value).
 
 Both meet every row. The configuration of the drawn core keeps Magic's own
 netlist, and its row core_f3db holds the bandwidth of the core alone there
-(505.8 MHz at slow_cold), so the lower figure is held in CI as well.
+(503.9 MHz at slow_cold in the CI run named in the README), so the lower figure is held in CI as well.
