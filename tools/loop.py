@@ -13,6 +13,7 @@ from pathlib import Path
 import numpy as np
 
 from settings import Settings
+from trim import FAILURE_TEXT
 
 CODE                = 21
 BREAK_CELL          = "lld_dac"
@@ -29,12 +30,8 @@ INJECTION_TOLERANCE = 1e-6
 RUNS = ("voltage", "current")
 VECTORS = (f"v(xdac.{BREAK_NODE})", f"v(xdac.{BREAK_SIDE})", "i(v.xdac.vloop)")
 
-FAILURES = re.compile(
-    r"^\s*(error|fatal)\b|error:|aborted|singular matrix|source stepping failed|transient op started|"
-    r"timestep too small|iteration limit|no such vector|not available or has zero length|"
-    r"undefined parameter|unable to open|could not find|not a valid|no such command|unknown subckt|"
-    r"too (few|many) parameters|no such device|no such parameter",
-    re.IGNORECASE)
+# the trim bench's failures, and the alter lines' own
+FAILURES = re.compile(FAILURE_TEXT + r"|no such device|no such parameter", re.IGNORECASE)
 
 
 class MeasureError(Exception):

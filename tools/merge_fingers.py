@@ -112,8 +112,8 @@ def main(argv=None):
         print(f"merge_fingers: {arguments.source}: {error}", file=sys.stderr)
         return 1
     arguments.target.write_text("\n".join(merged) + "\n")
-    print(f"{arguments.target}: {sum(parse_device(line) is not None for line in lines)} MOS lines, "
-          f"{sum(parse_device(line) is not None for line in merged)} after merging")
+    print(f"{arguments.target}: {len(lines)} lines read, "
+          f"{len(lines) - len(merged)} finger lines folded into their devices")
     return 0
 
 

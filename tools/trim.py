@@ -36,12 +36,12 @@ REPLICA_SOURCE = "v(xdut.xdac.replica_hv)"
 # to the solver's tolerance (reltol 1e-4); another draw differs by about 1 %.
 REPEAT_TOLERANCE = 1e-4
 
-FAILURES = re.compile(
+FAILURE_TEXT = (
     r"^\s*(error|fatal)\b|error:|aborted|singular matrix|source stepping failed|transient op started|"
     r"timestep too small|iteration limit|no such vector|not available or has zero length|"
     r"undefined parameter|unable to open|could not find|not a valid|no such command|unknown subckt|"
-    r"too (few|many) parameters",
-    re.IGNORECASE)
+    r"too (few|many) parameters")
+FAILURES = re.compile(FAILURE_TEXT, re.IGNORECASE)
 GMIN_START = re.compile(r"starting dynamic gmin stepping", re.IGNORECASE)
 GMIN_DONE = re.compile(r"dynamic gmin stepping completed", re.IGNORECASE)
 SINGULAR = re.compile(r"^\s*warning: singular matrix:\s+check node \S+\s*$", re.IGNORECASE)
