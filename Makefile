@@ -4,18 +4,19 @@
 CELLS    := lld_core lld_bias lld_dac
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
 CONFIGS  := $(wildcard signoff/*.toml)
-BENCHES  := ac thd trim loop power function offset
+BENCHES  := ac thd trim loop power function offset model
 PYTHON   ?= python3
 PACKAGES := build/python.stamp
 XSCHEM   := xschem -n -s -q -x --rcfile xschem/xschemrc
 MAGIC    := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT   := build/layout/lld_core.gds
 PEX      := build/pex/lld_core.spice
+MODEL    := build/model/dalvcsel.osdi
 
 export PDK      := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all netlists packages layout pex layout-png typical test pytest signoff pending crossings sequencing clean
+.PHONY: all netlists packages layout pex layout-png model typical test pytest signoff pending crossings sequencing clean
 
 all: typical
 
@@ -67,9 +68,19 @@ layout-png: $(LAYOUT)
 	$(PYTHON) tools/layout_png.py $(LAYOUT) doc/lld_core_layout.png --width 500 --height 1000
 
 #-------------------------------------------------------------------------------
+# Verilog-A model
+#-------------------------------------------------------------------------------
+model: $(MODEL)
+
+$(MODEL): model/dalvcsel.va
+	@mkdir -p $(@D)
+	openvaf $< -o $@
+	@test -s $@ || { echo "$@: not written"; exit 1; }
+
+#-------------------------------------------------------------------------------
 # typical corner, schematic
 #-------------------------------------------------------------------------------
-typical: netlists $(PEX) $(PACKAGES)
+typical: netlists $(PEX) $(MODEL) $(PACKAGES)
 	signoff sim signoff/dalvcsel.toml $(BENCHES) --corner typical --samples 0
 
 #-------------------------------------------------------------------------------
@@ -80,7 +91,7 @@ test: pytest signoff pending
 pytest: $(PACKAGES)
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists $(PEX) $(PACKAGES)
+signoff: netlists $(PEX) $(MODEL) $(PACKAGES)
 	@for config in $(CONFIGS); do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$config"; \
