@@ -25,7 +25,8 @@ GM_FREQ       = 100e6
 AC_SWEEP      = "ac dec 40 10meg 5g"
 ROUT_FREQ     = GM_FREQ
 
-# Pole fit band, from below the IF band to well past the -3 dB point
+# The fit starts at 50 MHz because the cathode bias tee resonates near 25 MHz
+# with the isink bypass of the DAC, which the model's sink leaves out.
 FIT_LOW       = 50e6
 FIT_HIGH      = 1e9
 MAX_FIT_DB    = 0.5
@@ -52,12 +53,13 @@ MIN_STEPS     = 100
 # The model has no iref pin, so the bench's reference current needs a load.
 REFERENCE_LOAD = 6e3
 
-PROBE      = "i(v.xload.xlaser.vjunction)"
-GM_HEADER  = ["frequency", "vdiff", "vdiff", "ijunc", "ijunc"]
-ROUT_HEADER = ["frequency", "vout", "vout", "itest", "itest", "iprobe", "iprobe"]
-SWEEP_HEADER = ["v-sweep", "vd", "vout"]
-SINK_HEADER = ["v-sweep", "isink_a"]
-TONE_HEADER = ["time", "vdiff", "ijunc"]
+PROBE         = "i(v.xload.xlaser.vjunction)"
+GM_HEADER     = ["frequency", "vdiff", "vdiff", "ijunc", "ijunc"]
+ROUT_HEADER   = ["frequency", "vout", "vout", "itest", "itest", "iprobe", "iprobe"]
+SWEEP_HEADER  = ["v-sweep", "vd", "vout"]
+SINK_HEADER   = ["v-sweep", "isink_a"]
+TONE_HEADER   = ["time", "vdiff", "ijunc"]
+TONE_TOLERANCE = 0.01
 
 FAILURES = re.compile(FAILURE_TEXT, re.IGNORECASE)
 PRINTED = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*(\S+)\s*$", re.IGNORECASE)
@@ -90,16 +92,18 @@ def fit_poles(freqs, ratio, low=FIT_LOW, high=FIT_HIGH):
     if np.any(ratio == 0):
         raise MeasureError("the response to fit holds a zero")
 
+    # start from the -3 dB point of the band, or its top
     sign = 1.0 if ratio[0].real > 0 else -1.0
     magnitude = np.abs(ratio)
-    corner = freqs[np.argmax(magnitude < magnitude[0] / math.sqrt(2))] if np.any(magnitude < magnitude[0] / math.sqrt(2)) else high
+    below = np.nonzero(magnitude < magnitude[0] / math.sqrt(2))[0]
+    corner = freqs[below[0]] if len(below) else high
     start = np.log([magnitude[0], corner, 3 * corner])
 
     def residual(x):
         error = np.log(two_poles(freqs, sign * math.exp(x[0]), math.exp(x[1]), math.exp(x[2])) / ratio)
         return np.concatenate([error.real, error.imag])
 
-    result = optimize.least_squares(residual, start, x_scale=1.0, xtol=1e-12, ftol=1e-12, gtol=1e-12, max_nfev=2000)
+    result = optimize.least_squares(residual, start, xtol=1e-12, ftol=1e-12, gtol=1e-12, max_nfev=2000)
     if not result.success or not np.all(np.isfinite(result.x)):
         raise MeasureError(f"the pole fit did not converge: {result.message}")
     gain = sign * math.exp(result.x[0])
@@ -215,6 +219,15 @@ def im3_dbc(time, signal, tones, start, window):
     return 20 * math.log10(product / min(first, second))
 
 
+def tone_figure(path):
+    """im3_dbc of the VCSEL current in a two-tone file, whose input must hold both tones at TONE_VPP."""
+    table = read_wrdata(path, TONE_HEADER)
+    for freq, level in zip(TONES, tone_lines(table[:, 0], table[:, 1], TONES, SETTLE, WINDOW)):
+        if abs(level - TONE_VPP / 2) > TONE_TOLERANCE * TONE_VPP / 2:
+            raise MeasureError(f"the input tone at {freq:.6g} Hz is {2 * level * 1e3:.4g} mVpp, not {TONE_VPP * 1e3:.4g}")
+    return im3_dbc(table[:, 0], table[:, 2], TONES, SETTLE, WINDOW)
+
+
 def gm_error_db(model, transistor):
     return abs(20 * math.log10(abs(model) / abs(transistor)))
 
@@ -263,7 +276,7 @@ def transistor_deck(header, netlist, top, models, harness):
     lines = [f".include {header}", f".include {netlist}", f".include {top}", f".include {models}",
              f".include {harness}", HARNESS_PARAMS.format(code=CODE, vpp=0, acmag=1), "",
              ".control", "set wr_singlescale", "set wr_vecnames",
-             f"save vdd outp outn isink inp inn v.xload.xlaser.vjunction#branch vtest#branch v.xload.vcouplep#branch"]
+             "save vdd outp outn isink inp inn v.xload.xlaser.vjunction#branch vtest#branch v.xload.vcouplep#branch"]
 
     # operating points
     for code in (LOW_CODE, HIGH_CODE, CODE):
@@ -334,7 +347,7 @@ def model_deck(header, models, harness, parameters, name, transient):
              AC_SWEEP, "let vdiff = v(inp) - v(inn)", f"let ijunc = {PROBE}",
              f"wrdata gm_{name}.data vdiff ijunc"]
     if transient:
-        lines += ["reset", f"tran {MAX_STEP:g} {SETTLE + WINDOW:g} {SETTLE * 0.9:g} {MAX_STEP:g}",
+        lines += [f"tran {MAX_STEP:g} {SETTLE + WINDOW:g} {SETTLE * 0.9:g} {MAX_STEP:g}",
                   "let vdiff = v(inp) - v(inn)", f"let ijunc = {PROBE}",
                   "wrdata tones.data vdiff ijunc"]
     return "\n".join(lines + [".endc", ".end"]) + "\n"
@@ -382,10 +395,10 @@ class Bench:
         self.title = " ".join(f"{name}={environment.get('SIGNOFF_' + name.upper(), '')}"
                               for name in ("corner", "process", "seed"))
 
-    def run(self, name, text):
-        """stdout of ngspice on the deck text, after every file it is to write is gone."""
-        for path in self.folder.glob(f"*{name}*.data"):
-            path.unlink()
+    def run(self, name, text, outputs):
+        """stdout of ngspice on the deck text. Each output file is removed first and must be written again."""
+        for output in outputs:
+            (self.folder / output).unlink(missing_ok=True)
         deck = self.folder / f"{name}.sp"
         log = self.folder / f"{name}.log"
         messages = self.folder / f"{name}.err"
@@ -403,6 +416,9 @@ class Bench:
         for line in text.splitlines() + recovered_messages(messages.read_text()):
             if FAILURES.search(line):
                 raise MeasureError(f"ngspice: {line.strip()} (see {log})")
+        for output in outputs:
+            if not (self.folder / output).is_file():
+                raise MeasureError(f"ngspice wrote no {output}, see {log}")
         return text
 
     def data(self, name, header):
@@ -419,7 +435,8 @@ def response(table):
 
 
 def transistor_parameters(bench):
-    text = bench.run("transistor", transistor_deck(bench.header, bench.netlist, bench.top, bench.models, bench.harness))
+    text = bench.run("transistor", transistor_deck(bench.header, bench.netlist, bench.top, bench.models, bench.harness),
+                     ["gm_transistor.data", "rout.data"])
     names = [f"{kind}_code{code:02d}" for code in (LOW_CODE, HIGH_CODE, CODE) for kind in ("ijunc", "isink")]
     values = printed_values(text, names + ["supply", "outp_dc", "outn_dc"])
 
@@ -438,20 +455,23 @@ def transistor_parameters(bench):
         raise MeasureError(f"the sink takes {low:.6g} A at code {LOW_CODE} and {high:.6g} A at code {HIGH_CODE}")
     parameters = {"rd2": rd2, "iq": drop / rd2, "i0": low, "ilsb": (high - low) / (HIGH_CODE - LOW_CODE)}
 
-    bench.run("sweep", sweep_deck(bench.header, bench.netlist, bench.top, bench.models, bench.harness.read_text()))
+    bench.run("sweep", sweep_deck(bench.header, bench.netlist, bench.top, bench.models, bench.harness.read_text()),
+              ["sweep.data"])
     table = bench.data("sweep.data", SWEEP_HEADER)
     if np.min(table[:, 1]) > -0.99 * SWEEP_VD or np.max(table[:, 1]) < 0.99 * SWEEP_VD:
         raise MeasureError(f"the DC sweep spans {np.min(table[:, 1]):.6g} to {np.max(table[:, 1]):.6g} V")
     parameters["a3"] = fit_cubic(table[:, 1], table[:, 2])
 
-    bench.run("sink", sink_deck(bench.header, bench.netlist, bench.models))
+    bench.run("sink", sink_deck(bench.header, bench.netlist, bench.models), ["sink.data"])
     table = bench.data("sink.data", SINK_HEADER)
     parameters["vk"] = fit_knee(table[:, 0], table[:, 1])[1]
     return parameters, response(bench.data("gm_transistor.data", GM_HEADER))
 
 
 def model_response(bench, parameters, name, transient=False):
-    bench.run(name, model_deck(bench.header, bench.models, bench.harness.read_text(), parameters, name, transient))
+    outputs = [f"gm_{name}.data"] + ["tones.data"] * transient
+    bench.run(name, model_deck(bench.header, bench.models, bench.harness.read_text(), parameters, name, transient),
+              outputs)
     return response(bench.data(f"gm_{name}.data", GM_HEADER))
 
 
@@ -472,8 +492,7 @@ def check(bench):
     model_freqs, model_gm = model_response(bench, fitted, "fitted", transient=True)
     gm_model = at_frequency(model_freqs, model_gm, GM_FREQ)
     gm_transistor = at_frequency(freqs, transistor, GM_FREQ)
-    table = bench.data("tones.data", TONE_HEADER)
-    im3 = im3_dbc(table[:, 0], table[:, 2], TONES, SETTLE, WINDOW)
+    im3 = tone_figure(bench.folder / "tones.data")
 
     return {
         "gm_error_db":      gm_error_db(gm_model, gm_transistor),
