@@ -149,9 +149,9 @@ must therefore come up first, or rise no faster than 0.060 V/us (55 us for
 and 2.19 V gate to drain at most on the hv cascodes).
 
 Every item not yet built or met is listed with its reason in signoff/pending,
-which CI prints. The Verilog-A model and its two rows, the planted fault that
-moves a model figure, the strap resistance target of the core and the
-datasheet are among them.
+which CI prints. The model's stretch IM3 at the cold ss corners, the planted
+fault that moves a model figure, the strap resistance target of the core and
+the datasheet are among them.
 
 ## 3 Use
 
@@ -169,6 +169,7 @@ Further targets build parts or make the recorded runs:
 | `make layout` | draws the core with layout/lld_core.tcl and writes build/layout/lld_core.gds |
 | `make pex` | extracts the core and writes build/pex/lld_core.spice with its parallel fingers merged |
 | `make layout-png` | draws doc/lld_core_layout.png from the GDS |
+| `make model` | compiles the Verilog-A model model/dalvcsel.va with openvaf into build/model/dalvcsel.osdi |
 | `make crossings` | runs the ac, thd, trim, power and loop benches once at each crossing of benches/crossings.toml and writes doc/runs/crossings.md |
 | `make sequencing` | powers the IP up in both supply orders over a bounded set of anode ramps at typical, slow_cold and fast_hot and writes doc/runs/sequencing.md |
 
@@ -197,8 +198,9 @@ The folders are listed below.
 | xschem/ | leaf schematics and symbols, project xschemrc |
 | spice/ | hand-written top level |
 | layout/ | Magic script of the core and the GDS fix-up for rppd |
+| model/ | Verilog-A model of the whole IP, described in doc/model.md |
 | benches/ | ngspice decks, the bench models of the VCSEL, bias tees and sources, the harness, the configurations of the recorded runs |
-| tools/ | measurement scripts: FFT THD, -3 dB point and Rout, trim search, loop gain, finger merging, recorded-run tables, layout picture |
+| tools/ | measurement scripts: FFT THD, -3 dB point and Rout, trim search, loop gain, model fit, finger merging, recorded-run tables, layout picture |
 | tests/ | pytest tests; tests/cases/ holds inputs that the project generates, tests/faults/ the planted faults |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
-| doc/ | design review table, core layout description, design notes, and the recorded runs in doc/runs/ |
+| doc/ | design review table, core layout description, model description, design notes, and the recorded runs in doc/runs/ |
