@@ -6,7 +6,10 @@
 # first figure lumps each strap's current at its far end. The second lets it
 # enter along lanes and trunks as the fingers feed it, so a lane and the part
 # of a trunk beside the rows count a third, and the far resistor half takes
-# half the current.
+# half the current. The metals of a stack count in parallel, and every array
+# where the current changes layer counts in series, the one row of Via1 cuts
+# in each resistor bar among them. The Metal1 and Metal2 of a stub count in
+# full up to its lane and a third within it.
 
 #-------------------------------------------------------------------------------
 # Device sizes
@@ -156,6 +159,13 @@ proc lane_weight {net} {
     return [expr {$net in {s1p s1n s2p s2n} ? 1.55 : 1.0}]
 }
 
+# Lane heights of stage 2 from the bottom of the band, and how far the source
+# strips reach below the diffusion. Each strip widens to two Via2 columns
+# inside its own lane: 4 rows on a source lane, 3 on a drain lane.
+set lane_plan {
+    M2 {1.75 {1.655 1.655 1.16 1.16}}
+}
+
 #-------------------------------------------------------------------------------
 # One row of finger groups
 #-------------------------------------------------------------------------------
@@ -163,7 +173,7 @@ proc lane_weight {net} {
 # the diffusion carry drain and source nets on Metal3 to Metal5; gate lanes
 # on Metal2 lie above the gate bar, and the substrate rail above them.
 proc draw_row {fetname groups yc lanes gates} {
-    global group_gap lane_y gate_y rail_y row_x
+    global group_gap lane_y gate_y rail_y row_x lane_plan
     lassign $::fet($fetname) w l
     set p [pitch $fetname]
 
@@ -178,16 +188,30 @@ proc draw_row {fetname groups yc lanes gates} {
     # counted in the degeneration
     set band_lo [expr {$yc - $w / 2.0 + 0.05}]
     set band_hi [expr {$yc + $w / 2.0 - 0.17}]
-    set weights 0.0
-    foreach net $lanes {
-        set weights [expr {$weights + [lane_weight $net]}]
-    }
-    set unit [expr {($band_hi - $band_lo - 0.3 * ([llength $lanes] - 1)) / $weights}]
-    set lo $band_lo
-    foreach net $lanes {
-        set hi [expr {$lo + $unit * [lane_weight $net]}]
-        set lane_y($net) [list $lo $hi]
-        set lo [expr {$hi + 0.3}]
+    if {[dict exists $lane_plan $fetname]} {
+        lassign [dict get $lane_plan $fetname] reach heights
+        set lo [expr {$band_lo - $reach}]
+        foreach net $lanes height $heights {
+            set lane_y($net) [list $lo [expr {$lo + $height}]]
+            set lo [expr {$lo + $height + 0.3}]
+        }
+        if {$lo - 0.3 > $band_hi + 1e-6} {
+            error "$fetname: lanes of $heights do not fit the band"
+        }
+        set strip_half 0.315
+    } else {
+        set weights 0.0
+        foreach net $lanes {
+            set weights [expr {$weights + [lane_weight $net]}]
+        }
+        set unit [expr {($band_hi - $band_lo - 0.3 * ([llength $lanes] - 1)) / $weights}]
+        set lo $band_lo
+        foreach net $lanes {
+            set hi [expr {$lo + $unit * [lane_weight $net]}]
+            set lane_y($net) [list $lo $hi]
+            set lo [expr {$hi + 0.3}]
+        }
+        set strip_half 0.0
     }
     set i 0
     foreach net $gates {
@@ -215,8 +239,17 @@ proc draw_row {fetname groups yc lanes gates} {
                 set sx [expr {$xc + ($k - $nf / 2.0) * $p}]
                 set net [expr {$k % 2 == 0 ? $drain : $source}]
                 lassign $lane_y($net) lo hi
-                rect via2 [expr {$sx - 0.1}] [expr {$lo + 0.06}] \
-                          [expr {$sx + 0.1}] [expr {$hi - 0.06}]
+                if {$strip_half > 0} {
+                    # widened strip, carried down from the diffusion where
+                    # the lane lies below it
+                    rect metal2 [expr {$sx - $strip_half}] $lo \
+                                [expr {$sx + $strip_half}] [expr {max($hi, $strip_lo)}]
+                    rect via2 [expr {$sx - $strip_half + 0.005}] [expr {$lo + 0.06}] \
+                              [expr {$sx + $strip_half - 0.005}] [expr {$hi - 0.06}]
+                } else {
+                    rect via2 [expr {$sx - 0.1}] [expr {$lo + 0.06}] \
+                              [expr {$sx + 0.1}] [expr {$hi - 0.06}]
+                }
             }
             lassign $gate_y($gate) lo hi
             rect metal1 [expr {$xc - 0.15}] [expr {$bar_hi - 0.05}] \
@@ -231,10 +264,10 @@ proc draw_row {fetname groups yc lanes gates} {
 #-------------------------------------------------------------------------------
 # Lanes, trunks and rails
 #-------------------------------------------------------------------------------
-# Power lane: Metal3 up to top over the row, Metal3 up to crossing out to
-# x_end and all of them onto the trunk stacked_to. Past the row a lane may
-# widen to the band of the lanes that stop there.
-proc power_lane {net x_end stacked_to {band {}} {top 5} {crossing 3}} {
+# Power lane: Metal3 up to top over the row, Metal3 out to x_end and all of
+# them onto the trunk stacked_to. Past the row a lane may widen to the band of
+# the lanes that stop there.
+proc power_lane {net x_end stacked_to {band {}} {top 5}} {
     global lane_y row_x
     lassign $lane_y($net) lo hi
     lassign $row_x left right
@@ -246,7 +279,7 @@ proc power_lane {net x_end stacked_to {band {}} {top 5} {crossing 3}} {
         set edge [expr {$edge + $outward}]
         lassign $band lo hi
     }
-    metals 3 $crossing $edge $lo $x_end $hi
+    rect metal3 $edge $lo $x_end $hi
     if {$stacked_to ne ""} {
         lassign $stacked_to inner outer
         stack 3 $top $edge $lo $inner $hi
@@ -278,13 +311,48 @@ proc rail {x_outer} {
 }
 
 # Via from a Metal3 lane up to a Metal4 trunk over their overlap
-proc lane_tap {net x1 x2 {band {}}} {
+proc lane_tap {net x1 x2} {
     global lane_y
     lassign $lane_y($net) lo hi
-    if {$band ne ""} {
-        lassign $band lo hi
-    }
     vias 3 4 $x1 $lo $x2 $hi
+}
+
+# Lane on Metal3 to Metal5 over a row. Its via boxes keep 0.15 um off the
+# row ends but only 0.06 um off the lane edges, and a lane taller than 1.5 um
+# takes two boxes of two rows: one box of 1.43 um or more would switch Magic
+# to the wider pitch of large arrays.
+proc row_lane {x1 y1 x2 y2} {
+    metals 3 5 $x1 $y1 $x2 $y2
+    if {$y2 - $y1 > 1.5} {
+        set boxes [list [list [expr {$y1 + 0.06}] [expr {$y1 + 0.67}]] \
+                        [list [expr {$y2 - 0.67}] [expr {$y2 - 0.06}]]]
+    } else {
+        set boxes [list [list [expr {$y1 + 0.06}] [expr {$y2 - 0.06}]]]
+    }
+    foreach box $boxes {
+        lassign $box lo hi
+        foreach layer {via3 via4} {
+            rect $layer [expr {$x1 + 0.15}] $lo [expr {$x2 - 0.15}] $hi
+        }
+    }
+}
+
+# Stage 2 lanes of one side out to its column (inner edge first). Past the row
+# the drain lane runs on Metal3 and Metal4 into the drain trunk, and the
+# source lane on Metal5 alone into the source trunk above it.
+proc column_lanes {source drain column source_band drain_band} {
+    global lane_y row_x
+    lassign $row_x left right
+    set inner [lindex $column 0]
+    set edge [expr {$inner < 0 ? $left : $right}]
+    set step [expr {$inner < 0 ? -0.6 : 0.6}]
+    foreach net [list $drain $source] lo_layer {3 5} hi_layer {4 5} band [list $drain_band $source_band] {
+        lassign $lane_y($net) lo hi
+        row_lane $left $lo $right $hi
+        metals $lo_layer $hi_layer $edge $lo [expr {$edge + $step}] $hi
+        lassign $band lo hi
+        stack $lo_layer $hi_layer [expr {$edge + $step}] $lo $inner $hi
+    }
 }
 
 # Via stack from a Metal2 gate lane up to a Metal4 column
@@ -318,40 +386,33 @@ proc trunk {span y_far top pad} {
     }
 }
 
-# Trunk whose Metal4 and Via4 leave gaps (list of {lo hi}) for lanes of
-# another net that cross it on Metal3 and Metal4.
-proc notched_trunk {span y_far top pad gaps} {
-    lassign $span x1 x2
-    lassign $pad px1 py1 px2 py2 ptop
-    set lo [expr {min($y_far, $py1)}]
-    set hi [expr {max($y_far, $py2)}]
-    metals 5 $top $x1 $lo $x2 $hi
-    if {$y_far < $py1} {
-        vias 5 $top $x1 $y_far $x2 $py1
-    } else {
-        vias 5 $top $x1 $py2 $x2 $y_far
-    }
-    set pieces {}
-    set from $lo
-    foreach gap [lsort -real -index 0 $gaps] {
-        lassign $gap glo ghi
-        lappend pieces [list $from $glo]
-        set from $ghi
-    }
-    lappend pieces [list $from $hi]
-    foreach piece $pieces {
-        lassign $piece a b
-        if {$b <= $a} continue
-        rect metal4 $x1 $a $x2 $b
-        set va [expr {$y_far < $py1 ? $a : max($a, $py2)}]
-        set vb [expr {$y_far < $py1 ? min($b, $py1) : $b}]
-        if {$vb - $va > 0.6} {
-            vias 4 5 $x1 $va $x2 $vb
+# Stage 2 column of one side: the drain trunk on Metal3 and Metal4 from
+# drain_low up to its output lane at drain_end, the source trunk on Metal5 and
+# TopMetal1 from source_top down to its RS2 lane at source_end. Past the rows
+# each takes every metal, and where the two meet they keep the space of wide
+# metal (0.6 um, 1.64 um on TopMetal1).
+proc stage2_column {column drain_low drain_end source_top source_end gate_bands} {
+    lassign $column x1 x2
+
+    # drain trunk. Metal3 is left out over each band of gate lanes to keep
+    # drain-to-gate coupling off o1.
+    rect metal4 $x1 $drain_low $x2 $drain_end
+    set from $drain_low
+    foreach band [concat [lsort -real -index 0 $gate_bands] [list [list $drain_end $drain_end]]] {
+        lassign $band lo hi
+        if {$lo > $from} {
+            stack 3 4 $x1 $from $x2 $lo
         }
+        set from $hi
     }
-    if {$ptop < 4} {
-        vias 3 4 [expr {max(min($x1,$x2), $px1)}] $py1 [expr {min(max($x1,$x2), $px2)}] $py2
-    }
+    metals 5 5 $x1 [expr {$source_top + 0.6}] $x2 $drain_end
+    vias 4 5 $x1 [expr {$source_top + 0.6}] $x2 $drain_end
+    metals 6 6 $x1 [expr {$source_top + 1.64}] $x2 $drain_end
+    vias 5 6 $x1 [expr {$source_top + 1.64}] $x2 $drain_end
+
+    # source trunk
+    stack 5 6 $x1 $source_end $x2 $source_top
+    stack 3 5 $x1 $source_end $x2 [expr {$drain_low - 0.6}]
 }
 
 #-------------------------------------------------------------------------------
@@ -372,7 +433,7 @@ proc place_halves {name yc {step {}}} {
 # two nets has the P lane next to the bars and the N lane beyond it. Lanes are
 # Metal3 up to top, the P lane runs out to x_left, the N lane to x_right.
 # Returns the lanes as {net {x1 y1 x2 y2 5} ...}.
-proc res_row {name yc side nets x_left x_right {lane_h 1.5} {top 5} {lane_gap 1.0}} {
+proc res_row {name yc side nets x_left x_right {lane_h 1.5} {top 5} {lane_gap 1.0} {heads 0}} {
     global cell res_gap
     lassign $::res($name) kind w l
     set half_w [expr {$w / 2.0}]
@@ -384,11 +445,12 @@ proc res_row {name yc side nets x_left x_right {lane_h 1.5} {top 5} {lane_gap 1.
     set span [expr {1.5 * $step + $bar}]
     set span_n [expr {0.5 * $step + $bar}]
 
-    # lanes outward from the bars
+    # lanes outward from the bars, lane_h either one height or near and far
+    lassign [concat $lane_h $lane_h] near_h far_h
     set near_lo [expr {$edge + $side * 0.6}]
-    set near_hi [expr {$near_lo + $side * $lane_h}]
+    set near_hi [expr {$near_lo + $side * $near_h}]
     set far_lo  [expr {$near_hi + $side * $lane_gap}]
-    set far_hi  [expr {$far_lo + $side * $lane_h}]
+    set far_hi  [expr {$far_lo + $side * $far_h}]
     if {$p eq $n} {
         set lanes [list $p [list $x_left $near_lo $x_right $near_hi]]
     } else {
@@ -410,6 +472,12 @@ proc res_row {name yc side nets x_left x_right {lane_h 1.5} {top 5} {lane_gap 1.
         set inner [expr {$side > 0 ? $y1 : $y2}]
         rect metal2 [expr {$xc - $bar}] $edge [expr {$xc + $bar}] $reach
         vias 2 3 [expr {$xc - $bar}] $inner [expr {$xc + $bar}] $reach
+        if {$heads} {
+            # The bar holds one row of Via1 cuts, so a Metal1 stub under the
+            # Metal2 one takes an array of its own, kept 0.4 um off that row.
+            rect metal1 [expr {$xc - $bar}] [expr {$edge - $side * 0.1}] [expr {$xc + $bar}] $reach
+            vias 1 2 [expr {$xc - $bar}] [expr {$edge + $side * 0.2}] [expr {$xc + $bar}] $reach
+        }
     }
     return $out
 }
@@ -437,14 +505,11 @@ set half(S2) [half_width M2 $pair2]
 set half(T1) [half_width MT1 [list [list x $tail1_row]]]
 set half(T2) [half_width MT2 [list [list x $tail2_row]]]
 
-# Trunk columns, outward from each array: a pair has its source trunk (col2)
+# Trunk columns, outward from each array: stage 1 has its source trunk (col2)
 # inside, so the source lanes join it on three metals, and its drain trunk
 # (col1) beyond; a tail has its drain trunk (col1) alone.
-# Stage 2 takes the room that the wider tail 2 leaves beside it for wider
-# trunks, the drain trunk the wider of the two because the drain lanes cross
-# the source trunk on Metal3 alone.
-set trunk_widths {S1 {6.0 6.0} S2 {9.5 12.0} T1 {6.0 6.0} T2 {6.0 6.0}}
-foreach b {S1 S2 T1 T2} {
+set trunk_widths {S1 {6.0 6.0} T1 {6.0 6.0} T2 {6.0 6.0}}
+foreach b {S1 T1 T2} {
     lassign [dict get $trunk_widths $b] w_in w_out
     set inner [list [expr {$half($b) + 1.0}] [expr {$half($b) + 1.0 + $w_in}]]
     set outer [list [expr {$half($b) + 2.8 + $w_in}] [expr {$half($b) + 2.8 + $w_in + $w_out}]]
@@ -458,7 +523,7 @@ foreach b {S1 S2 T1 T2} {
     set col3($b) [list [expr {[lindex $outer 1] + 1.2}] [expr {[lindex $outer 1] + 1.2 + $gate_w}]]
 }
 set x_block 0
-foreach b {S1 S2 T1 T2} {
+foreach b {S1 T1 T2} {
     set x_block [expr {max($x_block, [lindex $col3($b) 1])}]
 }
 set x_o1   [list [expr {$x_block + 1.5}] [expr {$x_block + 1.5 + $gate_w}]]
@@ -466,6 +531,12 @@ set x_vbn  [list [expr {$x_block + 3.0}] [expr {$x_block + 3.0 + $gate_w}]]
 set x_vss  [list [expr {$x_block + 4.5}] [expr {$x_block + 4.5 + $trunk_w}]]
 set x_vdd  [list [expr {$x_block + 9.0}] [expr {$x_block + 9.0 + $trunk_w}]]
 set x_rail [lindex $x_vss 1]
+
+# Stage 2 has one column a side, from the array to 4.2 um short of the o1
+# column, with the drain trunk on Metal3 and Metal4 and the source trunk on
+# Metal5 and TopMetal1 above it. The gap keeps the drain trunk's coupling to
+# the o1 column low.
+set col_s2 [list [expr {$half(S2) + 1.0}] [expr {[lindex $x_o1 0] - 4.2}]]
 
 proc mirror {span side} {
     lassign $span a b
@@ -510,20 +581,18 @@ proc draw_pair {stage rows y_top nets gate_spans} {
             gate_tap $gate {*}$span
         }
         foreach side {-1 1} drain [list $dp $dn] source [list $sp $sn] {
-            set c1 [mirror $::col1($b) $side]
-            set c2 [mirror $::col2($b) $side]
-            power_lane $source [lindex $c2 1] $c2 [lane_band $sp $sn]
             if {$stage == 1} {
+                set c1 [mirror $::col1($b) $side]
+                set c2 [mirror $::col2($b) $side]
+                power_lane $source [lindex $c2 1] $c2 [lane_band $sp $sn]
                 power_lane $drain [lindex $c1 1] {} {} 3
                 lane_tap $drain {*}$c1
             } else {
-                # the source trunk leaves its Metal4 to the drain crossing
-                lassign [lane_band $dp $dn] lo hi
-                lappend ::notches($b) [list [expr {$lo - 0.3}] [expr {$hi + 0.3}]]
-                power_lane $drain [lindex $c1 1] {} [lane_band $dp $dn] 5 4
-                lane_tap $drain {*}$c1 [lane_band $dp $dn]
+                column_lanes $source $drain [mirror $::col_s2 $side] \
+                    [lane_band $sp $sn] [lane_band $dp $dn]
             }
         }
+        lappend ::bands($stage) [list [lane_band $sp $sn] [lane_band $dp $dn]]
         lappend tops $yc
     }
     return $tops
@@ -589,58 +658,72 @@ set span_p [expr {1.5 * $step3 + $w3 / 4.0 - 0.07}]
 set span_n [expr {0.5 * $step3 + $w3 / 4.0 - 0.07}]
 res_row RD3 $rd3_y 1 {d2p d2n} -$span_p $span_n 1.5 3
 
-# Drain path of one side, fingers to RD3: 144 Via2 cuts on the strips
-# (0.14), 864 Via1 cuts in them (0.02), 6 lanes of 47 sq on Metal3 to Metal5
-# (0.27), 6 crossings of the source trunk of 6.4 sq on Metal3 and Metal4
-# (0.06), 432 Via3 cuts onto the trunk (0.05), trunk of 5.8 sq on three
-# metals with 949 TopVia1 cuts (0.11), resistor lane of 1.5 sq to the near
-# half and 7.3 sq on to the far one on four metals (0.11), 2 stubs of 420
-# Via2 cuts (0.02): 0.78 ohm, 0.51 fed along.
-set lanes_out [res_row RD3 $rd3_y -1 {outp outn} -[lindex $col1(S2) 1] [lindex $col1(S2) 1] \
-    $out_lane 6 2.0]
-foreach side {-1 1} drain {outp outn} {
-    set c1 [mirror $col1(S2) $side]
-    set lane [lane_part [dict get $lanes_out $drain] $c1]
-    trunk $c1 [expr {$s2_top - ($rows2 - 1) * $row_pitch - $w / 2.0}] 6 $lane
-    port_label $drain metal4 [lindex $c1 0] [expr {$rd3_low - 1.0}] [lindex $c1 1] $rd3_low [expr {$side < 0 ? 5 : 6}]
-}
+# Drain path of one side (P, whose lane runs on to the far half), fingers to
+# RD3: 864 Via1 cuts in the strips (0.02), 432 Via2 cuts on them (0.05), 6
+# lanes of 30 sq on Metal3 to Metal5 (0.17) with 1548 Via4 cuts that bring
+# their Metal5 share down (0.01) and 1 um on Metal3 and Metal4 past the row
+# (0.01), trunk of 2.0 sq on Metal3 and Metal4 beside the rows (0.10) and
+# 0.6 sq on four metals above them (0.01), resistor lane of 5.3 sq on four
+# metals to the far half (0.07), 2 heads of 486 Via1 and 420 Via2 cuts with
+# their Metal1 and Metal2 (0.05): 0.49 ohm, 0.27 fed along. The N side
+# reads 0.46 ohm, 0.26 fed along.
+set lanes_out [res_row RD3 $rd3_y -1 {outp outn} -[lindex $col_s2 1] [lindex $col_s2 1] \
+    $out_lane 6 2.0 1]
 
 set tops2 [draw_pair 2 $rows2 $s2_top {outp outn s2p s2n o1p o1n} \
     [list [mirror $x_o1 -1] [mirror $x_o1 1]]]
-set s2_bottom [expr {[lindex $tops2 end] - $w / 2.0 - 1.0}]
+set s2_bottom [expr {[lindex $tops2 end] - $w / 2.0 - [lindex [dict get $lane_plan M2] 0] - 1.0}]
 
 # RS2 below the source trunks, t2 below RS2. Its lanes reach TopMetal1,
-# which asks 1.64 um between them, and are 12 um tall for the Via2 cuts of
-# the stubs.
+# which asks 1.64 um between them. The near lane (s2p) is only 8 um tall,
+# because the stubs of the N halves pass under it on Metal1 and Metal2 alone.
 lassign $fet(MT2) wt
 set rs2_lane 12.0
-set rs2_y [expr {$s2_bottom - 1.0 - 2 * $rs2_lane - 2.0 - 0.6 - 0.145 - [bar_y RS2 1]}]
+set rs2_near 8.0
+set rs2_y [expr {$s2_bottom - 1.0 - $rs2_lane - $rs2_near - 2.0 - 0.6 - 0.145 - [bar_y RS2 1]}]
 set rs2_low [expr {$rs2_y + [bar_y RS2 -1] - 0.145 - 0.6 - $rs2_lane}]
 set t2_top [expr {$rs2_low - 1.0 - 2.9 - $wt / 2.0}]
 set rows_t2 [expr {$tail2 / $tail2_row}]
 set t2_bottom [expr {$t2_top - ($rows_t2 - 1) * $row_pitch - $wt / 2.0}]
 
 # Source path of one side (P, whose trunk passes the N lane), fingers to
-# RS2: 180 Via2 cuts on the strips (0.11), 720 Via1 cuts in them (0.03), 6
-# lanes of 31 sq on Metal3 to Metal5 (0.18) with 570 Via3 cuts into the
-# trunk (0.04), trunk of 8.1 sq on three metals with 893 TopVia1 cuts
-# (0.14), resistor lane of 1.1 sq to the near half and 1.8 sq on to the far
-# one on four metals (0.04), 2 stubs of 240 Via2 cuts (0.04): 0.57 ohm,
-# 0.38 fed along.
+# RS2: 720 Via1 cuts in the strips (0.03), 480 Via2 cuts on them (0.04), 6
+# lanes of 21 sq on Metal3 to Metal5 (0.12) with 2064 Via3 and 2064 Via4
+# cuts that lift them to Metal5 (0.02), 1 um on Metal5 past the row (0.01),
+# 1998 TopVia1 cuts into the trunk (0.01), trunk of 2.0 sq on Metal5 and
+# TopMetal1 beside the rows (0.04) and 0.7 sq on four metals below them
+# (0.01), resistor lane of 0.7 sq to the near half and 2.6 sq on to the far
+# one on four metals (0.04), 2 heads of 182 Via1 and 160 Via2 cuts with
+# their Metal1 and Metal2 (0.14): 0.45 ohm, 0.33 fed along. The N side,
+# whose stubs pass under the s2p lane, reads 0.44 ohm, 0.33 fed along.
 place_halves RS2 $rs2_y
-set lanes_rs2 [res_row RS2 $rs2_y 1 {s2p s2n} -[lindex $col2(S2) 1] [lindex $col2(S2) 1] \
-    $rs2_lane 6 2.0]
+set lanes_rs2 [res_row RS2 $rs2_y 1 {s2p s2n} -[lindex $col_s2 1] [lindex $col_s2 1] \
+    [list $rs2_near $rs2_lane] 6 2.0 1]
 
-# t2 of one side: 2 stubs of 240 Via2 cuts (0.04) and 0.6 sq of the t2 lane
-# on four metals to the next N half (0.01), where the signal current closes:
-# 0.05 ohm. Only the tail current goes on to the t2 trunks and the tail rows.
+# t2 of one side: 2 heads of 262 Via1 and 240 Via2 cuts with their Metal1
+# and Metal2 (0.11) and 0.6 sq of the t2 lane on four metals to the next N
+# half (0.01), where the signal current closes: 0.12 ohm. Only the tail
+# current goes on to the t2 trunks and the tail rows.
 set lanes_t2 [res_row RS2 $rs2_y -1 {t2 t2} -[lindex $col1(T2) 1] [lindex $col1(T2) 1] \
-    $rs2_lane 6 2.0]
+    $rs2_lane 6 2.0 1]
 
-foreach side {-1 1} source {s2p s2n} {
-    set c2 [mirror $col2(S2) $side]
+# Columns beside the pair. The source trunk starts at the first row's source
+# lanes and the drain trunk at the last row's drain lanes.
+set source_top [lindex $bands(2) 0 0 1]
+set drain_low  [lindex $bands(2) end 1 0]
+set gate_bands {}
+foreach yc $tops2 {
+    lappend gate_bands [list [expr {$yc + $w / 2.0 + 0.2}] [expr {$yc + $w / 2.0 + 2.1}]]
+}
+foreach side {-1 1} source {s2p s2n} drain {outp outn} {
+    set column [mirror $col_s2 $side]
+    set source_end [lindex [dict get $lanes_rs2 $source] 3]
+    set drain_end  [lindex [dict get $lanes_out $drain] 1]
+    stage2_column $column $drain_low $drain_end $source_top $source_end $gate_bands
+    port_label $drain metal4 [lindex $column 0] [expr {$rd3_low - 1.0}] [lindex $column 1] $rd3_low \
+        [expr {$side < 0 ? 5 : 6}]
+
     set ct [mirror $col1(T2) $side]
-    notched_trunk $c2 [expr {$s2_top + $w / 2.0 - 0.5}] 6 [lane_part [dict get $lanes_rs2 $source] $c2] $notches(S2)
     trunk $ct $t2_bottom 6 [lane_part [dict get $lanes_t2 t2] $ct]
 }
 draw_tail MT2 $rows_t2 $t2_top t2
@@ -682,13 +765,13 @@ foreach k {0 1 2 3} {
 # Source path of one side: 96 Via2 cuts on the strips (0.21), 384 Via1 cuts
 # (0.05), 2 row lanes of 42 sq on three metals (0.73), trunk of 3.2 sq on two
 # metals (0.17), resistor lane of 12 sq to the near half and 14 sq on to the
-# far one on three metals (0.89), 2 stubs of 33 Via2 cuts (0.30): 2.4 ohm,
-# 1.5 fed along.
+# far one on three metals (0.89), 2 heads of 50 Via1 and 42 Via2 cuts
+# (0.44): 2.5 ohm, 1.6 fed along.
 place_halves RS1 $rs1_y
-set lanes_rs1 [res_row RS1 $rs1_y 1 {s1p s1n} -[lindex $col2(S1) 1] [lindex $col2(S1) 1] $lane_h]
-# t1 of one side: 2 stubs of 33 Via2 cuts (0.30) to the t1 lane, where the
-# signal current closes on the next N half.
-set lanes_t1 [res_row RS1 $rs1_y -1 {t1 t1} -[lindex $col1(T1) 1] [lindex $col1(T1) 1] $lane_h]
+set lanes_rs1 [res_row RS1 $rs1_y 1 {s1p s1n} -[lindex $col2(S1) 1] [lindex $col2(S1) 1] $lane_h 5 1.0 1]
+# t1 of one side: 2 heads of 50 Via1 and 42 Via2 cuts (0.44) to the t1
+# lane, where the signal current closes on the next N half.
+set lanes_t1 [res_row RS1 $rs1_y -1 {t1 t1} -[lindex $col1(T1) 1] [lindex $col1(T1) 1] $lane_h 5 1.0 1]
 
 foreach side {-1 1} drain {o1p o1n} source {s1p s1n} gate {inp inn} {
     set c1 [mirror $col1(S1) $side]
