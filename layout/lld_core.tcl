@@ -662,11 +662,11 @@ res_row RD3 $rd3_y 1 {d2p d2n} -$span_p $span_n 1.5 3
 # RD3: 864 Via1 cuts in the strips (0.02), 432 Via2 cuts on them (0.05), 6
 # lanes of 30 sq on Metal3 to Metal5 (0.17) with 1548 Via4 cuts that bring
 # their Metal5 share down (0.01) and 1 um on Metal3 and Metal4 past the row
-# (0.01), trunk of 2.0 sq on Metal3 and Metal4 beside the rows (0.10) and
-# 0.6 sq on four metals above them (0.01), resistor lane of 5.3 sq on four
-# metals to the far half (0.07), 2 heads of 486 Via1 and 420 Via2 cuts with
-# their Metal1 and Metal2 (0.05): 0.49 ohm, 0.27 fed along. The N side
-# reads 0.46 ohm, 0.26 fed along.
+# (0.01), trunk of 2.0 sq on Metal3 and Metal4 beside the rows, Metal4 alone
+# over the gate lanes (0.12), and 0.6 sq on four metals above them (0.01),
+# resistor lane of 5.3 sq on four metals to the far half (0.07), 2 heads of
+# 486 Via1 and 420 Via2 cuts with their Metal1 and Metal2 (0.05): 0.51 ohm,
+# 0.28 fed along. The N side reads 0.48 ohm, 0.27 fed along.
 set lanes_out [res_row RD3 $rd3_y -1 {outp outn} -[lindex $col_s2 1] [lindex $col_s2 1] \
     $out_lane 6 2.0 1]
 
@@ -766,7 +766,7 @@ foreach k {0 1 2 3} {
 # (0.05), 2 row lanes of 42 sq on three metals (0.73), trunk of 3.2 sq on two
 # metals (0.17), resistor lane of 12 sq to the near half and 14 sq on to the
 # far one on three metals (0.89), 2 heads of 50 Via1 and 42 Via2 cuts
-# (0.44): 2.5 ohm, 1.6 fed along.
+# (0.44): 2.5 ohm, 1.7 fed along.
 place_halves RS1 $rs1_y
 set lanes_rs1 [res_row RS1 $rs1_y 1 {s1p s1n} -[lindex $col2(S1) 1] [lindex $col2(S1) 1] $lane_h 5 1.0 1]
 # t1 of one side: 2 heads of 50 Via1 and 42 Via2 cuts (0.44) to the t1

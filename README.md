@@ -39,7 +39,7 @@ The blocks are listed in the table below.
 The core is drawn by one Magic script with the kit's device generators. Both
 pairs sit in ABBA over BAAB rows with end dummies, the tails on the axis, and
 the resistors in interleaved halves, as described in doc/core_layout.md. The
-cell measures 119.5 um by 346.4 um.
+cell measures 119.5 um by 344.2 um.
 
 ![lld_core](doc/lld_core_layout.png)
 
@@ -108,12 +108,14 @@ above, which ended SIGNOFF PASS.
 
 Extraction gives capacitance only, so the straps of the core carry no
 resistance in any simulation. The layout script estimates each strap beside
-it (squares at the kit's worst sheet values and 20 ohm a via cut). The stage 2 source path
-comes to 0.38 ohm fed along (0.57 ohm lumped) and the drain path to 0.51 ohm
-(0.78 ohm), against a target of 0.3 ohm that two attempts have not reached
-(doc/core_layout.md, section 2). All source paths together cost an estimated
-3.9 to 5.8 % of Gm, which the extracted figures above do not include. With
-5.8 % taken off, the lowest Gm (slow_hot_low, code 0) is 17.65 mS, 1.4 dB above the limit.
+it (squares at the kit's worst sheet values and 20 ohm a via cut, the row of
+Via1 cuts in each resistor bar included). Against a target of 0.3 ohm, the
+stage 2 drain path comes to 0.28 ohm fed along (0.51 ohm lumped), and the
+source path to 0.33 ohm (0.45 ohm), which three attempts have not brought
+under it (doc/core_layout.md, section 2). All source paths together cost an
+estimated 4.4 to 6.0 % of Gm, which the extracted figures above do not
+include. With 6.0 % taken off, the lowest Gm (slow_hot_low, code 0) is
+17.61 mS, 1.4 dB above the limit.
 
 ### 2.3 Extracted netlists
 

@@ -3,7 +3,7 @@
 The core is drawn by layout/lld_core.tcl, which places the kit's Magic
 generators (sg13_lv_nmos, rppd, rsil) and draws every wire. `make layout`
 writes build/layout/lld_core.gds and adds the EXTBlock that Magic leaves off
-rppd. The cell measures 119.5 um by 346.4 um (41 400 um2, the area figure of
+rppd. The cell measures 119.5 um by 344.2 um (41 131 um2, the area figure of
 `signoff run signoff/lld_core.toml`). All device sizes sit in one table at the
 top of the script.
 
@@ -28,19 +28,26 @@ top to bottom.
 
 Lanes on Metal3 (and Metal4 and Metal5 where they carry current) run over the
 diffusion of each row and take the drain and source strips of their net. The
-P nets leave each array on the left and the N nets on the right, in a source
-trunk next to the array and a drain trunk beyond it. The stage 2 trunks are
-9.5 um (source) and 12 um (drain) wide, in the room that tail 2 leaves beside
-the pair, and its drain lanes cross the source trunk on Metal3 and Metal4,
-in gaps left in the trunk's Metal4. The P and N lanes swap places from row to
-row, so the two sides carry nearly the same wiring (outp 456 fF and outn
-452 fF, o1p and o1n 267 fF each, extracted by `signoff extract
+P nets leave each array on the left and the N nets on the right. Stage 1 has
+a source trunk next to the array and a drain trunk beyond it. Stage 2 has
+one column a side, 23.4 um wide, in the room that tail 2 leaves beside the
+pair: the drain trunk runs on Metal3 and Metal4 and the source trunk on
+Metal5 and TopMetal1 over it, so no lane crosses a trunk of another net.
+Past the row the drain lanes continue on Metal3 and Metal4 and the source
+lanes on Metal5. The drain trunk leaves out its Metal3 over the gate lanes
+that pass under it. In the stage 2 rows each strip widens to two columns of
+Via2 cuts inside its own lane, and the source strips reach 1.75 um below the
+diffusion for taller source lanes. The P and N lanes swap places from row to
+row, so the two sides carry nearly the same wiring (outp and outn 534 fF,
+o1p 278 fF and o1n 276 fF, extracted by `signoff extract
 signoff/lld_core.toml lld_core`).
 
 Every resistor is drawn as two parallel halves a side, straight and with
 equal contacts, in a row of the order P N N P on the axis. A Metal2 stub as
 wide as its bar takes each half to the lane of its net beside the row, and
-the lanes run out to the trunks. o1p and o1n run down the left and right
+the lanes run out to the trunks. Under the stubs of RS2, RS1 and the output
+side of RD3 a Metal1 stub with its own Via1 array joins the single row of
+Via1 cuts in the bar. o1p and o1n run down the left and right
 edges as mirror images of equal length to the stage 2 gate lanes. A
 substrate rail with contacts lies above every row and ends on Metal1 to
 Metal3 spines at both edges.
@@ -53,45 +60,46 @@ and 20 ohm for every via cut. The lumped figure puts each strap's current at
 its far end. The fed-along figure lets it enter along the lanes and trunks as
 the fingers feed it, so a lane and the part of a trunk beside the rows count
 a third of their resistance, and the far resistor half carries half the
-current. The Gm loss takes 3.7 % an ohm in a stage 2 source path and 1.3 %
-an ohm in a stage 1 source path. The estimates per side, for the worse side
-where the two differ, are given in the table below.
+current. The metals of a stack count in parallel, and every via array where
+the current changes layer counts in series, the row of Via1 cuts in each
+resistor bar among them. The Gm loss takes 3.7 % an ohm in a stage 2 source
+path and 1.3 % an ohm in a stage 1 source path. The estimates per side, for
+the worse side where the two differ, are given in the table below.
 
 | Path | Lumped (ohm) | Fed along (ohm) | Gm loss |
 |---|---|---|---|
-| stage 2 source, fingers to RS2 | 0.57 | 0.38 | 1.4 to 2.1 % |
-| stage 2 source, RS2 to the t2 lane | 0.05 | 0.05 | 0.2 % |
-| stage 2 drain, fingers to RD3 | 0.78 | 0.51 | none (adds to the 26 ohm load) |
-| stage 1 source, fingers to RS1 | 2.4 | 1.5 | 2.0 to 3.1 % |
-| stage 1 source, RS1 to the t1 lane | 0.30 | 0.30 | 0.4 % |
+| stage 2 source, fingers to RS2 | 0.45 | 0.33 | 1.2 to 1.7 % |
+| stage 2 source, RS2 to the t2 lane | 0.12 | 0.12 | 0.4 % |
+| stage 2 drain, fingers to RD3 | 0.51 | 0.28 | none (adds to the 26 ohm load) |
+| stage 1 source, fingers to RS1 | 2.5 | 1.7 | 2.2 to 3.3 % |
+| stage 1 source, RS1 to the t1 lane | 0.44 | 0.44 | 0.6 % |
 
-Together the source paths cost 3.9 to 5.8 % of Gm, which no simulated figure
-includes. Both stage 2 paths still miss the 0.3 ohm target. The parts of the
-stage 2 source path are listed below for the P side, whose trunk passes the
-N lane of RS2 on its way to the P lane.
+Together the source paths cost 4.4 to 6.0 % of Gm, which no simulated figure
+includes. The stage 2 drain path meets the 0.3 ohm target fed along, and the
+source path misses it. The parts of the stage 2 source path are listed below
+for the P side, whose trunk passes the N lane of RS2 on its way to the P
+lane.
 
 | Part | Lumped (ohm) | Fed along (ohm) |
 |---|---|---|
-| 180 Via2 cuts on the source strips | 0.11 | 0.11 |
-| 720 Via1 cuts in the strips | 0.03 | 0.03 |
-| 6 row lanes of 31 sq on Metal3 to Metal5 | 0.18 | 0.06 |
-| 570 Via3 cuts from the lanes into the trunk | 0.04 | 0.04 |
-| trunk of 8.1 sq on three metals, 893 TopVia1 cuts | 0.14 | 0.08 |
-| RS2 lane of 1.1 and 1.8 sq on four metals | 0.04 | 0.03 |
-| 2 stubs of 240 Via2 cuts | 0.04 | 0.04 |
+| 720 Via1 and 480 Via2 cuts in and on the source strips | 0.070 | 0.070 |
+| 6 row lanes of 21.4 sq on Metal3 to Metal5, lifted to Metal5 by 2064 Via3 and 2064 Via4 cuts, 1 um on Metal5 past the row | 0.149 | 0.068 |
+| 1998 TopVia1 cuts and the trunk, 2.04 sq on Metal5 and TopMetal1 beside the rows and 0.69 sq on four metals below them | 0.055 | 0.031 |
+| s2p lane, 0.72 sq to the near half and 2.62 sq on to the far one on four metals | 0.044 | 0.026 |
+| 2 heads of 182 Via1 and 160 Via2 cuts with their Metal1 and Metal2 | 0.137 | 0.137 |
 
-The strip cuts and the row lanes are set by the finger width. Four lanes
-share the 4.8 um band over each row, so a source lane is 1.18 um tall, takes
-3 Via2 cuts on each strip and runs 31 squares, and these two parts make
-0.20 ohm fed along whatever is done outside the array. The strip cuts, the
-Via3 cuts and the RS2 lane and stubs make 0.24 ohm, which leaves 0.06 ohm
-for the row lanes and the trunk together, and the row lanes alone take it.
-The trunk already fills the room that tail 2 leaves beside the pair. A
-second trunk of each net on the far side of the array can save at most the
-fed-along lane part, because that room would then hold four narrower trunks
-instead of two. The
-drain path has the same bound at the strips and lanes (0.25 ohm fed along)
-and adds the 51 um run of the output lane to the far P half of RD3.
+The strips, the row lanes and the heads of RS2 take 0.28 ohm fed along
+before any trunk is counted. A strip meets its own lane over 1.2 to 1.7 um
+only, because four lanes share each row, and the lanes run the 35.4 um of a
+row. A 5 um half of rsil has 12 Via1 cuts in its bar, and the stub arrays
+beside them are reached through Metal1, so the 10 um of RS2 bar a side
+bounds the heads. The N side has the shorter trunk, but the stubs of its
+halves pass 10.6 um under the s2p lane on Metal1 and Metal2 alone, and it
+reads 0.44 ohm lumped and 0.33 ohm fed along. Only a wider and longer RS2 of
+the same value would shorten the heads. The drain path has the same strip
+and lane bound (0.15 ohm fed along), but its trunk beside the rows (0.04
+ohm), output lane (0.03 ohm) and RD3 heads (0.05 ohm) leave it under the
+target. The attempts are recorded in the note on strap resistance.
 
 ## 3 Figures
 
@@ -127,10 +135,10 @@ extraction, core_gm at the three corners and the planted layout fault
 
 ## 4 Open items
 
-The stage 2 straps miss the 0.3 ohm target (source path 0.38 ohm and drain
-path 0.51 ohm fed along), for the reasons of section 2. The lane of the N
-halves lies beyond that of the P halves, so their stubs are a few
-micrometres longer (s2p 415 fF against s2n 411 fF).
+The stage 2 source path misses the 0.3 ohm target (0.33 ohm fed along), for
+the reasons of section 2. The lane of the N halves of RS2 lies beyond that of
+the P halves, so their stubs are 10 um longer (s2p 478 fF against s2n
+474 fF).
 
 With the fingers merged the extracted ac.f3db_mhz at typical (667 MHz) lies
 above the schematic one (664 MHz), where Magic's netlist with one device a
