@@ -159,9 +159,10 @@ proc lane_weight {net} {
     return [expr {$net in {s1p s1n s2p s2n} ? 1.55 : 1.0}]
 }
 
-# Lane heights of stage 2 from the bottom of the band, and how far the source
-# strips reach below the diffusion. Each strip widens to two Via2 columns
-# inside its own lane: 4 rows on a source lane, 3 on a drain lane.
+# Lane heights of stage 2 from the bottom of the band, and how much lower the
+# band starts, in the gap below the row, for the source strips carried down
+# to it. Each strip widens to two Via2 columns inside its own lane: 4 rows on
+# a source lane, 3 on a drain lane.
 set lane_plan {
     M2 {1.75 {1.655 1.655 1.16 1.16}}
 }

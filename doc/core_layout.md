@@ -36,7 +36,7 @@ Metal5 and TopMetal1 over it, so no lane crosses a trunk of another net.
 Past the row the drain lanes continue on Metal3 and Metal4 and the source
 lanes on Metal5. The drain trunk leaves out its Metal3 over the gate lanes
 that pass under it. In the stage 2 rows each strip widens to two columns of
-Via2 cuts inside its own lane, and the source strips reach 1.75 um below the
+Via2 cuts inside its own lane, and the source strips reach 1.7 um below the
 diffusion for taller source lanes. The P and N lanes swap places from row to
 row, so the two sides carry nearly the same wiring (outp and outn 534 fF,
 o1p 278 fF and o1n 276 fF, extracted by `signoff extract

@@ -46,7 +46,7 @@ the o1 wires and the port labels are kept.
   lanes on Metal5 alone. The drain trunk leaves out its Metal3 over the gate
   lanes of each row (see the note on the column's gate coupling).
 - Every strip widens to 0.63 um of Metal2 inside its own lane and takes two
-  columns of Via2 cuts. The source strips are carried 1.75 um below the
+  columns of Via2 cuts. The source strips are carried 1.7 um below the
   diffusion, into the gap over the next row's rail, so the two source lanes
   are 1.655 um tall (4 rows of cuts) and the two drain lanes 1.16 um (3
   rows). A strip now has 8 cuts on a source lane and 6 on a drain lane,
