@@ -15,7 +15,8 @@ PEX      := build/pex/lld_core.spice
 export PDK      := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all netlists packages layout pex layout-png typical test pytest signoff pending crossings sequencing clean
+.PHONY: all netlists packages layout pex layout-png typical test pytest signoff pending crossings sequencing \
+        records model-fit thd-record im3-record trim-record gm-record plots clean
 
 all: typical
 
@@ -125,6 +126,75 @@ sequencing: netlists $(PEX) $(PACKAGES)
 	  --config benches/sequencing.toml --command "make sequencing" --commit "$(RUN_COMMIT)" > build/runs/sequencing.md; \
 	  status=$$?; [ -s build/runs/sequencing.md ] && cp build/runs/sequencing.md doc/runs/sequencing.md; \
 	  [ $$status -eq 0 ] && [ "$$(cat build/runs/sequencing_vdd.status build/runs/sequencing_anode.status)" = "$$(printf '0\n0')" ]
+
+#-------------------------------------------------------------------------------
+# long records, outside CI
+#-------------------------------------------------------------------------------
+# Each record writes doc/runs/NAME.md in the same way. The model runs take
+# their parameters from the model bench at typical, which model-fit runs once
+# a make.
+AMPLITUDES   := 0.025,0.05,0.1,0.15,0.2
+FREQUENCIES  := 100e6,150e6,200e6,250e6,300e6
+CODES        := $(shell seq -s, 0 31)
+TRIM_SAMPLES := 100
+MODEL_AT      = $$($(PYTHON) tools/records.py parameters build/runs/model_fit.log --limits signoff/dalvcsel.toml)
+RECORD        = signoff sim -j $(RUN_JOBS) benches/records.toml --corner typical --samples 0
+PAIRED        = --fit build/runs/model_fit.log --config benches/records.toml --limits signoff/dalvcsel.toml \
+                --commit "$(RUN_COMMIT)"
+
+records: thd-record im3-record trim-record gm-record
+
+model-fit: netlists $(PEX) $(MODEL) $(PACKAGES)
+	@mkdir -p build/runs doc/runs
+	signoff sim --out build/runs/model_fit signoff/dalvcsel.toml model --corner typical --samples 0 \
+	  > build/runs/model_fit.log 2>&1; echo $$? > build/runs/model_fit.status
+	@cat build/runs/model_fit.log
+
+thd-record: model-fit
+	$(RECORD) --out build/runs/thd_model model_thd $(MODEL_AT) --at vpp=$(AMPLITUDES) --at fin=$(FREQUENCIES) \
+	  > build/runs/thd_model.log 2>&1; echo $$? > build/runs/thd_model.status
+	$(RECORD) --out build/runs/thd_transistors thd_sweep --at vpp=0.1,0.2 --at fin=100e6,300e6 \
+	  > build/runs/thd_transistors.log 2>&1; echo $$? > build/runs/thd_transistors.status
+	@cat build/runs/thd_model.log build/runs/thd_transistors.log
+	$(PYTHON) tools/records.py thd build/runs/thd_model.log build/runs/thd_transistors.log $(PAIRED) \
+	  --amplitudes $(AMPLITUDES) --frequencies $(FREQUENCIES) --command "make thd-record" > build/runs/thd.md; \
+	  status=$$?; [ -s build/runs/thd.md ] && cp build/runs/thd.md doc/runs/thd.md; \
+	  [ $$status -eq 0 ] && [ "$$(cat build/runs/thd_model.status build/runs/thd_transistors.status)" = "$$(printf '0\n0')" ]
+
+im3-record: model-fit
+	$(RECORD) --out build/runs/im3_model model_im3 $(MODEL_AT) > build/runs/im3_model.log 2>&1; \
+	  echo $$? > build/runs/im3_model.status
+	$(RECORD) --out build/runs/im3_transistors im3 > build/runs/im3_transistors.log 2>&1; \
+	  echo $$? > build/runs/im3_transistors.status
+	@cat build/runs/im3_model.log build/runs/im3_transistors.log
+	$(PYTHON) tools/records.py im3 build/runs/im3_model.log build/runs/im3_transistors.log $(PAIRED) \
+	  --command "make im3-record" > build/runs/im3.md; \
+	  status=$$?; [ -s build/runs/im3.md ] && cp build/runs/im3.md doc/runs/im3.md; \
+	  [ $$status -eq 0 ] && [ "$$(cat build/runs/im3_model.status build/runs/im3_transistors.status)" = "$$(printf '0\n0')" ]
+
+gm-record: model-fit
+	$(RECORD) --out build/runs/gm_model model_gm_code $(MODEL_AT) --at code=$(CODES) \
+	  > build/runs/gm_model.log 2>&1; echo $$? > build/runs/gm_model.status
+	$(RECORD) --out build/runs/gm_transistors gm_code --at code=$(CODES) \
+	  > build/runs/gm_transistors.log 2>&1; echo $$? > build/runs/gm_transistors.status
+	@cat build/runs/gm_model.log build/runs/gm_transistors.log
+	$(PYTHON) tools/records.py gm build/runs/gm_model.log build/runs/gm_transistors.log $(PAIRED) \
+	  --command "make gm-record" > build/runs/gm_code.md; \
+	  status=$$?; [ -s build/runs/gm_code.md ] && cp build/runs/gm_code.md doc/runs/gm_code.md; \
+	  [ $$status -eq 0 ] && [ "$$(cat build/runs/gm_model.status build/runs/gm_transistors.status)" = "$$(printf '0\n0')" ]
+
+# The mismatch samples print no line of their own in the log, so the table
+# reads each sample's output in its run folder.
+trim-record: netlists $(PEX) $(MODEL) $(PACKAGES)
+	@mkdir -p build/runs doc/runs
+	signoff sim -j $(RUN_JOBS) --out build/runs/trim signoff/dalvcsel.toml trim --corner typical \
+	  --samples $(TRIM_SAMPLES) > build/runs/trim.log 2>&1; echo $$? > build/runs/trim.status
+	@cat build/runs/trim.log
+	$(PYTHON) tools/records.py trim build/runs/trim.log --runs build/runs/trim/spec/trim --samples $(TRIM_SAMPLES) \
+	  --config signoff/dalvcsel.toml --command "make trim-record" --commit "$(RUN_COMMIT)" > build/runs/trim.md; \
+	  status=$$?; [ -s build/runs/trim.md ] && cp build/runs/trim.md doc/runs/trim.md; \
+	  [ $$status -eq 0 ] && [ "$$(cat build/runs/trim.status)" = 0 ]
+
 
 clean:
 	rm -rf build

@@ -1,0 +1,9 @@
+* dalvcsel model thd bench: distortion of the model's VCSEL current
+*-------------------------------------------------------------------------------
+* model_thd.sp   transient from the operating point, code 21
+*-------------------------------------------------------------------------------
+.include benches/models.spice
+.include benches/model_harness.spice
+.param code=21 tvdd=0 tanode=0 vpp=0.1 tsine=0 fin=100meg acmag=0 probe=0
+.include benches/thd_analysis.spice
+.end
