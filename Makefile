@@ -65,7 +65,7 @@ $(PEX): $(LAYOUT) build/netlists/lld_core.spice signoff/lld_core.toml tools/merg
 	$(PYTHON) tools/merge_fingers.py build/extracted/lld_core.spice $@
 
 layout-png: $(LAYOUT)
-	$(PYTHON) tools/layout_png.py $(LAYOUT) doc/lld_core_layout.png --width 500 --height 1000
+	$(PYTHON) tools/layout_png.py $(LAYOUT) doc/lld_core_layout.png --width 300 --height 800
 
 #-------------------------------------------------------------------------------
 # typical corner, schematic
@@ -195,6 +195,19 @@ trim-record: netlists $(PEX) $(MODEL) $(PACKAGES)
 	  status=$$?; [ -s build/runs/trim.md ] && cp build/runs/trim.md doc/runs/trim.md; \
 	  [ $$status -eq 0 ] && [ "$$(cat build/runs/trim.status)" = 0 ]
 
+
+#-------------------------------------------------------------------------------
+# datasheet curves
+#-------------------------------------------------------------------------------
+# The gm curves come from a short AC run at the locked corners, and the THD
+# and bias curves from the committed tables of the records.
+plots: netlists $(PEX) $(MODEL) $(PACKAGES) layout-png
+	@mkdir -p build/runs
+	signoff sim -j $(RUN_JOBS) --out build/runs/plots benches/records.toml gm_curve \
+	  --corner typical,slow_cold,fast_hot --samples 0 > build/runs/plots.log 2>&1; \
+	  status=$$?; cat build/runs/plots.log; [ $$status -eq 0 ]
+	$(PYTHON) tools/plots.py --gm-runs build/runs/plots/spec/gm_curve --thd doc/runs/thd.md \
+	  --gm-code doc/runs/gm_code.md --out doc
 
 clean:
 	rm -rf build

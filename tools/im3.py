@@ -12,6 +12,7 @@ import numpy as np
 from thd import TRAN_HEADER, MeasureError, read_wrdata, window_spectrum
 
 SAMPLES_A_SPAN = 8192
+TONE_RATIO     = 2.0
 
 
 def tone_spacing(f1, f2):
@@ -31,6 +32,8 @@ def im3_figures(time, signal, f1, f2, start):
     2 f2 - f1 against f2), and im3_dbc is the larger of the two.
     """
     spacing = tone_spacing(f1, f2)
+    if (2 * f2 - f1) / spacing >= SAMPLES_A_SPAN / 2:
+        raise MeasureError(f"a tone spacing of {spacing:g} Hz needs more than {SAMPLES_A_SPAN} samples")
     stop = start + 1.0 / spacing
     spectrum = 2.0 * np.abs(window_spectrum(time, signal, start, stop, SAMPLES_A_SPAN, 2 * f2 - f1))
 
@@ -39,8 +42,9 @@ def im3_figures(time, signal, f1, f2, start):
 
     tone1, tone2 = level(f1), level(f2)
     lower, upper = level(2 * f1 - f2), level(2 * f2 - f1)
-    if tone1 == 0 or tone2 == 0:
-        raise MeasureError("a tone is missing from the signal")
+    # The two tones are driven equal, so a large imbalance means one is missing.
+    if min(tone1, tone2) == 0 or min(tone1, tone2) * TONE_RATIO < max(tone1, tone2):
+        raise MeasureError(f"the tones {tone1:.3g} and {tone2:.3g} differ by more than a factor {TONE_RATIO:g}")
     floor = 1e-300
     figures = {
         "tone1_ua":      tone1 * 1e6,

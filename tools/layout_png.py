@@ -6,24 +6,23 @@
 import argparse
 import struct
 import sys
-import zlib
 
 import klayout.db as db
 import klayout.lay as lay
+
+from png import SIGNATURE, chunk
 
 
 def add_text(path, key, text):
     """Insert a tEXt chunk after the PNG header chunk."""
     with open(path, "rb") as handle:
         data = handle.read()
-    if data[:8] != b"\x89PNG\r\n\x1a\n":
+    if data[:8] != SIGNATURE:
         sys.exit(f"{path}: not a PNG")
     header_end = 8 + 8 + struct.unpack(">I", data[8:12])[0] + 4
-    body = key.encode("latin-1") + b"\0" + text.encode("latin-1")
-    chunk = struct.pack(">I", len(body)) + b"tEXt" + body
-    chunk += struct.pack(">I", zlib.crc32(b"tEXt" + body) & 0xFFFFFFFF)
+    text_chunk = chunk(b"tEXt", key.encode("latin-1") + b"\0" + text.encode("latin-1"))
     with open(path, "wb") as handle:
-        handle.write(data[:header_end] + chunk + data[header_end:])
+        handle.write(data[:header_end] + text_chunk + data[header_end:])
 
 
 def main():
