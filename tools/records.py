@@ -177,7 +177,7 @@ class Report:
         if log.error:
             return None
         run = log.find(**wanted)
-        where = " ".join([log.bench] + [f"{key}={value:g}" for key, value in wanted.items()])
+        where = " ".join([log.bench] + [f"{key}={value:.10g}" for key, value in wanted.items()])
         problem = ("no line in the log" if run is None else run.error
                    or (None if name in run.figures else f"no figure {name}"))
         if problem:
@@ -190,6 +190,7 @@ class Report:
         self.out(f"## {number} Model parameters", "")
         if fit.error:
             self.out(f"The model bench gave no parameters, so every model point is open: {fit.error}", "")
+            self.failed.append(("model bench", fit.error))
             return
         self.out(f"The model bench fitted these parameters at {FIT_CORNER} on {fit.source}, and every",
                  "model run of this file used them.", "")
