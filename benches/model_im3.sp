@@ -2,8 +2,9 @@
 *-------------------------------------------------------------------------------
 * model_im3.sp   transient from the operating point, code 21
 *-------------------------------------------------------------------------------
+.include benches/model_top.spice
 .include benches/models.spice
-.include benches/model_harness.spice
+.include benches/harness.spice
 .param code=21 tvdd=0 tanode=0 vpp=0.05 tsine=0 fin=195meg acmag=0 probe=0
 .param vpp2=0.05 fin2=205meg
 .include benches/two_tone.spice

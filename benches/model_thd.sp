@@ -2,8 +2,9 @@
 *-------------------------------------------------------------------------------
 * model_thd.sp   transient from the operating point, code 21
 *-------------------------------------------------------------------------------
+.include benches/model_top.spice
 .include benches/models.spice
-.include benches/model_harness.spice
+.include benches/harness.spice
 .param code=21 tvdd=0 tanode=0 vpp=0.1 tsine=0 fin=100meg acmag=0 probe=0
 .include benches/thd_analysis.spice
 .end

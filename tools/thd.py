@@ -73,30 +73,24 @@ def read_wrdata(path, header):
 # Measurement
 #-------------------------------------------------------------------------------
 
-def window_spectrum(time, signal, start, stop, count, finest):
-    """rfft over count even samples of [start, stop), scaled by count.
-
-    The waveform must cover the window, and its steps must resolve finest (Hz).
-    """
-    slack = 1e-6 / finest
+def harmonics(time, signal, freq, start, periods):
+    """Mean and complex peak phasors H[1..HARMONICS] over whole periods from start."""
+    period = 1.0 / freq
+    stop = start + periods * period
+    slack = 1e-6 * period
     if time[0] > start + slack or time[-1] < stop - slack:
         raise MeasureError(f"the waveform covers {time[0]:.6g} to {time[-1]:.6g} s, "
                            f"not the window {start:.6g} to {stop:.6g} s")
 
     inside = (time > start) & (time < stop)
     edges = np.concatenate(([start], time[inside], [stop]))
-    if np.max(np.diff(edges)) > 1.0 / (finest * MIN_STEPS_PERIOD):
+    if np.max(np.diff(edges)) > period / MIN_STEPS_PERIOD:
         raise MeasureError(f"time steps up to {np.max(np.diff(edges)):.3g} s are too coarse "
-                           f"for {finest:.6g} Hz")
+                           f"for harmonic {HARMONICS} at {freq:.6g} Hz")
 
+    count = periods * SAMPLES_A_PERIOD
     grid = start + np.arange(count) * (stop - start) / count
-    return np.fft.rfft(np.interp(grid, time, signal)) / count
-
-
-def harmonics(time, signal, freq, start, periods):
-    """Mean and complex peak phasors H[1..HARMONICS] over whole periods from start."""
-    stop = start + periods / freq
-    spectrum = window_spectrum(time, signal, start, stop, periods * SAMPLES_A_PERIOD, freq)
+    spectrum = np.fft.rfft(np.interp(grid, time, signal)) / count
     mean = spectrum[0].real
     phasors = 2.0 * spectrum[[k * periods for k in range(1, HARMONICS + 1)]]
     return mean, phasors
