@@ -11,8 +11,9 @@ set wr_singlescale
 set wr_vecnames
 save inp inn v.xload.xlaser.vjunction#branch
 
-* 300 ns for the cathode network, then one 200 ns period of the 5 MHz tone spacing
-tran 5p 500n 0 5p
+* 300 ns for the cathode network, then two periods of the 5 MHz tone spacing,
+* as the model bench takes them
+tran 20p 700n 270n 20p
 let vdiff = v(inp) - v(inn)
 let ijunc = i(v.xload.xlaser.vjunction)
 wrdata im3.data vdiff ijunc

@@ -9,31 +9,28 @@ import pytest
 
 import im3
 from conftest import figures
-from thd import TRAN_HEADER
+from model import SETTLE, TONE_HEADER, TONE_VPP, TONES, WINDOW
 
-F1    = 195e6
-F2    = 205e6
-START = 300e-9
-STOP  = 500e-9
+LOW, HIGH = TONES
 TONE  = 700e-6
 LOWER = 7e-6
 UPPER = 3.5e-6
 
 
-def transient(lower=LOWER, upper=UPPER, second=TONE, stop=STOP + 2e-9):
+def transient(lower=LOWER, upper=UPPER, second=TONE, input_level=TONE_VPP / 2, stop=SETTLE + WINDOW + 2e-9):
     """Two tones and both third-order products on an uneven grid."""
-    steps = np.random.default_rng(3).uniform(1e-12, 9e-12, 60_000)
-    time = 295e-9 + np.concatenate(([0.0], np.cumsum(steps)))
+    steps = np.random.default_rng(3).uniform(2e-12, 18e-12, 80_000)
+    time = SETTLE - 5e-9 + np.concatenate(([0.0], np.cumsum(steps)))
     time = time[time <= stop]
     tone = lambda freq, phase: np.sin(2 * math.pi * freq * time + phase)
-    vdiff = 0.025 * (tone(F1, 0) + tone(F2, 0))
-    ijunc = (6e-3 + TONE * tone(F1, 0.2) + second * tone(F2, -0.7)
-             + lower * tone(2 * F1 - F2, 1.1) + upper * tone(2 * F2 - F1, -2.3))
+    vdiff = input_level * (tone(LOW, 0) + tone(HIGH, 0))
+    ijunc = (6e-3 + TONE * tone(LOW, 0.2) + second * tone(HIGH, -0.7)
+             + lower * tone(2 * LOW - HIGH, 1.1) + upper * tone(2 * HIGH - LOW, -2.3))
     return time, vdiff, ijunc
 
 
-def run(path, capsys, f1=F1, f2=F2):
-    code = im3.main([str(path), "--f1", str(f1), "--f2", str(f2), "--start", str(START)])
+def run(path, capsys):
+    code = im3.main([str(path)])
     return code, capsys.readouterr()
 
 
@@ -42,28 +39,28 @@ def run(path, capsys, f1=F1, f2=F2):
 #-------------------------------------------------------------------------------
 
 def test_two_tones(tmp_path, capsys, write_wrdata):
-    path = write_wrdata(tmp_path / "im3.data", TRAN_HEADER, transient())
+    path = write_wrdata(tmp_path / "im3.data", TONE_HEADER, transient())
     code, output = run(path, capsys)
     assert code == 0, output.err
     found = figures(output.out)
+    assert found["input1_mvpp"] == pytest.approx(TONE_VPP * 1e3, rel=0.01)
+    assert found["input2_mvpp"] == pytest.approx(TONE_VPP * 1e3, rel=0.01)
     assert found["tone1_ua"] == pytest.approx(TONE * 1e6, rel=0.01)
-    assert found["tone2_ua"] == pytest.approx(TONE * 1e6, rel=0.01)
-    assert found["im3_lower_dbc"] == pytest.approx(20 * math.log10(LOWER / TONE), abs=0.1)
-    assert found["im3_upper_dbc"] == pytest.approx(20 * math.log10(UPPER / TONE), abs=0.1)
+    assert found["im3_lower_ua"] == pytest.approx(LOWER * 1e6, rel=0.02)
+    assert found["im3_upper_ua"] == pytest.approx(UPPER * 1e6, rel=0.02)
     assert found["im3_dbc"] == pytest.approx(-40.0, abs=0.1)
 
 
 @pytest.mark.parametrize("lower, upper", [(LOWER, UPPER), (UPPER, LOWER)])
-def test_larger_product_counts_in_either_order(lower, upper):
-    time, _, ijunc = transient(lower, upper)
-    found = im3.im3_figures(time, ijunc, F1, F2, START)
-    assert found["im3_dbc"] == pytest.approx(20 * math.log10(max(lower, upper) / TONE), abs=0.1)
+def test_larger_product_counts_in_either_order(tmp_path, write_wrdata, lower, upper):
+    path = write_wrdata(tmp_path / "im3.data", TONE_HEADER, transient(lower, upper))
+    assert im3.im3_figures(path)["im3_dbc"] == pytest.approx(-40.0, abs=0.1)
 
 
-def test_sign_of_the_current_does_not_matter():
-    time, _, ijunc = transient()
-    found = im3.im3_figures(time, -ijunc, F1, F2, START)
-    assert found["im3_dbc"] == pytest.approx(-40.0, abs=0.1)
+def test_sign_of_the_current_does_not_matter(tmp_path, write_wrdata):
+    time, vdiff, ijunc = transient()
+    path = write_wrdata(tmp_path / "im3.data", TONE_HEADER, (time, vdiff, 12e-3 - ijunc))
+    assert im3.im3_figures(path)["im3_dbc"] == pytest.approx(-40.0, abs=0.1)
 
 
 #-------------------------------------------------------------------------------
@@ -71,22 +68,21 @@ def test_sign_of_the_current_does_not_matter():
 #-------------------------------------------------------------------------------
 
 def test_truncated_waveform_fails(tmp_path, capsys, write_wrdata):
-    path = write_wrdata(tmp_path / "im3.data", TRAN_HEADER, transient(stop=STOP - 5e-9))
+    path = write_wrdata(tmp_path / "im3.data", TONE_HEADER, transient(stop=SETTLE + WINDOW - 5e-9))
     code, output = run(path, capsys)
     assert code != 0 and output.out == ""
     assert "window" in output.err
 
 
-def test_missing_tone_fails(tmp_path, capsys, write_wrdata):
-    path = write_wrdata(tmp_path / "im3.data", TRAN_HEADER, transient(second=0.0))
+def test_input_at_half_level_fails(tmp_path, capsys, write_wrdata):
+    path = write_wrdata(tmp_path / "im3.data", TONE_HEADER, transient(input_level=TONE_VPP / 4))
     code, output = run(path, capsys)
-    assert code != 0 and "tones" in output.err
+    assert code != 0 and "input tone" in output.err
 
 
-@pytest.mark.parametrize("f1, f2", [(F2, F1), (F1, F1), (100e6, 300e6), (195.5e6, 205e6)])
-def test_bad_tones_fail(tmp_path, capsys, write_wrdata, f1, f2):
-    path = write_wrdata(tmp_path / "im3.data", TRAN_HEADER, transient())
-    code, output = run(path, capsys, f1, f2)
+def test_missing_output_tone_fails(tmp_path, capsys, write_wrdata):
+    path = write_wrdata(tmp_path / "im3.data", TONE_HEADER, transient(second=0.0))
+    code, output = run(path, capsys)
     assert code != 0 and output.out == ""
 
 

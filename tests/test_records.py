@@ -171,14 +171,15 @@ def test_thd_without_fit_still_reports_transistors(files, capsys):
 #-------------------------------------------------------------------------------
 
 def test_im3_difference(files, capsys):
-    model = write(files[0] / "model.log", "model_im3 typical gn=0.0582: tone1_ua=700, tone2_ua=699, "
-                  "im3_lower_dbc=-46, im3_upper_dbc=-45.5, im3_dbc=-45.5\n")
-    transistors = write(files[0] / "transistors.log", "im3 typical: tone1_ua=703, tone2_ua=700, "
-                        "im3_lower_dbc=-43.8, im3_upper_dbc=-43.9, im3_dbc=-43.8\n")
+    model = write(files[0] / "model.log", "model_im3 typical gn=0.0582: input1_mvpp=50, input2_mvpp=50, "
+                  "tone1_ua=700, tone2_ua=699, im3_lower_ua=3.7, im3_upper_ua=3.6, im3_dbc=-45.5\n")
+    transistors = write(files[0] / "transistors.log", "im3 typical: input1_mvpp=49.7, input2_mvpp=49.7, "
+                        "tone1_ua=703, tone2_ua=700, im3_lower_ua=4.5, im3_upper_ua=4.5, im3_dbc=-43.8\n")
     code = paired("im3", files, model, transistors)
     output = capsys.readouterr()
     assert code == 0, output.err
-    assert table_row(output.out, "IM3, larger product (dBc)") == ["IM3, larger product (dBc)", "-45.5", "-43.8", "-1.70"]
+    assert table_row(output.out, "IM3 (dBc)") == ["IM3 (dBc)", "-45.5", "-43.8", "-1.70"]
+    assert table_row(output.out, "output tone at 195 MHz (uA)")[1:] == ["700", "703", ""]
     assert "at most -40 (stretch" in output.out
 
 

@@ -1,76 +1,51 @@
 #!/usr/bin/env python3
 #-------------------------------------------------------------------------------
-# im3.py   two-tone third-order intermodulation of a transient
+# im3.py   two-tone lines and IM3 of a transient, by the model bench's measure
 #-------------------------------------------------------------------------------
 
 import argparse
-import math
 import sys
 
-import numpy as np
+from model import SETTLE, TONE_HEADER, TONES, WINDOW, tone_figure, tone_lines
+from thd import MeasureError, read_wrdata
 
-from thd import TRAN_HEADER, MeasureError, read_wrdata, window_spectrum
-
-SAMPLES_A_SPAN = 8192
-TONE_RATIO     = 2.0
+TONE_RATIO = 2.0
 
 
-def tone_spacing(f1, f2):
-    """Greatest common divisor of two tone frequencies, on a 1 Hz grid."""
-    low, high = round(f1), round(f2)
-    if low <= 0 or high <= low or abs(f1 - low) > 1e-6 or abs(f2 - high) > 1e-6:
-        raise MeasureError(f"tones {f1:.9g} and {f2:.9g} Hz must be whole Hz with 0 < f1 < f2")
-    if 2 * low - high <= 0:
-        raise MeasureError("the lower product 2 f1 - f2 is not above 0 Hz")
-    return float(math.gcd(low, high))
+def im3_figures(path):
+    """Input and output lines of a two-tone file, and im3_dbc as the model bench takes it.
 
-
-def im3_figures(time, signal, f1, f2, start):
-    """Tone amplitudes and IM3 products of signal over one period of the tone spacing.
-
-    Each product is taken against the tone next to it (2 f1 - f2 against f1,
-    2 f2 - f1 against f2), and im3_dbc is the larger of the two.
+    tone_figure also holds each input tone to its level, so a lost tone fails.
     """
-    spacing = tone_spacing(f1, f2)
-    if (2 * f2 - f1) / spacing >= SAMPLES_A_SPAN / 2:
-        raise MeasureError(f"a tone spacing of {spacing:g} Hz needs more than {SAMPLES_A_SPAN} samples")
-    stop = start + 1.0 / spacing
-    spectrum = 2.0 * np.abs(window_spectrum(time, signal, start, stop, SAMPLES_A_SPAN, 2 * f2 - f1))
+    table = read_wrdata(path, TONE_HEADER)
+    time, vdiff, ijunc = table[:, 0], table[:, 1], table[:, 2]
+    low, high = TONES
+    inputs = tone_lines(time, vdiff, TONES, SETTLE, WINDOW)
+    outputs = tone_lines(time, ijunc, (low, high, 2 * low - high, 2 * high - low), SETTLE, WINDOW)
 
-    def level(freq):
-        return spectrum[round(freq / spacing)]
+    # The inputs are equal, so output tones far apart mean that one was lost.
+    if min(outputs[:2]) * TONE_RATIO < max(outputs[:2]):
+        raise MeasureError(f"the output tones {outputs[0]:.3g} and {outputs[1]:.3g} A differ by more "
+                           f"than a factor {TONE_RATIO:g}")
 
-    tone1, tone2 = level(f1), level(f2)
-    lower, upper = level(2 * f1 - f2), level(2 * f2 - f1)
-    # The two tones are driven equal, so a large imbalance means one is missing.
-    if min(tone1, tone2) == 0 or min(tone1, tone2) * TONE_RATIO < max(tone1, tone2):
-        raise MeasureError(f"the tones {tone1:.3g} and {tone2:.3g} differ by more than a factor {TONE_RATIO:g}")
-    floor = 1e-300
-    figures = {
-        "tone1_ua":      tone1 * 1e6,
-        "tone2_ua":      tone2 * 1e6,
-        "im3_lower_dbc": 20 * math.log10(max(lower, floor) / tone1),
-        "im3_upper_dbc": 20 * math.log10(max(upper, floor) / tone2),
+    return {
+        "input1_mvpp":  2e3 * inputs[0],
+        "input2_mvpp":  2e3 * inputs[1],
+        "tone1_ua":     1e6 * outputs[0],
+        "tone2_ua":     1e6 * outputs[1],
+        "im3_lower_ua": 1e6 * outputs[2],
+        "im3_upper_ua": 1e6 * outputs[3],
+        "im3_dbc":      tone_figure(path),
     }
-    figures["im3_dbc"] = max(figures["im3_lower_dbc"], figures["im3_upper_dbc"])
-    return figures
 
-
-#-------------------------------------------------------------------------------
-# Command line
-#-------------------------------------------------------------------------------
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="two-tone IM3 of the VCSEL current")
     parser.add_argument("file")
-    parser.add_argument("--f1", type=float, required=True)
-    parser.add_argument("--f2", type=float, required=True)
-    parser.add_argument("--start", type=float, required=True)
     args = parser.parse_args(argv)
 
     try:
-        table = read_wrdata(args.file, TRAN_HEADER)
-        figures = im3_figures(table[:, 0], table[:, 2], args.f1, args.f2, args.start)
+        figures = im3_figures(args.file)
     except MeasureError as error:
         print(f"im3.py: {error}", file=sys.stderr)
         return 1

@@ -36,11 +36,13 @@ THD_VPP_V    = 0.1
 TRIM_FIGURES = ("code", "error_pct", "untrimmed_error_pct")
 
 IM3_FIGURES = [
-    ("tone1_ua",      "tone at 195 MHz (uA)"),
-    ("tone2_ua",      "tone at 205 MHz (uA)"),
-    ("im3_lower_dbc", "IM3 at 185 MHz (dBc)"),
-    ("im3_upper_dbc", "IM3 at 215 MHz (dBc)"),
-    ("im3_dbc",       "IM3, larger product (dBc)"),
+    ("input1_mvpp",  "input tone at 195 MHz (mVpp)"),
+    ("input2_mvpp",  "input tone at 205 MHz (mVpp)"),
+    ("tone1_ua",     "output tone at 195 MHz (uA)"),
+    ("tone2_ua",     "output tone at 205 MHz (uA)"),
+    ("im3_lower_ua", "product at 185 MHz (uA)"),
+    ("im3_upper_ua", "product at 215 MHz (uA)"),
+    ("im3_dbc",      "IM3 (dBc)"),
 ]
 
 
@@ -285,9 +287,9 @@ def im3_report(model, transistors, fit, source, limit, command, commit):
     low, high, stretch = limit
     report.out(f"The model run uses {MODEL_SOURCE}. The transistor run simulates {source}.",
                "Both are at typical with code 21, driven by two tones at 195 and 205 MHz of 50 mVpp",
-               "each (100 mVpp together). Each product is taken against the tone next to it, by the",
-               "same measure (tools/im3.py) for both. The specification holds the model's IM3",
-               f"{limit_text(low, high, stretch)} dBc.", "")
+               "each (100 mVpp together). IM3 is the larger product over the smaller output tone,",
+               "taken for both by the measure of the model bench (tools/model.py, through",
+               f"tools/im3.py). The specification holds the model's IM3 {limit_text(low, high, stretch)} dBc.", "")
     for log in (model, transistors):
         if len(log.runs) > 1:
             raise ReportError(f"{log.path}: more than one run of {log.bench}")
@@ -297,11 +299,11 @@ def im3_report(model, transistors, fit, source, limit, command, commit):
         model_value = report.figure(model, name)
         transistor_value = report.figure(transistors, name)
         difference = None
-        if name.endswith("dbc") and model_value is not None and transistor_value is not None:
+        if name == "im3_dbc" and model_value is not None and transistor_value is not None:
             difference = model_value - transistor_value
         rows.append([heading, cell(model_value), cell(transistor_value), signed(difference)])
     report.out("## 1 Results", "", "The table below sets the model beside the transistors.", "")
-    report.table(["Figure", "Model", "Transistors", "Model less transistors"], rows)
+    report.table(["Figure", "Model", "Transistors", "Model less transistors (dB)"], rows)
     if "im3_dbc" in fit.figures:
         report.out(f"The model bench itself printed im3_dbc = {fit.figures['im3_dbc']:.4g} at {FIT_CORNER}.", "")
 
