@@ -180,7 +180,7 @@ def test_im3_difference(files, capsys):
     assert code == 0, output.err
     assert table_row(output.out, "IM3 (dBc)") == ["IM3 (dBc)", "-45.5", "-43.8", "-1.70"]
     assert table_row(output.out, "output tone at 195 MHz (uA)")[1:] == ["700", "703", ""]
-    assert "at most -40 (stretch" in output.out
+    assert "at most -40 dBc (a stretch figure" in output.out
 
 
 def test_im3_missing_log_is_listed(files, capsys):

@@ -147,9 +147,9 @@ def signed(value, digits=2):
     return "" if value is None else f"{value:+.{digits}f}"
 
 
-def limit_text(low, high, stretch):
+def limit_text(low, high, stretch, unit):
     parts = ([f"at least {low:g}"] if low is not None else []) + ([f"at most {high:g}"] if high is not None else [])
-    return " and ".join(parts) + (" (stretch, printed only)" if stretch else "")
+    return " and ".join(f"{part} {unit}" for part in parts) + (" (a stretch figure, printed only)" if stretch else "")
 
 
 def within(value, low, high):
@@ -194,7 +194,7 @@ class Report:
             self.out(f"The model bench gave no parameters, so every model point is open: {fit.error}", "")
             self.failed.append(("model bench", fit.error))
             return
-        self.out(f"The model bench fitted these parameters at {FIT_CORNER} on {fit.source}, and every",
+        self.out(f"The model bench fitted these parameters at {FIT_CORNER} on the {fit.source}, and every",
                  "model run of this file used them.", "")
         self.table(["Parameter", "Value", "Printed by the model bench"],
                    [[name, f"{fit.parameters[name]:.6g}", f"{figure} = {fit.figures[figure]:.6g}"]
@@ -236,9 +236,9 @@ class Fit:
 def thd_report(model, transistors, fit, source, limit, amplitudes, frequencies, command, commit):
     report = Report("THD against input amplitude and frequency", command, commit, (model, transistors))
     low, high, stretch = limit
-    report.out(f"The model runs use {MODEL_SOURCE}. The transistor runs simulate {source}.",
+    report.out(f"The model runs use {MODEL_SOURCE}. The transistor runs simulate the {source}.",
                "Every run is at typical with code 21. The specification's THD row is the point",
-               f"100 mVpp at 100 MHz, {limit_text(low, high, stretch)} %.", "")
+               f"100 mVpp at 100 MHz, {limit_text(low, high, stretch, '%')}.", "")
 
     def row(label, **wanted):
         model_value = report.figure(model, "thd_pct", **wanted)
@@ -254,7 +254,13 @@ def thd_report(model, transistors, fit, source, limit, amplitudes, frequencies, 
     report.table(["Frequency (MHz)", "Model THD (%)", "Transistor THD (%)"],
                  [row(f"{fin * 1e-6:g}", vpp=THD_VPP_V, fin=fin) for fin in frequencies])
 
-    report.out("## 3 Model against transistors", "",
+    report.out("## 3 Model over amplitude and frequency", "",
+               "The table below gives the model's THD (%) at every input and frequency.", "")
+    report.table(["Input (mVpp)"] + [f"{fin * 1e-6:g} MHz" for fin in frequencies],
+                 [[f"{vpp * 1e3:g}"] + [cell(report.figure(model, "thd_pct", vpp=vpp, fin=fin)) for fin in frequencies]
+                  for vpp in amplitudes])
+
+    report.out("## 4 Model against transistors", "",
                "Each transistor point is set beside the model at the same input. The gm is that of",
                "the fundamental in the same transient.", "")
     rows = []
@@ -273,8 +279,8 @@ def thd_report(model, transistors, fit, source, limit, amplitudes, frequencies, 
     report.table(["Input (mVpp)", "Frequency (MHz)", "Model THD (%)", "Transistor THD (%)",
                   "Model / transistors", "Model gm (mS)", "Transistor gm (mS)"], rows)
 
-    report.parameters(4, fit)
-    report.failures(5)
+    report.parameters(5, fit)
+    report.failures(6)
     return report
 
 
@@ -285,11 +291,11 @@ def thd_report(model, transistors, fit, source, limit, amplitudes, frequencies, 
 def im3_report(model, transistors, fit, source, limit, command, commit):
     report = Report("Two-tone intermodulation near 200 MHz", command, commit, (model, transistors))
     low, high, stretch = limit
-    report.out(f"The model run uses {MODEL_SOURCE}. The transistor run simulates {source}.",
+    report.out(f"The model run uses {MODEL_SOURCE}. The transistor run simulates the {source}.",
                "Both are at typical with code 21, driven by two tones at 195 and 205 MHz of 50 mVpp",
                "each (100 mVpp together). IM3 is the larger product over the smaller output tone,",
                "taken for both by the measure of the model bench (tools/model.py, through",
-               f"tools/im3.py). The specification holds the model's IM3 {limit_text(low, high, stretch)} dBc.", "")
+               f"tools/im3.py). The specification holds the model's IM3 {limit_text(low, high, stretch, 'dBc')}.", "")
     for log in (model, transistors):
         if len(log.runs) > 1:
             raise ReportError(f"{log.path}: more than one run of {log.bench}")
@@ -319,7 +325,7 @@ def im3_report(model, transistors, fit, source, limit, command, commit):
 def gm_report(model, transistors, fit, source, limits, command, commit):
     report = Report("Transconductance and bias current against code", command, commit, (model, transistors))
     (gm_low, _, _), (_, error_high, error_stretch) = limits
-    report.out(f"The model runs use {MODEL_SOURCE}. The transistor runs simulate {source}.",
+    report.out(f"The model runs use {MODEL_SOURCE}. The transistor runs simulate the {source}.",
                "Every run is at typical. gm is the VCSEL current over the differential input at",
                "100 MHz from an AC analysis, and the bias current Ib is the VCSEL current at the",
                "operating point.", "")
@@ -350,7 +356,7 @@ def gm_report(model, transistors, fit, source, limits, command, commit):
     if gms:
         least = min(gms, key=gms.get)
         summary.append(["transistor gm", f"{gms[least]:.4g} (code {least}) to {max(gms.values()):.4g} mS",
-                        f"{limit_text(gm_low, None, False)} mS, the gm row"])
+                        f"{limit_text(gm_low, None, False, 'mS')}, the gm row"])
         if gm_low is not None and gms[least] < gm_low:
             report.missed.append(f"transistor gm {gms[least]:.4g} mS at code {least}")
     if currents:
@@ -361,7 +367,7 @@ def gm_report(model, transistors, fit, source, limits, command, commit):
     if differences:
         worst, code = max(differences)
         summary.append(["model gm against transistors", f"{worst:.3f} dB at worst (code {code})",
-                        f"{limit_text(None, error_high, error_stretch)} dB, the model_gm row"])
+                        f"{limit_text(None, error_high, error_stretch, 'dB')}, the model_gm row"])
         if not error_stretch and worst > error_high:
             report.missed.append(f"model gm {worst:.3f} dB from the transistors at code {code}")
     report.out("## 2 Summary", "", "The figures below sum up the table.", "")
@@ -396,7 +402,7 @@ def trim_report(samples, nominal, verdicts, source, limit, command, commit):
     report.out(f"The trim bench simulated the {source}, at typical with {len(samples)} fixed-seed",
                "mismatch samples. Each sample picks its code at 27 C with nominal supplies, then",
                "reads the bias current from -40 to 85 C, vdd 1.08 to 1.32 V and vanode 3.0 to 3.6 V.",
-               f"The specification holds the trimmed error {limit_text(low, high, stretch)} %.", "")
+               f"The specification holds the trimmed error {limit_text(low, high, stretch, '%')}.", "")
 
     rows = []
     for name, heading in (("error_pct", "trimmed error (%)"),

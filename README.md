@@ -148,6 +148,29 @@ must therefore come up first, or rise no faster than 0.060 V/us (55 us for
 3.3 V). No stage 2 or hv device came near its rating (2.64 V drain to source
 and 2.19 V gate to drain at most on the hv cascodes).
 
+The long records run at typical and set the model beside the transistors,
+whose figures come from the extracted core with the bias tree and DAC as
+schematics. The model takes its parameters from the model bench at the same
+corner. The table below gives their headline figures.
+
+| Record | Figure | Model | Transistors |
+|---|---|---|---|
+| `make thd-record` (doc/runs/thd.md) | THD at 100 mVpp, 100 MHz | 0.977 % | 0.996 % |
+| | THD at 200 mVpp, 100 MHz | 3.79 % | 3.86 % |
+| | THD at 100 mVpp, 300 MHz | 0.751 % | 0.781 % |
+| `make im3-record` (doc/runs/im3.md) | IM3, 195 and 205 MHz, 50 mVpp each | -43.2 dBc | -43.8 dBc |
+| `make gm-record` (doc/runs/gm_code.md) | Gm over codes 0 to 31 | within 0.014 dB of the transistors | 25.61 to 30.29 mS |
+| | bias current over codes 0 to 31 | 2.005 to 8.02 mA | 2.005 to 8.02 mA |
+| `make trim-record` (doc/runs/trim.md) | trimmed bias error, 100 samples | | 2.07 % worst, 1.35 % mean, sigma 0.42 % |
+| | untrimmed bias error, code 21 | | 4.70 % worst, 1.98 % mean |
+
+The model's THD stays within 4 % of the transistors' at every point that both
+ran. THD falls with frequency at 100 mVpp, because Gm falls. Every trim
+sample chose code 20 or 21, and none failed. `make plots` draws Gm against
+frequency at typical, slow_cold and fast_hot from a short AC run, and THD
+against amplitude and bias current against code from the tables above
+(doc/gm_frequency.png, doc/thd_amplitude.png, doc/bias_code.png).
+
 Every item not yet built or met is listed with its reason in signoff/pending,
 which CI prints. The model's stretch IM3 at the cold ss corners, the planted
 fault that moves a model figure, the strap resistance target of the core and
@@ -172,10 +195,17 @@ Further targets build parts or make the recorded runs:
 | `make model` | compiles the Verilog-A model model/dalvcsel.va with openvaf into build/model/dalvcsel.osdi |
 | `make crossings` | runs the ac, thd, trim, power and loop benches once at each crossing of benches/crossings.toml and writes doc/runs/crossings.md |
 | `make sequencing` | powers the IP up in both supply orders over a bounded set of anode ramps at typical, slow_cold and fast_hot and writes doc/runs/sequencing.md |
+| `make thd-record` | runs THD at typical on the model over 25 to 200 mVpp and 100 to 300 MHz and on the transistors at four of those points, and writes doc/runs/thd.md |
+| `make im3-record` | runs the two-tone IM3 near 200 MHz at typical on the model and on the transistors, and writes doc/runs/im3.md |
+| `make gm-record` | runs Gm and bias current at every code at typical on the model and on the transistors, and writes doc/runs/gm_code.md |
+| `make trim-record` | runs the trim bench at typical with 100 mismatch samples and writes doc/runs/trim.md |
+| `make records` | runs the four records above |
+| `make plots` | draws the curves of doc/gm_frequency.png, doc/thd_amplitude.png and doc/bias_code.png, and the layout picture |
 
-The recorded runs are not part of CI. Each takes a few minutes on two cores
-and writes its table even when a row misses or a run fails, and then exits
-non-zero.
+The recorded runs are not part of CI. Each takes a few minutes on two cores,
+the trim record about 14 minutes, and writes its table even when a row misses
+or a run fails, and then exits non-zero. `make -k records` goes on to the next
+record after one that fails.
 
 CI runs `bash .ci/run`, which installs the apt packages it needs, checks for
 the tools of the machine image and calls `make test`. `make test` took 463 s in a fresh clone on 8 cores,
