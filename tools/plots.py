@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 #-------------------------------------------------------------------------------
-# plots.py   datasheet curves drawn as small PNGs
+# plots.py   makes the datasheet curve PNGs of doc/
 #-------------------------------------------------------------------------------
 
 import argparse
