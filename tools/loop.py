@@ -6,14 +6,13 @@
 import math
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
 from settings import Settings
-from trim import FAILURE_TEXT
+from trim import FAILURE_TEXT, run_ngspice
 
 CODE                = 21
 BREAK_CELL          = "lld_dac"
@@ -250,21 +249,11 @@ def measure(environment):
     for name in RUNS:
         (folder / f"{name}.data").unlink(missing_ok=True)
 
-    path = folder / "loop.sp"
     title = " ".join(f"{name}={environment.get('SIGNOFF_' + name.upper(), '')}"
                      for name in ("corner", "process", "seed"))
-    path.write_text(f"* loop gain of the DAC replica loop {title}\n"
-                    + deck(header, broken, models, number("SIGNOFF_VDD"), number("SIGNOFF_VANODE")))
-
-    log = folder / "loop.log"
-    messages = folder / "loop.err"
-    with open(log, "w") as output, open(messages, "w") as errors:
-        try:
-            done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=output, stderr=errors)
-        except OSError as error:
-            raise MeasureError(f"ngspice: {error}") from None
-    if done.returncode != 0:
-        raise MeasureError(f"ngspice exited with {done.returncode}, see {log}")
+    text = (f"* loop gain of the DAC replica loop {title}\n"
+            + deck(header, broken, models, number("SIGNOFF_VDD"), number("SIGNOFF_VANODE")))
+    log, messages = run_ngspice(folder, "loop", text, MeasureError)
     for line in (log.read_text() + "\n" + messages.read_text()).splitlines():
         if FAILURES.search(line):
             raise MeasureError(f"ngspice: {line.strip()} (see {log})")

@@ -6,7 +6,6 @@
 import math
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -16,7 +15,7 @@ from scipy import linalg, optimize
 from bandwidth import at_frequency, complex_columns, rout_figure
 from settings import Settings
 from thd import MeasureError, read_wrdata
-from trim import FAILURE_TEXT, recovered_messages
+from trim import FAILURE_TEXT, recovered_messages, run_ngspice
 
 CODE          = 21
 LOW_CODE      = 0
@@ -399,19 +398,7 @@ class Bench:
         """stdout of ngspice on the deck text. Each output file is removed first and must be written again."""
         for output in outputs:
             (self.folder / output).unlink(missing_ok=True)
-        deck = self.folder / f"{name}.sp"
-        log = self.folder / f"{name}.log"
-        messages = self.folder / f"{name}.err"
-        deck.write_text(f"* model bench, {name} {self.title}\n" + text)
-
-        # stderr goes to its own file because ngspice's notes land in the middle of printed lines
-        with open(log, "w") as output, open(messages, "w") as errors:
-            try:
-                done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, stdout=output, stderr=errors)
-            except OSError as error:
-                raise MeasureError(f"ngspice: {error}") from None
-        if done.returncode != 0:
-            raise MeasureError(f"ngspice exited with {done.returncode}, see {log}")
+        log, messages = run_ngspice(self.folder, name, f"* model bench, {name} {self.title}\n" + text, MeasureError)
         text = log.read_text()
         for line in text.splitlines() + recovered_messages(messages.read_text()):
             if FAILURES.search(line):

@@ -232,6 +232,23 @@ def parse_log(text, messages, points):
 # Sessions
 #-------------------------------------------------------------------------------
 
+def run_ngspice(folder, name, text, error):
+    """Log and stderr files of one batch ngspice run of the deck text, written as name.sp in folder."""
+    deck = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    messages = folder / f"{name}.err"
+    deck.write_text(text)
+
+    # stderr goes to its own file because ngspice's notes land in the middle of printed lines
+    with open(log, "w") as output, open(messages, "w") as errors:
+        try:
+            done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=output, stderr=errors)
+        except OSError as failure:
+            raise error(f"ngspice: {failure}") from None
+    if done.returncode != 0:
+        raise error(f"ngspice exited with {done.returncode}, see {log}")
+    return log, messages
+
 class Bench:
     def __init__(self, environment):
         settings = Settings(environment, MeasureError)
@@ -252,20 +269,8 @@ class Bench:
             raise MeasureError(f"{self.folder}: no such folder")
 
     def run(self, name, points):
-        deck = self.folder / f"{name}.sp"
-        log = self.folder / f"{name}.log"
-        messages = self.folder / f"{name}.err"
-        deck.write_text(f"* trim {name} {self.title}\n"
-                        + circuit(*self.files, self.vcm) + "\n\n" + control(points) + "\n.end\n")
-
-        # stderr goes to its own file because ngspice's notes land in the middle of printed lines
-        with open(log, "w") as output, open(messages, "w") as errors:
-            try:
-                done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, stdout=output, stderr=errors)
-            except OSError as error:
-                raise MeasureError(f"ngspice: {error}") from None
-        if done.returncode != 0:
-            raise MeasureError(f"ngspice exited with {done.returncode}, see {log}")
+        text = f"* trim {name} {self.title}\n" + circuit(*self.files, self.vcm) + "\n\n" + control(points) + "\n.end\n"
+        log, messages = run_ngspice(self.folder, name, text, MeasureError)
         try:
             return parse_log(log.read_text(), messages.read_text(), points)
         except MeasureError as error:
