@@ -7,6 +7,7 @@ import argparse
 import sys
 
 from model import SETTLE, TONE_HEADER, TONES, WINDOW, tone_figure, tone_lines
+from settings import print_figures
 from thd import MeasureError, read_wrdata
 
 TONE_RATIO = 2.0
@@ -44,15 +45,7 @@ def main(argv=None):
     parser.add_argument("file")
     args = parser.parse_args(argv)
 
-    try:
-        figures = im3_figures(args.file)
-    except MeasureError as error:
-        print(f"im3.py: {error}", file=sys.stderr)
-        return 1
-
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return print_figures("im3.py", lambda: im3_figures(args.file), MeasureError)
 
 
 if __name__ == "__main__":

@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from settings import Settings
+from settings import Settings, print_figures
 from trim import FAILURE_TEXT, run_ngspice
 
 CODE                = 21
@@ -268,15 +268,7 @@ def measure(environment):
 
 
 def main():
-    try:
-        figures = measure(os.environ)
-    except MeasureError as error:
-        print(f"loop.py: {error}", file=sys.stderr)
-        return 1
-
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return print_figures("loop.py", lambda: measure(os.environ), MeasureError)
 
 
 if __name__ == "__main__":

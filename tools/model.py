@@ -13,7 +13,7 @@ import numpy as np
 from scipy import linalg, optimize
 
 from bandwidth import at_frequency, complex_columns, rout_figure
-from settings import Settings
+from settings import Settings, print_figures
 from thd import MeasureError, read_wrdata
 from trim import FAILURE_TEXT, recovered_messages, run_ngspice
 
@@ -504,18 +504,15 @@ def check(bench):
 # Command line
 #-------------------------------------------------------------------------------
 
-def main():
-    try:
-        figures = check(Bench(os.environ))
-        if not all(map(math.isfinite, figures.values())):
-            raise MeasureError("a figure is not finite: " + ", ".join(f"{k}={v}" for k, v in figures.items()))
-    except MeasureError as error:
-        print(f"model.py: {error}", file=sys.stderr)
-        return 1
+def finite_figures(environment):
+    figures = check(Bench(environment))
+    if not all(map(math.isfinite, figures.values())):
+        raise MeasureError("a figure is not finite: " + ", ".join(f"{k}={v}" for k, v in figures.items()))
+    return figures
 
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+
+def main():
+    return print_figures("model.py", lambda: finite_figures(os.environ), MeasureError)
 
 
 if __name__ == "__main__":

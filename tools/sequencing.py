@@ -11,6 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
+from settings import print_figures
 from simlog import LogError, netlists_text, read_runs, source_line
 from thd import MeasureError, read_wrdata
 
@@ -175,24 +176,19 @@ def measure(table, vanode):
     return figures
 
 
-def peaks_main(args):
+def peaks(args):
     try:
         vanode = float(os.environ.get("SIGNOFF_VANODE", ""))
     except ValueError:
-        print("sequencing.py: SIGNOFF_VANODE is not set to a number", file=sys.stderr)
-        return 1
-    try:
-        check_devices(args.cells)
-        table = {name: np.asarray(values) for name, values
-                 in zip(HEADER, np.transpose(read_wrdata(args.file, HEADER)))}
-        figures = measure(table, vanode)
-    except MeasureError as error:
-        print(f"sequencing.py: {error}", file=sys.stderr)
-        return 1
+        raise MeasureError("SIGNOFF_VANODE is not set to a number") from None
+    check_devices(args.cells)
+    table = {name: np.asarray(values) for name, values
+             in zip(HEADER, np.transpose(read_wrdata(args.file, HEADER)))}
+    return measure(table, vanode)
 
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+
+def peaks_main(args):
+    return print_figures("sequencing.py", lambda: peaks(args), MeasureError)
 
 
 #-------------------------------------------------------------------------------

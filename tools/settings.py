@@ -1,6 +1,8 @@
 #-------------------------------------------------------------------------------
-# settings.py   variables that signoff sets for a command bench
+# settings.py   environment and output of the bench scripts
 #-------------------------------------------------------------------------------
+
+import sys
 
 
 class Settings:
@@ -19,3 +21,16 @@ class Settings:
             return float(self.text(name))
         except ValueError:
             raise self.error(f"{name} is not a number") from None
+
+
+def print_figures(script, measure, error):
+    """Exit status of a bench script: its figures as name = value lines, or the error on stderr."""
+    try:
+        figures = measure()
+    except error as failure:
+        print(f"{script}: {failure}", file=sys.stderr)
+        return 1
+
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0

@@ -9,6 +9,8 @@ import sys
 
 import numpy as np
 
+from settings import print_figures
+
 THRESHOLD_A      = 1e-3
 HARMONICS        = 10
 SAMPLES_A_PERIOD = 1024
@@ -134,16 +136,10 @@ def main(argv=None):
     parser.add_argument("--periods", type=int, required=True)
     args = parser.parse_args(argv)
 
-    try:
-        table = read_wrdata(args.file, TRAN_HEADER)
-        figures = measure(table, args.freq, args.start, args.periods)
-    except MeasureError as error:
-        print(f"thd.py: {error}", file=sys.stderr)
-        return 1
+    def figures():
+        return measure(read_wrdata(args.file, TRAN_HEADER), args.freq, args.start, args.periods)
 
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return print_figures("thd.py", figures, MeasureError)
 
 
 if __name__ == "__main__":
