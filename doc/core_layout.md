@@ -103,35 +103,37 @@ target. The attempts are recorded in the note on strap resistance.
 
 ## 3 Figures
 
-The core bench (core.gm_ms, the row core_gm) comes from
-`signoff run signoff/lld_core.toml` on the extracted core and from
-`signoff sim signoff/lld_core.toml core --corner NAME --schematic`. The ac
-figures of the whole IP come from `signoff sim signoff/dalvcsel.toml ac
---corner NAME`, with and without --schematic, at code 0 and the corner's own
-temperature. They are listed below.
+The extracted figures below come from the CI run of commit edc7773 (`bash
+.ci/run` in a fresh clone): core.gm_ms from `signoff run
+signoff/lld_core.toml`, on Magic's netlist with one device a finger, and the
+ac figures of the whole IP from `signoff run signoff/dalvcsel.toml`, on the
+netlist of `make pex` with the parallel fingers merged, at code 0 and the
+corner's own temperature. The schematic figures come from `signoff sim` with
+--schematic on the same benches, run before the third strap attempt, which
+changed no device.
 
 | Figure | Corner | Extracted | Schematic |
 |---|---|---|---|
-| core.gm_ms | typical | 27.93 | 28.16 |
-| core.gm_ms | slow_cold | 34.36 | 34.68 |
-| core.gm_ms | fast_hot | 22.81 | 22.97 |
+| core.gm_ms | typical | 27.92 | 28.16 |
+| core.gm_ms | slow_cold | 34.35 | 34.68 |
+| core.gm_ms | fast_hot | 22.80 | 22.97 |
 | ac.gm_ms | typical | 25.61 | 25.67 |
-| ac.f3db_mhz | typical | 667 | 664 |
-| ac.rout_ohm | typical | 49.51 | 49.53 |
+| ac.f3db_mhz | typical | 662 | 664 |
+| ac.rout_ohm | typical | 49.50 | 49.53 |
 | ac.gm_ms | slow_hot_low | 18.74 | 18.79 |
-| ac.f3db_mhz | slow_hot_low | 740 | 746 |
+| ac.f3db_mhz | slow_hot_low | 734 | 746 |
 | ac.rout_ohm | slow_hot_low | 49.48 | 49.53 |
-| ac.gm_ms | slow_cold | 31.89 | not run |
-| ac.f3db_mhz | slow_cold | 610 | not run |
+| ac.gm_ms | slow_cold | 31.88 | not run |
+| ac.f3db_mhz | slow_cold | 605 | not run |
 | ac.gm_ms | fast_hot | 20.75 | not run |
-| ac.f3db_mhz | fast_hot | 715 | not run |
+| ac.f3db_mhz | fast_hot | 710 | not run |
 
-The extracted figures take the netlist of `make pex`, with the parallel
-fingers merged. Extracted, ac.f3db_mhz is lowest at slow_cold and -40 C
-(610 MHz), and ac.rout_ohm spans 38.0 ohm (fast_hot, -40 C) to 62.0 ohm
-(slow_cold, 85 C) over the three temperatures of the four corners. DRC, LVS,
-extraction, core_gm at the three corners and the planted layout fault
-(stage1_drain_net_slip, caught by LVS) pass in the run of lld_core.toml.
+Extracted, ac.f3db_mhz is lowest at slow_cold and -40 C (605 MHz), and
+ac.rout_ohm spans 38.0 ohm (fast_hot, -40 C) to 61.9 ohm (slow_cold, 85 C)
+over the three temperatures of the five corners. DRC, LVS, extraction,
+core_gm and core_f3db at the three corners and the planted layout fault
+(stage1_drain_net_slip, caught by LVS) pass in the same run of
+lld_core.toml.
 
 ## 4 Open items
 
@@ -140,8 +142,8 @@ the reasons of section 2. The lane of the N halves of RS2 lies beyond that of
 the P halves, so their stubs are 10 um longer (s2p 478 fF against s2n
 474 fF).
 
-With the fingers merged the extracted ac.f3db_mhz at typical (667 MHz) lies
-above the schematic one (664 MHz), where Magic's netlist with one device a
+With the fingers merged the extracted ac.f3db_mhz at typical (662 MHz) lies
+close to the schematic one (664 MHz), where Magic's netlist with one device a
 finger gives about 545 MHz. The merged devices take the kit's multi-finger
 parameters, which divide the outer fringe capacitance by ng (see the note on
 extracted fingers). The extracted devices also carry pre_layout=0, which

@@ -1,0 +1,260 @@
+# dalvcsel linear VCSEL driver
+
+## 1 Description
+
+dalvcsel is a linear VCSEL driver IP for the uplink of an IF-over-fiber
+remote antenna unit, built in IHP SG13G2. It turns a differential IF voltage
+of 100 to 300 MHz into VCSEL modulation current, and it sinks a trimmed DC
+bias of 2 to 8 mA that keeps the laser above threshold.
+
+The signal path is an open-loop cascade of two resistively degenerated NMOS
+differential pairs on sg13_lv at 1.2 V. Stage 1 has rppd loads and sets the
+gain. Stage 2 has rsil loads with a short rppd segment in series and sets a
+differential output resistance near 50 ohm. The VCSEL is AC-coupled to outp
+and outn. Its bias comes from a 5-bit binary-weighted current sink with
+sg13_hv cascodes, whose code is a static pin bus, and a cascoded NMOS mirror
+tree sets every current of the IP from a 100 uA reference.
+
+Main figures, each at every corner of section 6:
+
+- transconductance at 100 MHz of 15 mS or more into the VCSEL
+- upper -3 dB frequency of 450 MHz or more
+- differential output resistance of 35 to 70 ohm
+- THD of 3 % or less at 100 MHz with a 100 mVpp input
+- bias of 2.0 mA + code x 193.5 uA, within 5 % of 6 mA after one trim
+- core power of 22 mW or less at typical, VCSEL current excluded
+
+## 2 Block diagram
+
+The signal path runs left to right, and the bias path below it.
+
+```
+            +-----------+  o1p/o1n  +-----------+  outp --||-- anode --L-- vanode
+ inp/inn -->|  stage 1  |---------->|  stage 2  |  outn --||-- cathode         |
+            | rppd load |           | rsil load |                 |  VCSEL  ---+
+            +-----+-----+           +-----+-----+                 L
+                  | tail1 3 mA            | tail2 12 mA           |
+                  +------------+----------+                     isink
+                               | vbn                              |
+ iref 100 uA -->  lld_bias (mirror tree) --- vbd --->  lld_dac (2.0 mA + code x 193.5 uA)
+                                                          ^
+                                                    code4..code0
+```
+
+The IP contains the three blocks below. Only the core is drawn.
+
+| Block | Contents | Source of the figures |
+|---|---|---|
+| lld_core | both pairs, RD1, RS1, RD2 with its rppd segment, RS2, both tails | extracted layout, capacitance only |
+| lld_bias | cascoded reference for iref giving vbn, a 100 uA copy for the DAC (vbd), decoupling | schematic |
+| lld_dac | replica leg with its level shift, base leg, five binary bits with lv and hv cascodes, source switches, code buffers, soft start, isink bypass | schematic |
+
+## 3 Pins
+
+The pins of the IP are listed below.
+
+| Pin | Direction | Range | Function |
+|---|---|---|---|
+| vdd | supply | 1.08 to 1.32 V | core supply |
+| vss | ground | 0 V | ground and substrate |
+| inp, inn | input | common mode 0.75 to 0.85 V | IF input, DC-coupled |
+| outp, outn | output | near vdd - 0.17 V at rest | modulation output, AC-coupled to the VCSEL anode and cathode |
+| isink | output | 0.8 to 3.6 V settled | bias sink, through the cathode inductor |
+| iref | input | 100 uA into the pin | reference current |
+| code4 to code0 | input | 0 or vdd, static | bias code, code4 is the MSB |
+
+The IP holds no ESD protection, because every pin is meant to be wired
+inside the host chip.
+
+## 4 Absolute maximum ratings
+
+The ratings below follow from the devices that each pin reaches, as the SG13G2
+Process Specification gives them (section 2.1 for sg13_lv, section 2.4 for
+sg13_hv). The IP was simulated within the recommended conditions of section 5
+only, and in the power-up runs of section 5.2.
+
+| Pin | Rating | Device that sets it |
+|---|---|---|
+| vdd | 1.65 V | sg13_lv gate to source |
+| inp, inn, code4 to code0, iref | vss to vdd | sg13_lv gates |
+| outp, outn | 2.0 V drain to source of stage 2 | sg13_lv drain to source |
+| isink | vdd + 3.3 V, and 5.3 V at most | sg13_hv gate to drain (the hv gates sit at vdd), sg13_hv drain to source |
+
+## 5 Recommended operating conditions
+
+### 5.1 Conditions
+
+The IP meets section 6 over the conditions below.
+
+| Condition | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| core supply vdd | 1.08 | 1.2 | 1.32 | V |
+| temperature | -40 | 27 | 85 | C |
+| anode rail vanode | 3.0 | 3.3 | 3.6 | V |
+| input common mode | 0.75 | 0.80 | 0.85 | V |
+| source resistance, each input | | 50 | | ohm |
+| input swing, differential | | 100 | 100 | mVpp |
+| IF frequency | 100 | | 300 | MHz |
+| reference current into iref | | 100 | | uA |
+| code pins | 0 | | vdd | V |
+
+The VCSEL is AC-coupled through 10 nF on each side, and the anode and
+cathode are fed through 1 uH bias-tee inductors, the cathode one to isink.
+Every figure of section 6 was simulated with this load and a VCSEL of 1 mA
+threshold, 1.6 V turn-on, 50 ohm series resistance and 0.5 pF.
+
+### 5.2 Power-up
+
+While the anode rail ramps, the cathode coupling capacitor passes C dV/dt
+through the VCSEL on top of the bias. The anode rail must therefore come up
+before vdd, or rise no faster than 0.060 V/us (55 us for 3.3 V). With vdd
+first and a 10 us anode ramp, the VCSEL current peaked at 8.98 to 9.72 mA
+for a 6 mA bias. With the anode rail first it never rose above its settled
+bias. In either order no hv cascode saw more than 2.64 V from drain to source
+or 2.19 V from gate to drain, and no stage 2 device came near its rating
+(`make sequencing`, doc/runs/sequencing.md, extracted core with schematic
+bias and DAC, at typical, slow_cold and fast_hot).
+
+The code pins are static. A code change ramps the sink current through the
+soft start of each bit, 10 to 90 % in 0.66 to 1.37 us (schematic, note on the
+DAC soft start), so the resonance of the cathode inductor with the isink
+bypass (near 25 MHz) is not rung.
+
+## 6 Electrical characteristics
+
+The figures below come from the `signoff run signoff/dalvcsel.toml` that
+`bash .ci/run` made in a fresh clone of commit edc7773, which ended SIGNOFF
+PASS. The corners are typical (tt, 1.2 V, 27 C, vanode 3.3 V, vcm 0.80 V), slow_cold (ss, 1.08 V, -40 C,
+res and cap wcs, 3.0 V, 0.75 V), fast_hot (ff, 1.32 V, 85 C, res and cap bcs,
+3.6 V, 0.85 V) and two of the project's own: slow_hot_low (ss, 1.08 V, 85 C,
+res and cap bcs, 3.0 V, 0.75 V) and slow_cold_high (ss, 1.32 V, -40 C, res
+and cap bcs, 3.6 V, 0.85 V). Unless stated, the code is 21 and the input is
+100 mVpp at 100 MHz. Min and max are over every corner of the row, and
+over 8 fixed-seed mismatch samples a corner where the row says so. The source
+column says whether a figure comes from the extracted core (with lld_bias and
+lld_dac as schematics), the schematic alone or the model.
+
+| Parameter | Conditions | Min | Typ | Max | Limit | Source |
+|---|---|---|---|---|---|---|
+| transconductance | 100 MHz, lowest of codes 0, 21 and 31 | 18.74 (slow_hot_low) | 25.61 | 31.88 (slow_cold) | at least 15 mS | extracted core |
+| transconductance from power-up | 100 MHz, 100 mVpp, transient | 21.35 (slow_hot_low) | 28.89 | 35.32 (slow_cold) | at least 15 mS | extracted core |
+| upper -3 dB frequency | of the transconductance | 605 (slow_cold) | 662 | 734 (slow_hot_low) | at least 450 MHz | extracted core |
+| differential output resistance | 100 MHz, at -40, 27 and 85 C | 38.02 (fast_hot, -40 C) | 42.74 to 55.37 | 61.93 (slow_cold, 85 C) | 35 to 70 ohm | extracted core |
+| THD of the VCSEL current | 8 samples a corner | 0.63 | 0.93 to 1.06 | 1.80 (slow_cold) | at most 3 % | extracted core |
+| THD at slow_hot_low | 8 samples | 0.63 | | 0.72 | at most 3 % | extracted core |
+| THD, nominal sample | typical | | 0.995 | | at most 1 % (stretch) | extracted core |
+| modulation index m | 6 mA bias, m = dI / (IB - 1 mA) | 0.211 (slow_hot_low) | 0.284 | 0.348 (slow_cold) | reported | extracted core |
+| untrimmed output offset | 8 samples, typical | -3.69 | | 5.03 | reported, mV | extracted core |
+| bias current at code 0 | 8 samples a corner | 1.957 | 1.97 to 2.02 | 2.037 | 1.7 to 2.3 mA | schematic |
+| bias current at code 31 | 8 samples a corner | 7.833 | 7.90 to 8.09 | 8.145 | 6.8 to 9.2 mA | schematic |
+| bias step between adjacent codes | 8 samples a corner | 0.186 | 0.188 to 0.199 | 0.200 | 0.12 to 0.27 mA | schematic |
+| bias error after one trim | -40 to 85 C, both supply ranges, 8 samples a corner | | 0.86 to 2.02 | 2.09 (fast_hot) | at most 5 % | schematic |
+| bias error untrimmed | code 21, same sweep | | 0.86 to 2.58 | 2.86 (fast_hot) | reported, % | schematic |
+| core power | VCSEL current excluded, read settled | | 19.52 | | at most 22 mW at typical | extracted core |
+| phase margin of the DAC bias loop | loop broken at the replica drain | 94.3 (slow_cold) | 97.4 | 101.1 (fast_hot) | at least 45 deg | schematic |
+| model transconductance error | 100 MHz, code 21, against the transistors | 0.011 | 0.012 | 0.013 (slow_cold) | at most 0.5 dB | model |
+| model output IM3 | 195 and 205 MHz, 50 mVpp each | -46.9 (fast_hot) | -43.2 | -38.3 (slow_cold) | at most -40 dBc (stretch) | model |
+
+The model IM3 misses its stretch figure at slow_cold (-38.3 dBc) and
+slow_cold_high (-39.4 dBc). The model follows the transistors there, because
+the third-order term of the cascade grows with cold slow devices. One
+two-tone run of the transistors outside the benches gave -38.9 dBc at
+slow_cold (note on the model IM3 with cold slow devices). The miss is listed as open.
+
+The drawn core is also signed off alone (`signoff run signoff/lld_core.toml`
+in the same CI run, SIGNOFF PASS). Into the bench VCSEL load at 6 mA, on
+Magic's extraction with one device a finger, its transconductance is 22.80
+to 34.35 mS (at least 15 mS) and its upper -3 dB frequency 501 to 591 MHz
+(at least 450 MHz), over typical, slow_cold and fast_hot.
+
+The extracted core carries no wire resistance, because extraction gives
+capacitance only. The layout estimates the strap resistance of every source
+path by hand (doc/core_layout.md, section 2). The stage 2 source path comes
+to 0.33 ohm, above its 0.3 ohm target after three attempts, and the drain
+path to 0.28 ohm. All source paths together cost an estimated 4.4 to 6.0 %
+of Gm, which the extracted figures above do not include.
+
+## 7 Trim procedure
+
+The bias is trimmed once, at 27 C with nominal supplies, and the code is then
+held for life. The untrimmed code is 21 (6.06 mA by design).
+
+1. Power up in the order of section 5.2, with vdd at 1.2 V, vanode at 3.3 V
+   and 100 uA into iref, at 27 C.
+2. Measure the DC current into isink (the cathode bias-tee current) at each
+   code, or search the codes, since the current rises by about 0.19 mA a
+   code.
+3. Take the code whose current is nearest 6 mA. On a tie take the lower code.
+4. Store the code in the host and apply it at every power-up.
+
+Codes 0 to 31 reach an untrimmed error from -8 to +14 LSB at 6 mA. Over 100
+fixed-seed mismatch samples at typical, the procedure chose code 20 in 37
+samples and code 21 in 63. Over -40 to 85 C, vdd 1.08 to 1.32 V and vanode 3.0
+to 3.6 V, the trimmed error was at most 2.07 % (mean 1.35 %, sigma 0.42 %)
+against 4.70 % at code 21 untrimmed (`make trim-record`, doc/runs/trim.md,
+schematic bias and DAC with the extracted core).
+
+## 8 Typical performance curves
+
+The curves below are drawn by `make plots` (tools/plots.py) from the recorded
+runs of section 9.
+
+Transconductance against frequency at code 21, at the three locked corners
+(extracted core). The notch near 25 MHz is the resonance of the cathode
+bias-tee inductor with the isink bypass, below the IF band.
+
+![Gm against frequency](gm_frequency.png)
+
+THD of the VCSEL current against input amplitude at 100 MHz, typical, on the
+model with the transistor points as markers.
+
+![THD against input amplitude](thd_amplitude.png)
+
+Bias current against code at typical, transistors and model.
+
+![Bias current against code](bias_code.png)
+
+The drawn core measures 119.5 um by 344.2 um (41 131 um2).
+
+![Core layout](lld_core_layout.png)
+
+## 9 Model and recorded runs
+
+The Verilog-A model (model/dalvcsel.va, described in doc/model.md) has the
+pins of the IP except iref. It passes the differential input through
+y = vd - a3 vd^3 and two real poles to a Norton current gn y with rd2 from
+each output to vdd, and sinks (i0 + code x ilsb)(1 - exp(-V(isink)/vk)). The
+model bench fits every parameter at each corner from the transistors of that
+corner, then compares.
+
+The table below gives the agreement and the main fitted parameters at each
+corner, from the model bench of the CI run named in section 6.
+
+| Corner | Gm transistors (mS) | Gm model (mS) | Error (dB) | gn (mS) | a3 (1/V^2) | fp1 (MHz) | fp2 (MHz) | rd2 (ohm) |
+|---|---|---|---|---|---|---|---|---|
+| typical | 29.71 | 29.66 | 0.012 | 131.0 | 13.9 | 679 | 4168 | 24.75 |
+| slow_cold | 37.10 | 37.05 | 0.013 | 167.7 | 24.1 | 614 | 4461 | 23.76 |
+| fast_hot | 24.05 | 24.02 | 0.011 | 106.5 | 9.1 | 735 | 3897 | 24.47 |
+| slow_hot_low | 21.74 | 21.72 | 0.011 | 95.7 | 9.4 | 763 | 3826 | 24.74 |
+| slow_cold_high | 33.83 | 33.79 | 0.011 | 172.8 | 21.4 | 700 | 4920 | 19.13 |
+
+The model holds for the VCSEL current from 50 MHz to 1 GHz and for the DC
+bias at any code. It leaves out the isink capacitance (so the 25 MHz
+resonance of the cathode network), the dependence of the poles on the code,
+and mismatch.
+
+The runs too long for CI are make targets, whose results are committed in
+doc/runs/. They are listed below.
+
+| Target | Results | What it runs |
+|---|---|---|
+| `make thd-record` | doc/runs/thd.md | THD at typical on the model over 25 to 200 mVpp and 100 to 300 MHz, and on the transistors at four of those points |
+| `make im3-record` | doc/runs/im3.md | two-tone IM3 at 195 and 205 MHz on the model and once on the transistors, at typical |
+| `make gm-record` | doc/runs/gm_code.md | Gm at 100 MHz and the bias current at every code, model and transistors, at typical |
+| `make trim-record` | doc/runs/trim.md | the trim procedure on 100 fixed-seed mismatch samples at typical |
+| `make crossings` | doc/runs/crossings.md | the ac, thd, trim, power and loop benches at ten crossings of process, supply, temperature and passives |
+| `make sequencing` | doc/runs/sequencing.md | power-up in both supply orders with anode ramps of 10 to 80 us at typical, slow_cold and fast_hot |
+
+The transistor figures of these runs come from the extracted core with
+lld_bias and lld_dac as schematics, and each results file names the commit
+that made it.
