@@ -6,7 +6,7 @@
 import argparse
 import sys
 
-from model import SETTLE, TONE_HEADER, TONES, WINDOW, tone_figure, tone_lines
+from model import SETTLE, TONE_HEADER, TONES, WINDOW, table_tone_figure, tone_lines
 from settings import print_figures
 from thd import MeasureError, read_wrdata
 
@@ -16,7 +16,7 @@ TONE_RATIO = 2.0
 def im3_figures(path):
     """Input and output lines of a two-tone file, and im3_dbc as the model bench takes it.
 
-    tone_figure also holds each input tone to its level, so a lost tone fails.
+    table_tone_figure also holds each input tone to its level, so a lost tone fails.
     """
     table = read_wrdata(path, TONE_HEADER)
     time, vdiff, ijunc = table[:, 0], table[:, 1], table[:, 2]
@@ -36,7 +36,7 @@ def im3_figures(path):
         "tone2_ua":     1e6 * outputs[1],
         "im3_lower_ua": 1e6 * outputs[2],
         "im3_upper_ua": 1e6 * outputs[3],
-        "im3_dbc":      tone_figure(path),
+        "im3_dbc":      table_tone_figure(table),
     }
 
 

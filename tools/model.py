@@ -220,7 +220,11 @@ def im3_dbc(time, signal, tones, start, window):
 
 def tone_figure(path):
     """im3_dbc of the VCSEL current in a two-tone file, whose input must hold both tones at TONE_VPP."""
-    table = read_wrdata(path, TONE_HEADER)
+    return table_tone_figure(read_wrdata(path, TONE_HEADER))
+
+
+def table_tone_figure(table):
+    """tone_figure of a two-tone table already read."""
     for freq, level in zip(TONES, tone_lines(table[:, 0], table[:, 1], TONES, SETTLE, WINDOW)):
         if abs(level - TONE_VPP / 2) > TONE_TOLERANCE * TONE_VPP / 2:
             raise MeasureError(f"the input tone at {freq:.6g} Hz is {2 * level * 1e3:.4g} mVpp, not {TONE_VPP * 1e3:.4g}")
