@@ -45,6 +45,11 @@ def complex_columns(table, first):
 # Interpolation in log-frequency
 #-------------------------------------------------------------------------------
 
+def gm_response(table):
+    """Frequencies and junction current over V(inp,inn) of a gm file."""
+    return table[:, 0], complex_columns(table, 3) / complex_columns(table, 1)
+
+
 def bracket(frequency, at):
     if not frequency[0] > 0:
         raise MeasureError("the sweep starts at or below 0 Hz")
@@ -97,6 +102,11 @@ def rout_figure(frequency, vout, itest, iprobe, at):
     return resistance
 
 
+def table_rout(table, at):
+    """rout_figure of a rout file's columns frequency, vout, itest and iprobe."""
+    return rout_figure(table[:, 0], complex_columns(table, 1), complex_columns(table, 3), complex_columns(table, 5), at)
+
+
 def rout_margin(resistance):
     return min(resistance - ROUT_LOW, ROUT_HIGH - resistance)
 
@@ -110,11 +120,10 @@ def measure(folder, at):
     results = {}
     for code in sorted(gm_paths):
         table = read_wrdata(gm_paths[code], GM_HEADER)
-        gm, f3db = gm_figures(table[:, 0], complex_columns(table, 3) / complex_columns(table, 1), at)
+        gm, f3db = gm_figures(*gm_response(table), at)
 
         table = read_wrdata(rout_paths[code], ROUT_HEADER)
-        rout = rout_figure(table[:, 0], complex_columns(table, 1), complex_columns(table, 3),
-                           complex_columns(table, 5), at)
+        rout = table_rout(table, at)
         results[code] = (gm, f3db, rout)
     return results
 

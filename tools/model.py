@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 from scipy import linalg, optimize
 
-from bandwidth import at_frequency, complex_columns, rout_figure
+from bandwidth import at_frequency, gm_response, table_rout
 from settings import Settings, print_figures
 from thd import MeasureError, read_wrdata
 from trim import FAILURE_TEXT, recovered_messages, run_ngspice
@@ -420,11 +420,6 @@ class Bench:
 # Parameters and check
 #-------------------------------------------------------------------------------
 
-def response(table):
-    """Frequencies and junction current over V(inp,inn) of a gm file."""
-    return table[:, 0], complex_columns(table, 3) / complex_columns(table, 1)
-
-
 def transistor_parameters(bench):
     text = bench.run("transistor", transistor_deck(bench.header, bench.netlist, bench.top, bench.models, bench.harness),
                      ["gm_transistor.data", "rout.data"])
@@ -432,8 +427,7 @@ def transistor_parameters(bench):
     values = printed_values(text, names + ["supply", "outp_dc", "outn_dc"])
 
     table = bench.data("rout.data", ROUT_HEADER)
-    rout = rout_figure(table[:, 0], complex_columns(table, 1), complex_columns(table, 3), complex_columns(table, 5),
-                       ROUT_FREQ)
+    rout = table_rout(table, ROUT_FREQ)
     if rout <= 0:
         raise MeasureError(f"Rout is {rout:.6g} ohm")
     rd2 = rout / 2
@@ -456,14 +450,14 @@ def transistor_parameters(bench):
     bench.run("sink", sink_deck(bench.header, bench.netlist, bench.models), ["sink.data"])
     table = bench.data("sink.data", SINK_HEADER)
     parameters["vk"] = fit_knee(table[:, 0], table[:, 1])[1]
-    return parameters, response(bench.data("gm_transistor.data", GM_HEADER))
+    return parameters, gm_response(bench.data("gm_transistor.data", GM_HEADER))
 
 
 def model_response(bench, parameters, name, transient=False):
     outputs = [f"gm_{name}.data"] + ["tones.data"] * transient
     bench.run(name, model_deck(bench.header, bench.models, bench.harness.read_text(), parameters, name, transient),
               outputs)
-    return response(bench.data(f"gm_{name}.data", GM_HEADER))
+    return gm_response(bench.data(f"gm_{name}.data", GM_HEADER))
 
 
 def check(bench):

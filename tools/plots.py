@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from bandwidth import GM_HEADER, complex_columns
+from bandwidth import GM_HEADER, gm_response
 from png import Canvas, CanvasError
 from thd import MeasureError, read_wrdata
 
@@ -182,8 +182,8 @@ def gm_curve(folder, corner):
         table = read_wrdata(Path(folder) / corner / "gm_code21.data", GM_HEADER)
     except MeasureError as error:
         raise PlotError(str(error)) from None
-    gm = np.abs(complex_columns(table, 3) / complex_columns(table, 1))
-    return list(table[:, 0] * 1e-6), list(gm * 1e3)
+    frequency, gm = gm_response(table)
+    return list(frequency * 1e-6), list(np.abs(gm) * 1e3)
 
 
 #-------------------------------------------------------------------------------
