@@ -9,8 +9,9 @@ PYTHON   ?= python3
 PACKAGES := build/python.stamp
 XSCHEM   := xschem -n -s -q -x --rcfile xschem/xschemrc
 MAGIC    := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-LAYOUT   := build/layout/lld_core.gds
-PEX      := build/pex/lld_core.spice
+DRAWN    := $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
+LAYOUT   := $(DRAWN:%=build/layout/%.gds)
+PEX      := $(DRAWN:%=build/pex/%.spice)
 MODEL    := build/model/dalvcsel.osdi
 
 export PDK      := ihp-sg13g2
@@ -44,14 +45,16 @@ build/netlists/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 	@grep -q '^\.subckt $* ' $@ || { echo "$@: no .subckt $*"; rm -f $@; exit 1; }
 
 #-------------------------------------------------------------------------------
-# layout of the core
+# drawn blocks
 #-------------------------------------------------------------------------------
+# Each drawn block has one Magic script, layout/CELL.tcl, and its own
+# configuration of kind analog, signoff/CELL.toml.
 layout: $(LAYOUT)
 
 # Magic writes rppd without EXTBlock, which fix_gds.py adds.
-$(LAYOUT): layout/lld_core.tcl layout/fix_gds.py
+build/layout/%.gds: layout/%.tcl layout/fix_gds.py
 	@mkdir -p $(@D)
-	$(MAGIC) layout/lld_core.tcl </dev/null
+	$(MAGIC) layout/$*.tcl </dev/null
 	@test -s $@ || { echo "$@: not written"; exit 1; }
 	$(PYTHON) layout/fix_gds.py $@
 
@@ -60,13 +63,15 @@ $(LAYOUT): layout/lld_core.tcl layout/fix_gds.py
 # with the parallel fingers of each device merged and every capacitor kept.
 pex: $(PEX)
 
-$(PEX): $(LAYOUT) build/netlists/lld_core.spice signoff/lld_core.toml tools/merge_fingers.py
+build/pex/%.spice: build/layout/%.gds build/netlists/%.spice signoff/%.toml tools/merge_fingers.py
 	@mkdir -p $(@D)
-	signoff extract signoff/lld_core.toml lld_core
-	$(PYTHON) tools/merge_fingers.py build/extracted/lld_core.spice $@
+	signoff extract signoff/$*.toml $*
+	$(PYTHON) tools/merge_fingers.py build/extracted/$*.spice $@
 
-layout-png: $(LAYOUT)
-	$(PYTHON) tools/layout_png.py $(LAYOUT) doc/lld_core_layout.png --width 300 --height 800
+layout-png: $(LAYOUT) $(PACKAGES)
+	@for cell in $(DRAWN); do \
+	  $(PYTHON) tools/layout_png.py build/layout/$$cell.gds doc/$${cell}_layout.png --width 300 --height 800 || exit 1; \
+	done
 
 #-------------------------------------------------------------------------------
 # Verilog-A model

@@ -4,12 +4,14 @@
 * The deck sets code, tvdd (vdd ramp, 0 for an operating-point start), tanode
 * (anode ramp), vpp, tsine, fin, acmag and probe (AC test current into outp).
 * vdd_start and anode_start delay the two rails for supply-sequencing runs.
-.param vdd_start=0 anode_start=0
+* en follows vdd, and a bench that sets en_off drops it there until en_on.
+.param vdd_start=0 anode_start=0 en_off=0 en_on=0
 
-xdut   vdd 0 inp inn outp outn isink iref code4 code3 code2 code1 code0 dalvcsel
+xdut   vdd 0 inp inn outp outn isink iref en code4 code3 code2 code1 code0 dalvcsel
 
 xvdd   vdd 0 supply value={vdd} ramp={tvdd} start={vdd_start}
 xref   vdd iref reference ramp={tvdd} start={vdd_start}
+xen    en 0 enable_pin level={vdd} ramp={tvdd} start={vdd_start} off={en_off} on={en_on}
 xsrc   inp inn 0 if_source vcm={vcm} vpp={vpp} freq={fin} delay={tsine} acmag={acmag}
 xload  outp outn isink 0 vcsel_load vanode={vanode} ramp={tanode} start={anode_start}
 

@@ -72,3 +72,11 @@ ireference vdd   iref   dc 100u pulse({ramp > 0 ? 0 : 100e-6} 100e-6 {start} {ma
 vcode     s      vss    dc {level} pwl(0 {at > 0 ? 0 : level} {max(at, 1e-12)} {at > 0 ? 0 : level} {max(at, 1e-12) + 1e-9} {level})
 rcode     s      pin    1k
 .ends code_pin
+
+* The pin follows the supply ramp, and with off > 0 it falls at off and rises
+* again at on, each with a 10 ns edge.
+.subckt enable_pin pin vss level=1.2 ramp=0 start=0 off=0 on=0
+vramp     s      vss    dc {level} pwl(0 {ramp > 0 ? 0 : level} {max(ramp, 1e-9)} {level}) td={start}
+vdrop     s      d      dc 0 pulse(0 {off > 0 ? level : 0} {max(off, 1e-9)} 10n 10n {max(on - off - 10n, 1e-9)} 1)
+renable   d      pin    1k
+.ends enable_pin

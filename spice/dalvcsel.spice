@@ -2,12 +2,12 @@
 * dalvcsel.spice   linear VCSEL driver, top level
 *-------------------------------------------------------------------------------
 
-.subckt dalvcsel vdd vss inp inn outp outn isink iref code4 code3 code2 code1 code0
+.subckt dalvcsel vdd vss inp inn outp outn isink iref en code4 code3 code2 code1 code0
 
 * leaves
 xcore  vdd vss inp inn outp outn vbn                      lld_core
-xbias  vdd vss iref vbn vbd                               lld_bias
-xdac   vdd vss isink vbd code4 code3 code2 code1 code0    lld_dac
+xbias  vdd vss iref vbn vbd en                            lld_bias
+xdac   vdd vss isink vbd en code4 code3 code2 code1 code0 lld_dac
 
 * estimated wire loads
 * The extracted core holds the wiring of inp, inn, outp and outn. vbn, vbd

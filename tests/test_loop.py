@@ -199,10 +199,10 @@ def test_missing_or_wrong_columns_refused(text):
 #-------------------------------------------------------------------------------
 
 NETLIST = """* cells
-.subckt lld_bias vdd vss iref vbn vbd
+.subckt lld_bias vdd vss iref vbn vbd en
 XMcopy copy_drain vbn vss vss sg13_lv_nmos w=20u l=1u ng=4 m=1
 .ends
-.subckt lld_dac vdd vss isink vbd code4 code3 code2 code1 code0
+.subckt lld_dac vdd vss isink vbd en code4 code3 code2 code1 code0
 XMpmos_copy_cascode replica_top vbd copy_drain vdd sg13_lv_pmos w=400u l=1u ng=40 m=1
 XMreplica_hv replica_top vdd replica_hv vss sg13_hv_nmos w=72.6u l=0.45u ng=8 m=1
 .ends

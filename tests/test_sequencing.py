@@ -18,7 +18,7 @@ XM2P outp o1p s2p vss sg13_lv_nmos w=600u l=0.3u ng=120 m=1
 XM2N outn o1n s2n vss sg13_lv_nmos w=600u l=0.3u ng=120 m=1
 XMT2 t2 vbn vss vss sg13_lv_nmos w=2400u l=1u ng=480 m=1
 .ends
-.subckt lld_dac vdd vss isink vbd code4 code3 code2 code1 code0
+.subckt lld_dac vdd vss isink vbd en code4 code3 code2 code1 code0
 XMreplica_hv replica_top vdd replica_hv vss sg13_hv_nmos w=72.6u l=0.45u ng=8 m=1
 XMlevel_hv vdd vdd level_hv vss sg13_hv_nmos w=6.45u l=0.6u ng=1 m=1
 XMhv_base isink vdd base_hv vss sg13_hv_nmos w=1550u l=0.45u ng=155 m=1

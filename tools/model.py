@@ -316,8 +316,8 @@ def sink_deck(header, netlist, models):
     """Bias tree and DAC alone, with a voltage source on isink, at the nominal code."""
     return "\n".join([
         f".include {header}", f".include {netlist}", f".include {models}", "",
-        "xbias   vdd 0 iref vbn vbd lld_bias",
-        "xdac    vdd 0 isink vbd code4 code3 code2 code1 code0 lld_dac",
+        "xbias   vdd 0 iref vbn vbd vdd lld_bias",
+        "xdac    vdd 0 isink vbd vdd code4 code3 code2 code1 code0 lld_dac",
         "xref    vdd iref reference",
         "xsupply vdd 0 supply value={vdd}",
         *[f"xcode{bit}  code{bit} 0 code_pin level={{vdd*{CODE >> bit & 1}}}" for bit in range(4, -1, -1)],
@@ -340,7 +340,7 @@ def model_card(parameters):
 def model_deck(header, models, harness, parameters, name, transient):
     """The model in the harness with a two-tone source: gm, and the two-tone when transient is set."""
     lines = [f".include {header}", f".include {models}", "", model_card(parameters), "",
-             ".subckt dalvcsel vdd vss inp inn outp outn isink iref code4 code3 code2 code1 code0",
+             ".subckt dalvcsel vdd vss inp inn outp outn isink iref en code4 code3 code2 code1 code0",
              "ndut       inp inn outp outn isink vdd vss code4 code3 code2 code1 code0 lld",
              f"rreference iref vss {REFERENCE_LOAD:g}",
              ".ends dalvcsel", "",

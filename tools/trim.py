@@ -113,7 +113,7 @@ def circuit(header, netlist, top, models, vcm):
         f".include {top}",
         f".include {models}",
         "",
-        "xdut    vdd 0 inp inn outp outn isink iref code4 code3 code2 code1 code0 dalvcsel",
+        "xdut    vdd 0 inp inn outp outn isink iref vdd code4 code3 code2 code1 code0 dalvcsel",
         f"xsource inp inn 0 if_source vcm={vcm}",
         f"xload   outp outn isink 0 vcsel_load vanode={TRIM_VANODE} ramp=0",
         "xref    vdd iref reference",

@@ -15,6 +15,7 @@ C {opin.sym} -300 -360 0 0 {name=p2 lab=vbn}
 C {opin.sym} -300 -320 0 0 {name=p3 lab=vbd}
 C {iopin.sym} -300 -280 0 0 {name=p4 lab=vdd}
 C {iopin.sym} -300 -240 0 0 {name=p5 lab=vss}
+C {ipin.sym} -300 -200 0 0 {name=p6 lab=en}
 T {reference} 0 -520 0 0 0.5 0.5 {}
 L 4 0 -485 700 -485 {}
 C {sg13g2_pr/rppd.sym} 60 -400 0 0 {name=Rshift

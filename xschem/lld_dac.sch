@@ -14,6 +14,7 @@ C {iopin.sym} -300 -1300 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -300 -1260 0 0 {name=p2 lab=vss}
 C {iopin.sym} -300 -1220 0 0 {name=p3 lab=isink}
 C {iopin.sym} -300 -1180 0 0 {name=p4 lab=vbd}
+C {ipin.sym} -300 -1340 0 0 {name=p10 lab=en}
 C {ipin.sym} -300 -1140 0 0 {name=p5 lab=code4}
 C {ipin.sym} -300 -1100 0 0 {name=p6 lab=code3}
 C {ipin.sym} -300 -1060 0 0 {name=p7 lab=code2}
