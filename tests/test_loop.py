@@ -219,9 +219,18 @@ def test_break_inserted():
     assert "XMpmos_copy_cascode replica_top vbd copy_drain vdd sg13_lv_pmos w=400u l=1u ng=40 m=1" in lines
 
 
+def test_break_found_on_extracted_names():
+    extracted = NETLIST.replace("XMreplica_hv replica_top vdd replica_hv", "X17 replica_hv vdd replica_top")
+    lines = loop.insert_break(extracted).splitlines()
+    assert "X17 replica_hv vdd replica_break vss sg13_hv_nmos w=72.6u l=0.45u ng=8 m=1" in lines
+
+
 @pytest.mark.parametrize("netlist, reason", [
-    (NETLIST.replace("XMreplica_hv replica_top", "XMreplica_hv other"), "no drain"),
-    (NETLIST.replace("XMreplica_hv", "XMsomething"), "0 instances"),
+    (NETLIST.replace("XMreplica_hv replica_top", "XMreplica_hv other"), "0 sg13_hv_nmos devices"),
+    (NETLIST.replace("replica_hv vss sg13_hv_nmos", "replica_hv vss sg13_lv_nmos"), "0 sg13_hv_nmos devices"),
+    (NETLIST.replace("XMreplica_hv replica_top vdd replica_hv vss sg13_hv_nmos w=72.6u l=0.45u ng=8 m=1",
+                     "XMreplica_hv replica_top vdd replica_hv vss sg13_hv_nmos w=72.6u l=0.45u ng=8 m=1\n"
+                     "X3 replica_hv vdd replica_top vss sg13_hv_nmos w=1u l=0.6u ng=1 m=1"), "2 sg13_hv_nmos devices"),
     (NETLIST.replace(".subckt lld_dac", ".subckt lld_other"), "0 definitions"),
     (NETLIST + NETLIST.split("\n", 4)[4], "2 definitions"),
 ])

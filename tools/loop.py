@@ -18,7 +18,8 @@ CODE                = 21
 BREAK_CELL          = "lld_dac"
 BREAK_NODE          = "replica_top"
 BREAK_SIDE          = "replica_break"
-BREAK_BRANCH        = "XMreplica_hv"
+BREAK_SOURCE        = "replica_hv"
+BREAK_MODEL         = "sg13_hv_nmos"
 START_HZ            = 10.0
 STOP_HZ             = 10e9
 PER_DECADE          = 20
@@ -121,18 +122,21 @@ def insert_break(text):
     if end is None:
         raise MeasureError(f"{BREAK_CELL} has no .ends")
 
-    branches = [index for index in range(starts[0] + 1, end)
-                if lines[index].split()[:1] and lines[index].split()[0].lower() == BREAK_BRANCH.lower()]
+    # An extracted netlist renames devices and may swap drain and source, so
+    # the replica hv device is found by its model and its two channel nets.
+    branches = []
+    for index in range(starts[0] + 1, end):
+        fields = lines[index].split()
+        if len(fields) > 5 and fields[5].lower() == BREAK_MODEL and {fields[1], fields[3]} == {BREAK_NODE, BREAK_SOURCE}:
+            branches.append(index)
     if len(branches) != 1:
-        raise MeasureError(f"{BREAK_CELL} holds {len(branches)} instances {BREAK_BRANCH}, not one")
+        raise MeasureError(f"{BREAK_CELL} holds {len(branches)} {BREAK_MODEL} devices between {BREAK_NODE} and "
+                           f"{BREAK_SOURCE}, not one")
     index = branches[0]
     if index + 1 < len(lines) and lines[index + 1].lstrip().startswith("+"):
-        raise MeasureError(f"{BREAK_BRANCH} runs on over more than one line")
+        raise MeasureError("the replica hv device runs on over more than one line")
     fields = lines[index].split()
-    if len(fields) < 5 or fields[1] != BREAK_NODE:
-        raise MeasureError(f"{BREAK_BRANCH} has no drain on {BREAK_NODE}")
-
-    fields[1] = BREAK_SIDE
+    fields[fields.index(BREAK_NODE)] = BREAK_SIDE
     lines[index] = " ".join(fields)
     lines[index + 1:index + 1] = [
         f"Vloop {BREAK_NODE} {BREAK_SIDE} dc 0 ac 1",
