@@ -189,3 +189,99 @@ T7 are the findings, each confirmed by a simulation before the fix was taken.
        or more across the replica hv device). Rshift of 1.6 kohm gives the
        reference cascode 128 mV.
      - trim bench, replica_vds row, bias_trimmed and bias_untrimmed rows
+
+3 Review of the drawn core and the model
+========================================
+
+The drawn core, the model and the datasheet were read again as a whole, with
+a CI run in a clean clone and runs on the extracted core at cases outside the
+corners of the configuration. Rows V1 to V3 are its findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 12 25 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - At code 0 (2 mA) a 100 mVpp input swings the VCSEL current below its
+       1 mA threshold, and THD passed 3 % at two of four corners tried. THD
+       is bound at 6 mA only, so no row fails, but the datasheet gave a user
+       no operating area.
+     - user-facing gap
+     - A recorded run gives THD against bias code at 100 mVpp and the
+       largest input for 3 % THD at codes 0, 5, 10, 21 and 31, at the three
+       locked corners. The datasheet shows the curve and states the rule.
+     - operating-area record (make area-record); datasheet curve
+   * - V2
+     - Magic's per-finger netlist of the core gave 493 MHz for the whole IP
+       at slow_cold against 605 MHz on the merged netlist, and only the core
+       alone was held on it.
+     - erodes margin unseen
+     - No limit moves. The crossings record also runs the ac bench on the
+       per-finger netlist at slow_cold, and the README states both figures.
+     - crossings record (make crossings)
+   * - V3
+     - The datasheet curves came from a PNG writer and bitmap font of the
+       project's own, where a well-kept plotting library does the job.
+     - ecosystem
+     - matplotlib (Agg) draws every curve, and the project's writer is gone.
+     - make plots
+
+4 Reading of power-down, the drawn DAC and bias tree, and the monitor loop
+==========================================================================
+
+The plan of power-down, of the drawn bias tree and DAC, and of the
+monitor-photodiode loop was read by hand calculation with three small
+operating-point decks. Rows U2 and U4 belong to power-down and the drawn
+blocks. Rows U1, U3 and U5 belong to the monitor-photodiode loop, which is
+not built yet, so the rows that will cover them are named but do not exist.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 12 25 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - U1
+     - A set point captured by the loop is lost at every power cycle, and one
+       captured with the laser dark is zero, so the code walks to 0 with no
+       fault.
+     - blocks the loop's purpose (monitor loop)
+     - The set point is a pin bus found by the host at the 27 C trim, and
+       tracking is frozen while en is low and for a settling time after it
+       rises.
+     - monitor loop, not built: rows apc_error and apc_order
+   * - U2
+     - The DAC's level-shift leg draws 11.0 uA from vdd at typical with en
+       low, more than the 10 uA power-down budget on its own.
+     - blocks pd_current
+     - en opens every path from vdd to vss, this leg included. The README
+       lists every path in power-down with its current.
+     - pd_current row (enable bench)
+   * - U3
+     - An open monitor photodiode drives the code to 31 and holds it, 58 %
+       over the set-point power at -40 C.
+     - safety hazard (monitor loop)
+     - On fault the DAC falls back to the trim code until en falls.
+     - monitor loop, not built: row apc_fault
+   * - U4
+     - A bias copy row bound to 2 % absolute fails under mismatch, because
+       20 by 1 um devices give a copy sigma of 1.3 to 1.6 %.
+     - row would fail
+     - The row holds the copy's drift from 27 C and nominal supply, which is
+       what the trim relies on, and prints the absolute error.
+     - bias_copy_drift row of lld_bias.toml (bias bench)
+   * - U5
+     - Comparator hysteresis lets the code dither over three codes, 6 to 9 %
+       of the set point.
+     - erodes apc_error (monitor loop)
+     - No hysteresis, one strobed decision an update, and the mpd node reset
+       before each decision.
+     - monitor loop, not built: row apc_dither
