@@ -186,8 +186,8 @@ either edge. Larger values leave vbn short
 of its final value 17 us after power-up} 120 300 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 60 520 0 0 {name=Mdisable
 l=0.13u
-w=4u
-ng=1
+w=8u
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
