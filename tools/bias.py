@@ -8,11 +8,11 @@ import math
 import os
 import re
 import sys
-from dataclasses import dataclass
 from pathlib import Path
+from typing import NamedTuple
 
 from settings import Settings, print_figures
-from trim import FAILURES, LOOKS_LIKE_VALUE, TEMPERATURE, VALUE, recovered_messages, run_ngspice
+from trim import FAILURES, TEMPERATURE, recovered_messages, run_ngspice
 
 REFERENCE_A   = 100e-6
 NOMINAL_TEMP  = 27.0
@@ -26,15 +26,17 @@ SWEEP_VDDS    = (1.08, 1.2, 1.32)
 VBD_DROP      = 0.579
 TAIL_DRAIN    = 0.35
 
+DATA          = "bias.data"
+COPY_RANGE    = (0.5, 1.5)
+
+
+class Point(NamedTuple):
+    temp: float
+    vdd: float
+
 
 class MeasureError(Exception):
     pass
-
-
-@dataclass(frozen=True)
-class Point:
-    temp: float
-    vdd: float
 
 
 def sweep_points():
@@ -54,8 +56,9 @@ def copy_figures(currents, reference=REFERENCE_A):
         raise MeasureError(f"{len(currents)} copy currents, at least 2 needed")
     if not all(math.isfinite(current) for current in currents):
         raise MeasureError("a copy current is not finite")
-    if currents[0] <= 0:
-        raise MeasureError(f"the copy sinks {currents[0]:g} A at the nominal point")
+    outside = [current for current in currents if not COPY_RANGE[0] < current / reference < COPY_RANGE[1]]
+    if outside:
+        raise MeasureError(f"the copy sinks {outside[0]:g} A, so an op did not settle on the biased tree")
     ratios = [current / reference for current in currents]
     return {"copy_drift_pct": max(abs(ratio - ratios[0]) for ratio in ratios[1:]) * 100.0,
             "copy_error_pct": (ratios[0] - 1.0) * 100.0,
@@ -72,74 +75,67 @@ def deck(header, netlist, title, points):
         f".include {header}",
         f".include {netlist}",
         "",
-        f"xbias   vdd 0 iref vbn vbd vdd lld_bias",
+        "xbias   vdd 0 iref vbn vbd vdd lld_bias",
         f"vsupply vdd 0 dc {NOMINAL_VDD}",
         f"ireference vdd iref dc {REFERENCE_A}",
         f"vcopy   vbd 0 dc {NOMINAL_VDD - VBD_DROP}",
         f"vtail   tail 0 dc {TAIL_DRAIN}",
         "xtail   tail vbn 0 0 sg13_lv_nmos w=20u l=1u ng=4 m=1",
         "",
+        "* The first op from zero ran off to 1e14 V at ss and -40 C with no error.",
+        ".nodeset v(iref)=0.57 v(xbias.reference_gate)=0.41 v(vbn)=0.41",
+        "",
         ".control",
         "set numdgt=10",
+        "set appendwrite",
     ]
-    for index, point in enumerate(points):
-        tag = f"{index:03d}"
+    for point in points:
         lines += [f"option temp={point.temp}",
                   f"alter vsupply dc={point.vdd}",
                   f"alter vcopy dc={point.vdd - VBD_DROP}",
                   "op",
-                  f"let copy_{tag} = i(vcopy)",
-                  f"let supply_{tag} = v(vdd)",
-                  f"print copy_{tag} supply_{tag}",
+                  "let copy = -i(vcopy)",
+                  f"wrdata {DATA} copy v(vdd)",
                   "destroy all"]
     return "\n".join(lines + [".endc", ".end"]) + "\n"
 
 
 #-------------------------------------------------------------------------------
-# ngspice log
+# ngspice output
 #-------------------------------------------------------------------------------
 
-def parse_log(text, messages, points):
-    """Copy currents of points, in order, each from its own op at its own temperature and supply."""
+def check_log(text, messages, points):
+    """Refuses a log with an error, or whose ops ran at other temperatures than points."""
     for line in text.splitlines() + recovered_messages(messages):
         if FAILURES.search(line):
             raise MeasureError(f"ngspice: {line.strip()}")
+    found = [float(match[1]) for match in map(TEMPERATURE.match, text.splitlines()) if match]
+    if text.count("Doing analysis") != len(found) or len(found) != len(points):
+        raise MeasureError(f"ngspice ran {text.count('Doing analysis')} analyses, not {len(points)}")
+    wrong = [(temp, point.temp) for temp, point in zip(found, points) if abs(temp - point.temp) > 1e-6]
+    if wrong:
+        raise MeasureError(f"an op ran at {wrong[0][0]} C, not {wrong[0][1]} C")
 
-    temperatures = [match[1] for match in map(TEMPERATURE.match, text.splitlines()) if match]
-    if text.count("Doing analysis") != len(temperatures):
-        raise MeasureError("ngspice: unparsed analysis line")
-    if len(temperatures) != len(points):
-        raise MeasureError(f"ngspice ran {len(temperatures)} analyses, not {len(points)}")
-    for point, temperature in zip(points, temperatures):
-        if not math.isclose(float(temperature), point.temp, abs_tol=1e-6):
-            raise MeasureError(f"an op ran at {temperature} C, not {point.temp} C")
 
-    values = {}
-    for line in text.splitlines():
-        match = VALUE.match(line)
-        if not match:
-            if LOOKS_LIKE_VALUE.match(line):
-                raise MeasureError(f"ngspice: unparsed line {line.strip()!r}")
+def read_currents(text, points):
+    """Copy currents of points from the appended wrdata rows, each row checked for its supply."""
+    rows = []
+    for number, line in enumerate(text.splitlines(), 1):
+        if not line.strip():
             continue
-        key = (match[1], int(match[2]))
         try:
-            number = float(match[3])
+            rows.append([float(field) for field in line.split()])
         except ValueError:
-            raise MeasureError(f"ngspice: unparsed value {line.strip()!r}") from None
-        if not math.isfinite(number) or key in values:
-            raise MeasureError(f"ngspice: bad or repeated value {line.strip()!r}")
-        values[key] = number
-
+            raise MeasureError(f"{DATA}: unparsed line {number}") from None
+    if len(rows) != len(points):
+        raise MeasureError(f"{DATA} holds {len(rows)} rows, not {len(points)}")
     currents = []
-    for index, point in enumerate(points):
-        for name in ("copy", "supply"):
-            if (name, index) not in values:
-                raise MeasureError(f"ngspice printed no {name}_{index:03d}")
-        if abs(values.pop(("supply", index)) - point.vdd) > 1e-6:
-            raise MeasureError(f"supply_{index:03d} is not {point.vdd} V")
-        currents.append(values.pop(("copy", index)))
-    if values:
-        raise MeasureError(f"ngspice printed values that no op asked for: {sorted(values)[:3]}")
+    for row, point in zip(rows, points):
+        if len(row) != 4 or not all(map(math.isfinite, row)):
+            raise MeasureError(f"{DATA}: a row of {len(row)} numbers, not 4 finite ones")
+        if abs(row[3] - point.vdd) > 1e-6:
+            raise MeasureError(f"{DATA}: a row at {row[3]} V, not {point.vdd} V")
+        currents.append(row[1])
     return currents
 
 
@@ -165,9 +161,14 @@ def measure(environment):
                      for name in ("corner", "process", "seed"))
     points = sweep_points()
     text = deck(*(path.resolve() for path in sources), title, points)
+    data = folder / DATA
+    data.unlink(missing_ok=True)
     log, messages = run_ngspice(folder, "bias", text, MeasureError)
     try:
-        currents = parse_log(log.read_text(), messages.read_text(), points)
+        check_log(log.read_text(), messages.read_text(), points)
+        if not data.is_file():
+            raise MeasureError(f"{data}: no such file")
+        currents = read_currents(data.read_text(), points)
     except MeasureError as error:
         raise MeasureError(f"{error} (see {log})") from None
     return copy_figures(currents)
