@@ -200,9 +200,9 @@ N 40 520 20 520 {lab=disable}
 C {lab_pin.sym} 20 520 0 0 {name=l64 sig_type=std_logic lab=disable}
 N 80 520 160 520 {lab=vss}
 C {lab_pin.sym} 160 520 0 1 {name=l65 sig_type=std_logic lab=vss}
-T {takes the 100 uA of iref with about
-16 mV across it, so the tails and the
-copy sink well under 1 uA when off} 200 490 0 0 0.25 0.25 {}
+T {takes the 100 uA of iref with 8 mV
+across it. Off, the tails then leak
+1.7 uA and the copy 6 nA at typical} 200 490 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 760 340 0 0 {name=Menable_p
 l=0.13u
 w=2u
