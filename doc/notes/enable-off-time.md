@@ -21,3 +21,8 @@ slow_cold, 9.94 at fast_hot, 9.00 at slow_hot_low and 8.79 at slow_cold_high,
 and pd_current 1.67 uA at typical. These are estimates only. The margin at
 fast_hot is 0.06 us, so the DAC's soft start must stop the sink within about
 3 us of the edge.
+
+A larger Rsoft moves the tails later but not the sink. With the same scratch
+configuration, 124 kohm gave 9.39 us at typical and 9.78 us at fast_hot, and
+249 kohm gave 8.91 and 8.88 us, while vbn then settles too late after
+power-up (note on tail gate leakage), so Rsoft stays at 62 kohm.
