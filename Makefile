@@ -158,7 +158,7 @@ RECORD        = signoff sim -j $(RUN_JOBS) benches/records.toml --corner typical
 PAIRED        = --fit build/runs/model_fit.log --config benches/records.toml --limits signoff/dalvcsel.toml \
                 --commit "$(RUN_COMMIT)"
 
-records: thd-record im3-record trim-record gm-record
+records: thd-record im3-record trim-record gm-record area-record
 
 model-fit: netlists $(PEX) $(MODEL) $(PACKAGES)
 	@mkdir -p build/runs doc/runs
@@ -211,19 +211,42 @@ trim-record: netlists $(PEX) $(MODEL) $(PACKAGES)
 	  status=$$?; [ -s build/runs/trim.md ] && cp build/runs/trim.md doc/runs/trim.md; \
 	  [ $$status -eq 0 ] && [ "$$(cat build/runs/trim.status)" = 0 ]
 
+# THD at 100 mVpp over codes, and the largest input for 3 % THD at a few codes,
+# at the locked corners. The swing searches run at 100 mVpp first, so the THD
+# curve runs the thd bench only at the codes that they leave out.
+.PHONY: area-record
+AREA_CORNERS := typical,slow_cold,fast_hot
+AREA_CODES   := 0,1,2,3,5,7,10,14,21,26,31
+SWING_CODES  := 0,5,10,21,31
+CURVE_CODES  := 1,2,3,7,14,26
+
+area-record: netlists $(PEX) $(PACKAGES)
+	@mkdir -p build/runs doc/runs
+	signoff sim -j $(RUN_JOBS) --out build/runs/area_thd benches/records.toml thd_sweep --corner $(AREA_CORNERS) \
+	  --samples 0 --at code=$(CURVE_CODES) --at vpp=0.1 --at fin=100e6 \
+	  > build/runs/area_thd.log 2>&1; echo $$? > build/runs/area_thd.status
+	signoff sim -j $(RUN_JOBS) --out build/runs/area_swing benches/records.toml swing --corner $(AREA_CORNERS) \
+	  --samples 0 --at code=$(SWING_CODES) > build/runs/area_swing.log 2>&1; echo $$? > build/runs/area_swing.status
+	@cat build/runs/area_thd.log build/runs/area_swing.log
+	$(PYTHON) tools/records.py area build/runs/area_thd.log build/runs/area_swing.log --config benches/records.toml \
+	  --corners $(AREA_CORNERS) --codes $(AREA_CODES) --swing-codes $(SWING_CODES) \
+	  --command "make area-record" --commit "$(RUN_COMMIT)" > build/runs/operating_area.md; \
+	  status=$$?; [ -s build/runs/operating_area.md ] && cp build/runs/operating_area.md doc/runs/operating_area.md; \
+	  [ $$status -eq 0 ] && [ "$$(cat build/runs/area_thd.status build/runs/area_swing.status)" = "$$(printf '0\n0')" ]
+
 
 #-------------------------------------------------------------------------------
 # datasheet curves
 #-------------------------------------------------------------------------------
-# The gm curves come from a short AC run at the locked corners, and the THD
-# and bias curves from the committed tables of the records.
+# The gm curves come from a short AC run at the locked corners, and the THD,
+# bias and operating-area curves from the committed tables of the records.
 plots: netlists $(PEX) $(MODEL) $(PACKAGES) layout-png
 	@mkdir -p build/runs
 	signoff sim -j $(RUN_JOBS) --out build/runs/plots benches/records.toml gm_curve \
 	  --corner typical,slow_cold,fast_hot --samples 0 > build/runs/plots.log 2>&1; \
 	  status=$$?; cat build/runs/plots.log; [ $$status -eq 0 ]
 	$(PYTHON) tools/plots.py --gm-runs build/runs/plots/spec/gm_curve --thd doc/runs/thd.md \
-	  --gm-code doc/runs/gm_code.md --out doc
+	  --gm-code doc/runs/gm_code.md --area doc/runs/operating_area.md --out doc
 
 clean:
 	rm -rf build

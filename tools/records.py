@@ -12,6 +12,7 @@ from collections import Counter
 from pathlib import Path
 
 from simlog import LogError, load_config, netlists_text, read_runs, source_line
+from swing import MAX_RUNS, TARGET_PCT
 from trim import CODES
 
 # model parameter, figure of the model bench, scale to SI
@@ -64,8 +65,10 @@ class Log:
         except LogError as error:
             self.runs, self.error = [], str(error)
 
-    def find(self, **wanted):
+    def find(self, corner=None, **wanted):
         for run in self.runs:
+            if corner is not None and run.corner != corner:
+                continue
             if all(name in run.at and math.isclose(run.at[name], value) for name, value in wanted.items()):
                 return run
         return None
@@ -174,12 +177,13 @@ class Report:
         self.out("| " + " | ".join(headings) + " |", "|" + "---|" * len(headings))
         self.out(*("| " + " | ".join(row) + " |" for row in rows), "")
 
-    def figure(self, log, name, **wanted):
-        """A figure of the log's run at wanted, or None with the failure listed."""
+    def figure(self, log, name, corner=None, **wanted):
+        """A figure of the log's run at corner and wanted, or None with the failure listed."""
         if log.error:
             return None
-        run = log.find(**wanted)
-        where = " ".join([log.bench] + [f"{key}={value:.10g}" for key, value in wanted.items()])
+        run = log.find(corner, **wanted)
+        where = " ".join([log.bench] + ([corner] if corner else [])
+                         + [f"{key}={value:.10g}" for key, value in wanted.items()])
         problem = ("no line in the log" if run is None else run.error
                    or (None if name in run.figures else f"no figure {name}"))
         if problem:
@@ -435,6 +439,59 @@ def trim_report(samples, nominal, verdicts, source, limit, command, commit):
 
 
 #-------------------------------------------------------------------------------
+# operating area of bias code and input swing
+#-------------------------------------------------------------------------------
+
+def area_report(sweep, swing, corners, codes, swing_codes, source, command, commit):
+    report = Report("Operating area of bias code and input swing", command, commit, (sweep, swing))
+    report.out(f"Every run simulates the {source}, at the corners {', '.join(corners)}.",
+               "THD is that of the VCSEL current at 100 MHz, over 10 periods after 300 ns, as in the",
+               f"thd bench. Codes {', '.join(map(str, swing_codes))} ran the swing bench (tools/swing.py), which",
+               "starts at 100 mVpp and steps the input by secants of THD against input in log-log,",
+               f"at most {MAX_RUNS} transient runs a search. The other codes ran the thd bench once at 100 mVpp.", "")
+
+    def at_first(name, code, corner):
+        if code in swing_codes:
+            return report.figure(swing, name, corner, code=code)
+        return report.figure(sweep, name, corner, code=code, vpp=THD_VPP_V, fin=THD_FREQ_HZ)
+
+    typical = corners[0]
+    bias = {code: at_first("ib_ma", code, typical) for code in codes}
+    report.out("## 1 THD against code", "",
+               f"The table below gives THD at 100 mVpp. Ib is the mean VCSEL current of the {typical} run.", "")
+    report.table(["Code", f"{typical} Ib (mA)"] + [f"{corner} THD (%)" for corner in corners],
+                 [[str(code), cell(bias[code])] + [cell(at_first("thd_pct", code, corner)) for corner in corners]
+                  for code in codes])
+
+    rows, searches = [], []
+    for code in swing_codes:
+        swings = [report.figure(swing, "swing_mvpp", corner, code=code) for corner in corners]
+        known = [value for value in swings if value is not None]
+        lowest = min(known) if len(known) == len(corners) else None
+        rows.append([str(code), cell(bias.get(code))] + [cell(value, 3) for value in swings] + [cell(lowest, 3)])
+        for corner in corners:
+            run = swing.find(corner, code=code)
+            if run is None or run.error:
+                continue
+            searches.append([str(code), corner, cell(run.figures.get("runs")),
+                             cell(run.figures.get("under_mvpp")), cell(run.figures.get("over_mvpp"))])
+    report.out(f"## 2 Largest input for {TARGET_PCT:g} % THD", "",
+               f"The table below gives the largest differential input whose THD stays within {TARGET_PCT:g} %,",
+               "interpolated in log-log between the nearest runs under and over it, and the lowest",
+               "of the corners.", "")
+    report.table(["Code", f"{typical} Ib (mA)"] + [f"{corner} (mVpp)" for corner in corners] + ["Lowest (mVpp)"],
+                 rows)
+
+    report.out("## 3 Searches", "",
+               f"The table below gives the transient runs of each search and the nearest inputs run under",
+               f"and over {TARGET_PCT:g} % THD. A blank cell had no run on that side.", "")
+    report.table(["Code", "Corner", "Runs", "Under (mVpp)", "Over (mVpp)"], searches)
+
+    report.failures(4)
+    return report
+
+
+#-------------------------------------------------------------------------------
 # command line
 #-------------------------------------------------------------------------------
 
@@ -482,6 +539,20 @@ def trim_main(args):
                        args.command, args.commit)
 
 
+def area_main(args):
+    if not set(args.swing_codes) <= set(args.codes):
+        raise ReportError("a swing code is not among the codes")
+    return area_report(Log(args.sweep, "thd_sweep"), Log(args.swing, "swing"), args.corners, args.codes,
+                       args.swing_codes, source_text(args.swing, args.config), args.command, args.commit)
+
+
+def code_list(text):
+    values = number_list(text)
+    if not all(value == round(value) and 0 <= value <= 31 for value in values):
+        raise argparse.ArgumentTypeError(f"{text!r} is not a list of codes 0 to 31")
+    return [round(value) for value in values]
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="results tables of the recorded runs")
     commands = parser.add_subparsers(dest="kind", required=True)
@@ -510,6 +581,15 @@ def main(argv=None):
     trim.add_argument("--config", required=True)
     reports.append(trim)
 
+    area = commands.add_parser("area", help="the operating-area record from two signoff sim logs")
+    area.add_argument("sweep", help="log of the thd_sweep runs at 100 mVpp")
+    area.add_argument("swing", help="log of the swing searches")
+    area.add_argument("--config", required=True)
+    area.add_argument("--corners", type=lambda text: text.split(","), required=True)
+    area.add_argument("--codes", type=code_list, required=True)
+    area.add_argument("--swing-codes", type=code_list, required=True)
+    reports.append(area)
+
     for each in reports:
         each.add_argument("--command", required=True)
         each.add_argument("--commit", required=True)
@@ -518,7 +598,10 @@ def main(argv=None):
     try:
         if args.kind == "parameters":
             return parameters_main(args)
-        report = trim_main(args) if args.kind == "trim" else paired_main(args)
+        if args.kind == "area":
+            report = area_main(args)
+        else:
+            report = trim_main(args) if args.kind == "trim" else paired_main(args)
     except (LogError, ReportError) as error:
         print(f"records.py: {error}", file=sys.stderr)
         return 2
