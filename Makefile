@@ -119,15 +119,39 @@ SWEEP_RAMPS  := 10e-6,20e-6,30e-6,40e-6,50e-6,55e-6,60e-6,70e-6,80e-6
 ORDER_RAMPS  := 10e-6,55e-6
 SEQ_CORNERS  := typical,slow_cold,fast_hot
 
+# The ac bench also runs on Magic's own netlist of the core, one device a
+# finger, which signoff extract writes beside the merged one.
+.PHONY: crossings-fingers
+FINGER_CORNER  := ss_cold_low_wcs
+FINGER_NETLIST := build/extracted/lld_core.spice
+FINGER_RUN      = signoff sim --out build/runs/crossings_fingers -D core_netlist=$(FINGER_NETLIST) \
+                  benches/crossings.toml ac --corner $(FINGER_CORNER) --samples 0
+FINGER_TABLE    = --config benches/crossings.toml --limits signoff/dalvcsel.toml --fingers build/runs/crossings_fingers.log \
+                  --fingers-netlist $(FINGER_NETLIST) --fingers-corner $(FINGER_CORNER) --commit "$(RUN_COMMIT)"
+
 crossings: netlists $(PEX) $(PACKAGES)
 	@mkdir -p build/runs doc/runs
 	signoff sim -j $(RUN_JOBS) --out build/runs/crossings benches/crossings.toml ac thd trim power loop \
 	  --samples 0 > build/runs/crossings.log 2>&1; echo $$? > build/runs/crossings.status
-	@cat build/runs/crossings.log
-	$(PYTHON) tools/crossings.py build/runs/crossings.log --config benches/crossings.toml \
-	  --command "make crossings" --commit "$(RUN_COMMIT)" > build/runs/crossings.md; \
+	$(FINGER_RUN) > build/runs/crossings_fingers.log 2>&1; echo $$? > build/runs/crossings_fingers.status
+	@cat build/runs/crossings.log build/runs/crossings_fingers.log
+	$(PYTHON) tools/crossings.py build/runs/crossings.log $(FINGER_TABLE) --command "make crossings" \
+	  > build/runs/crossings.md; \
 	  status=$$?; [ -s build/runs/crossings.md ] && cp build/runs/crossings.md doc/runs/crossings.md; \
-	  [ $$status -eq 0 ] && [ "$$(cat build/runs/crossings.status)" = 0 ]
+	  [ $$status -eq 0 ] && [ "$$(cat build/runs/crossings.status build/runs/crossings_fingers.status)" = "$$(printf '0\n0')" ]
+
+# Only the per-finger section of doc/runs/crossings.md, from the ac bench on
+# both netlists at one crossing.
+crossings-fingers: netlists $(PEX) $(PACKAGES)
+	@mkdir -p build/runs doc/runs
+	signoff sim --out build/runs/crossings_merged benches/crossings.toml ac --corner $(FINGER_CORNER) --samples 0 \
+	  > build/runs/crossings_merged.log 2>&1; echo $$? > build/runs/crossings_merged.status
+	$(FINGER_RUN) > build/runs/crossings_fingers.log 2>&1; echo $$? > build/runs/crossings_fingers.status
+	@cat build/runs/crossings_merged.log build/runs/crossings_fingers.log
+	$(PYTHON) tools/crossings.py build/runs/crossings_merged.log $(FINGER_TABLE) --command "make crossings-fingers" \
+	  --into doc/runs/crossings.md > build/runs/crossings.md; \
+	  status=$$?; [ -s build/runs/crossings.md ] && cp build/runs/crossings.md doc/runs/crossings.md; \
+	  [ $$status -eq 0 ] && [ "$$(cat build/runs/crossings_merged.status build/runs/crossings_fingers.status)" = "$$(printf '0\n0')" ]
 
 sequencing: netlists $(PEX) $(PACKAGES)
 	@mkdir -p build/runs doc/runs

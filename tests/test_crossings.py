@@ -80,13 +80,43 @@ Not a sign-off. Schematic of lld_core, lld_bias, lld_dac; runs in build/runs/cro
 """
 
 
-def run(tmp_path, capsys, log_text, config_text=CONFIG):
+LOCKED = """\
+[[corner]]
+name    = "typical"
+process = "tt"
+vdd     = 1.2
+temp    = 27
+
+[[corner]]
+name    = "slow_cold"
+process = "ss"
+vdd     = 1.08
+temp    = -40
+res     = "wcs"
+cap     = "wcs"
+"""
+
+FINGERS = """\
+ac ss_cold_low_wcs: gm_ms=22.1, f3db_mhz=493.46, rout_ohm=40.3
+Not a sign-off. Schematic of lld_bias, lld_dac; runs in build/runs/crossings_fingers/spec
+"""
+
+
+def run(tmp_path, capsys, log_text, config_text=CONFIG, fingers_text=FINGERS, *extra):
     config = tmp_path / "crossings.toml"
     config.write_text(config_text)
+    locked = tmp_path / "locked.toml"
+    locked.write_text(LOCKED)
+    limits = tmp_path / "dalvcsel.toml"
+    limits.write_text(f'include = "{locked}"\n')
     log = tmp_path / "crossings.log"
     log.write_text(log_text)
+    fingers = tmp_path / "fingers.log"
+    fingers.write_text(fingers_text)
     code = crossings.main([str(log), "--config", str(config), "--command", "make crossings",
-                           "--commit", "abc1234"])
+                           "--commit", "abc1234", "--limits", str(limits), "--fingers", str(fingers),
+                           "--fingers-netlist", "build/extracted/lld_core.spice",
+                           "--fingers-corner", "ss_cold_low_wcs", *extra])
     return code, capsys.readouterr()
 
 
@@ -159,3 +189,63 @@ def test_garbled_inputs_fail(tmp_path, capsys):
     assert code == 2
     code, _ = run(tmp_path, capsys, "")
     assert code == 2
+
+
+#-------------------------------------------------------------------------------
+# per-finger netlist
+#-------------------------------------------------------------------------------
+
+VARS = '[vars]\ncore_netlist = "build/pex/lld_core.spice"\n\n'
+CELL = '\n[[cell]]\nname = "lld_core"\nlayout = "x.gds"\nextracted = "$core_netlist"\n'
+
+
+def test_per_finger_section(tmp_path, capsys):
+    code, output = run(tmp_path, capsys, GOOD, VARS + CONFIG + CELL)
+    assert code == 0, output.err
+    text = output.out
+    assert "extracted layout of lld_core (build/pex/lld_core.spice, capacitance only)" in text
+    assert "the settings of the locked corner slow_cold," in text
+    assert "| merged fingers (build/pex/lld_core.spice) | 22.3 | 640 | 40.1 | 3.06 |" in text
+    assert "| one device a finger (build/extracted/lld_core.spice) | 22.1 | 493.5 | 40.3 | 0.80 |" in text
+    assert text.index("## 5 Row verdicts") < text.index(crossings.FINGER_SECTION)
+
+
+def test_per_finger_run_missing_or_failed(tmp_path, capsys):
+    code, output = run(tmp_path, capsys, GOOD, VARS + CONFIG + CELL, "Not a sign-off.\n")
+    assert code == 2
+    code, output = run(tmp_path, capsys, GOOD, VARS + CONFIG + CELL,
+                       FINGERS.replace("gm_ms=22.1, f3db_mhz=493.46, rout_ohm=40.3", "ngspice: Error: no such model"))
+    assert code == 2
+    assert "| one device a finger (build/extracted/lld_core.spice) | error | error | error |" in output.out
+    assert "| ss_cold_low_wcs | ac on build/extracted/lld_core.spice | ngspice: Error: no such model |" in output.out
+
+
+def test_per_finger_corner_without_a_locked_twin(tmp_path, capsys):
+    code, output = run(tmp_path, capsys, GOOD, VARS + CONFIG.replace('res     = "wcs"', 'res     = "bcs"', 1) + CELL)
+    assert code == 0
+    assert "ran on both at ss_cold_low_wcs in" in output.out
+
+
+def test_per_finger_section_replaced_in_place(tmp_path, capsys):
+    results = tmp_path / "crossings.md"
+    results.write_text("# Crossings run\n\n## 5 Row verdicts of signoff sim\n\n```\nrow gm\n```\n\n"
+                       f"{crossings.FINGER_SECTION}\n\nold text\n")
+    merged = "ac ss_cold_low_wcs: gm_ms=22.3, f3db_mhz=605.0, rout_ohm=40.1\n"
+    code, output = run(tmp_path, capsys, merged, VARS + CONFIG + CELL, FINGERS, "--into", str(results))
+    assert code == 0, output.err
+    assert output.out.startswith("# Crossings run\n\n## 5 Row verdicts")
+    assert "old text" not in output.out and output.out.count(crossings.FINGER_SECTION) == 1
+    assert "| merged fingers (build/pex/lld_core.spice) | 22.3 | 605 | 40.1 | 2.57 |" in output.out
+
+    results.write_text("# Crossings run\n\n## 5 Row verdicts of signoff sim\n")
+    code, output = run(tmp_path, capsys, merged, VARS + CONFIG + CELL, FINGERS, "--into", str(results))
+    assert code == 0 and output.out.count(crossings.FINGER_SECTION) == 1
+    assert output.out.index("## 5 Row verdicts") < output.out.index(crossings.FINGER_SECTION)
+
+    code, _ = run(tmp_path, capsys, merged, VARS + CONFIG + CELL, FINGERS, "--into", str(tmp_path / "none.md"))
+    assert code == 2
+
+
+def test_expand_replaces_longer_names_first():
+    config = {"vars": {"core": "a", "core_netlist": "b.spice"}}
+    assert crossings.expand("$core_netlist and $core", config) == "b.spice and a"

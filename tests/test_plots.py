@@ -1,17 +1,14 @@
 #-------------------------------------------------------------------------------
-# test_plots.py   tests of tools/plots.py and tools/png.py
+# test_plots.py   tests of tools/plots.py and tools/layout_png.py
 #-------------------------------------------------------------------------------
 
-import struct
-import zlib
-
+import klayout.db as db
+import matplotlib.image as image
 import numpy as np
 import pytest
 
+import layout_png
 import plots
-import png
-
-RED = (200, 40, 40)
 
 THD = """\
 # THD
@@ -29,83 +26,44 @@ The table below gives THD at 100 MHz.
 ## 2 Against frequency
 """
 
+AREA = """\
+# Operating area
 
-def read_png(path):
-    """Width, height and RGB pixels of a PNG written by png.Canvas."""
+## 1 THD against code
+
+The table below gives THD at 100 mVpp.
+
+| Code | typical Ib (mA) | typical THD (%) | slow_cold THD (%) | fast_hot THD (%) |
+|---|---|---|---|---|
+| 0 | 2.0 | 2.5 | 3.6 | 2.2 |
+| 10 | 3.9 | 1.2 | 1.9 | 1.1 |
+| 31 | 8.0 | 0.9 | 1.5 | 0.8 |
+
+## 2 Largest input for 3 % THD
+
+The table below gives the largest input.
+
+| Code | typical Ib (mA) | typical (mVpp) | slow_cold (mVpp) | fast_hot (mVpp) | Lowest (mVpp) |
+|---|---|---|---|---|---|
+| 0 | 2.0 | 110 | 91 | 118 | 91 |
+| 10 | 3.9 | 160 | 130 | 170 | 130 |
+| 31 | 8.0 | 185 | 141 | 190 | 141 |
+
+## 3 Searches
+"""
+
+COLUMNS = ["Input (mVpp)", "Model THD (%)", "Transistor THD (%)"]
+
+
+def comment(path):
     data = path.read_bytes()
-    assert data[:8] == png.SIGNATURE
-    position, chunks = 8, {}
-    while position < len(data):
-        length, kind = struct.unpack(">I4s", data[position:position + 8])
-        chunks.setdefault(kind, b"")
-        chunks[kind] += data[position + 8:position + 8 + length]
-        position += 12 + length
-    width, height = struct.unpack(">II", chunks[b"IHDR"][:8])
-    rows = np.frombuffer(zlib.decompress(chunks[b"IDAT"]), np.uint8).reshape(height, width * 3 + 1)
-    assert not rows[:, 0].any()
-    return width, height, rows[:, 1:].reshape(height, width, 3), chunks[b"tEXt"]
-
-
-#-------------------------------------------------------------------------------
-# axes and pixels
-#-------------------------------------------------------------------------------
-
-def test_nice_ticks():
-    assert plots.nice_ticks(0, 31) == [0, 10, 20, 30, 40]
-    assert plots.nice_ticks(0, 3.9) == [0, 1, 2, 3, 4]
-    assert plots.nice_ticks(0.0, 0.26) == [0, 0.05, 0.1, 0.15, 0.2, 0.25, 0.3]
-    with pytest.raises(plots.PlotError):
-        plots.nice_ticks(2, 2)
-
-
-def test_known_line_lands_on_its_pixels():
-    chart = plots.Chart([0, 5, 10], [0, 10, 20])
-    chart.curve([0, 10], [0, 20], RED)
-    pixels = chart.canvas.pixels
-    assert chart.to_pixel(0, 0) == (plots.LEFT, plots.HEIGHT - plots.BOTTOM - 1)
-    assert chart.to_pixel(10, 20) == (plots.WIDTH - plots.RIGHT - 1, plots.TOP)
-    for x in (0, 2.5, 5, 7.5, 10):
-        column, row = chart.to_pixel(x, 2 * x)
-        assert tuple(pixels[round(row), round(column)]) == RED
-    column, row = chart.to_pixel(5, 4)
-    assert tuple(pixels[round(row), round(column)]) == (255, 255, 255)
-    assert chart.to_pixel(5, 10)[1] < chart.to_pixel(5, 5)[1]
-
-
-def test_log_axis_puts_a_decade_midway():
-    chart = plots.Chart([10, 100, 1000], [0, 1], log_x=True)
-    low, _ = chart.to_pixel(10, 0)
-    middle, _ = chart.to_pixel(100, 0)
-    high, _ = chart.to_pixel(1000, 0)
-    assert middle - low == pytest.approx(high - middle)
-
-
-def test_png_round_trip(tmp_path):
-    canvas = png.Canvas(40, 30)
-    canvas.line(0, 10, 39, 10, RED)
-    canvas.text(2, 15, "Gm", (0, 0, 0), scale=1)
-    canvas.write(tmp_path / "t.png", "test")
-    width, height, pixels, text = read_png(tmp_path / "t.png")
-    assert (width, height) == (40, 30)
-    assert (pixels[10] == RED).all() and (pixels[9] == 255).all()
-    assert pixels[15:24, 2:13].min() == 0
-    assert text == b"Comment\0test"
-
-
-def test_glyph_rows():
-    one = png.glyph("1")
-    assert one.shape == (png.GLYPH_HEIGHT, png.GLYPH_WIDTH)
-    assert one[:, 2].sum() == 7 and one[6].sum() == 3
-    with pytest.raises(png.CanvasError):
-        png.glyph("~")
+    assert data[:8] == b"\x89PNG\r\n\x1a\n"
+    return data
 
 
 #-------------------------------------------------------------------------------
 # results files
 #-------------------------------------------------------------------------------
-
-COLUMNS = ["Input (mVpp)", "Model THD (%)", "Transistor THD (%)"]
-
 
 def test_table(tmp_path):
     path = tmp_path / "thd.md"
@@ -130,21 +88,68 @@ def test_garbled_table_fails(tmp_path, text, message):
         plots.read_table(path, "1 Against input amplitude", COLUMNS)
 
 
-def test_missing_results_fail(tmp_path, capsys):
-    (tmp_path / "thd.md").write_text(THD)
-    code = plots.main(["--gm-runs", str(tmp_path / "runs"), "--thd", str(tmp_path / "thd.md"),
-                       "--gm-code", str(tmp_path / "none.md"), "--out", str(tmp_path)])
-    output = capsys.readouterr()
-    assert code == 1
-    assert "gm_frequency.png" in output.err and "bias_code.png" in output.err
-    assert (tmp_path / "thd_amplitude.png").stat().st_size < 60_000
-    width, height, _, text = read_png(tmp_path / "thd_amplitude.png")
-    assert (width, height) == (plots.WIDTH, plots.HEIGHT)
-    assert b"tools/plots.py" in text
-
-
 def test_empty_curve_fails(tmp_path):
     path = tmp_path / "thd.md"
     path.write_text(THD.replace("| 0.99 |", "| |").replace("| 3.7 |", "| |"))
     with pytest.raises(plots.PlotError, match="no point"):
         plots.thd_plot(path, tmp_path / "thd.png")
+
+
+def test_gm_curve_reads_magnitude(tmp_path, write_wrdata):
+    folder = tmp_path / "typical"
+    folder.mkdir()
+    frequency = np.array([1e7, 1e8, 1e9])
+    vdiff = np.full(3, 0.5 + 0.5j)
+    write_wrdata(folder / "gm_code21.data", ["frequency", "vdiff", "ijunc"],
+                 [frequency, vdiff, vdiff * np.array([0.03, -0.02j, 0.01])])
+    megahertz, gm = plots.gm_curve(tmp_path, "typical")
+    assert list(megahertz) == pytest.approx([10, 100, 1000])
+    assert list(gm) == pytest.approx([30, 20, 10])
+    with pytest.raises(plots.PlotError):
+        plots.gm_curve(tmp_path, "slow_cold")
+
+
+#-------------------------------------------------------------------------------
+# pictures
+#-------------------------------------------------------------------------------
+
+def test_missing_results_fail_and_the_rest_is_drawn(tmp_path, capsys):
+    (tmp_path / "thd.md").write_text(THD)
+    (tmp_path / "area.md").write_text(AREA)
+    code = plots.main(["--gm-runs", str(tmp_path / "runs"), "--thd", str(tmp_path / "thd.md"),
+                       "--gm-code", str(tmp_path / "none.md"), "--area", str(tmp_path / "area.md"),
+                       "--out", str(tmp_path)])
+    output = capsys.readouterr()
+    assert code == 1
+    assert "gm_frequency.png" in output.err and "bias_code.png" in output.err
+    assert not (tmp_path / "bias_code.png").exists()
+    for name, size in (("thd_amplitude.png", plots.SIZE_IN), ("operating_area.png", plots.WIDE_IN)):
+        path = tmp_path / name
+        assert path.stat().st_size < 60_000
+        assert b"tools/plots.py" in comment(path)
+        height, width, _ = image.imread(path).shape
+        assert (width, height) == (round(size[0] * plots.DPI), round(size[1] * plots.DPI))
+
+
+def test_area_needs_every_corner(tmp_path):
+    path = tmp_path / "area.md"
+    path.write_text(AREA.replace("fast_hot (mVpp)", "ff (mVpp)"))
+    with pytest.raises(plots.PlotError, match="fast_hot"):
+        plots.area_plot(path, tmp_path / "area.png")
+
+
+def test_layout_picture(tmp_path):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("top")
+    top.shapes(layout.layer(8, 0)).insert(db.Box(0, 0, 10000, 5000))
+    gds = tmp_path / "top.gds"
+    layout.write(str(gds))
+
+    assert layout_png.main([str(gds), str(tmp_path / "top.png"), "--width", "60", "--height", "40"]) == 0
+    pixels = image.imread(tmp_path / "top.png")
+    assert pixels.shape[:2] == (40, 60)
+    assert pixels[0, 0, :3].tolist() == [1, 1, 1]
+    assert (pixels[:, :, :3] < 0.9).any()
+    assert b"tools/layout_png.py" in comment(tmp_path / "top.png")
+    assert layout_png.main([str(tmp_path / "none.gds"), str(tmp_path / "none.png")]) == 1

@@ -286,3 +286,79 @@ def test_trim_garbled_sample_fails(files, capsys, text):
     (runs / "typical_sample_1" / "command.log").write_text(text)
     code, output = trim(files, capsys, log, runs, 1)
     assert code == 2 and "sample 1" in output.out
+
+
+#-------------------------------------------------------------------------------
+# operating area
+#-------------------------------------------------------------------------------
+
+AREA_CORNERS = ["typical", "slow_cold"]
+
+
+def area_logs(folder, swings=None, broken=None):
+    """THD at 100 mVpp of 1 % + 2 % / (code + 1), 3 % more at slow_cold, and the given swings."""
+    swings = swings or {"typical": {0: 95.0, 21: 177.4}, "slow_cold": {0: 80.5, 21: 150.2}}
+    sweep, searches = [], []
+    for corner in AREA_CORNERS:
+        extra = 3.0 if corner == "slow_cold" else 0.0
+        for code in (0, 3, 21):
+            thd = 1 + 2 / (code + 1) + extra
+            ib = 2 + 0.1935 * code
+            if code == 3:
+                sweep.append(f"thd_sweep {corner} code={code}.0 fin=100000000.0 vpp=0.1: thd_pct={thd:.4g}, "
+                             f"mod_index=0.3, ib_ma={ib:.4f}, gm_ms=28")
+            elif (corner, code) == broken:
+                searches.append(f"swing {corner} code={code}.0: swing.py: ngspice: Error: timestep too small")
+            else:
+                searches.append(f"swing {corner} code={code}.0: thd_pct={thd:.4g}, ib_ma={ib:.4f}, "
+                                f"swing_mvpp={swings[corner][code]}, runs=3, under_mvpp=90, over_mvpp=200")
+    return (write(folder / "sweep.log", "\n".join(sweep) + "\n"),
+            write(folder / "swing.log", "\n".join(searches) + "\n"))
+
+
+def area(files, capsys, logs, codes="0,3,21", swing_codes="0,21"):
+    code = records.main(["area", *map(str, logs), "--config", str(files[1]), "--corners", ",".join(AREA_CORNERS),
+                         "--codes", codes, "--swing-codes", swing_codes, "--command", "make area-record",
+                         "--commit", "abc1234"])
+    return code, capsys.readouterr()
+
+
+def test_area_tables(files, capsys):
+    code, output = area(files, capsys, area_logs(files[0]))
+    assert code == 0, output.err
+    assert "`make area-record`" in output.out and "commit abc1234" in output.out
+    assert table_row(output.out, "0")[:4] == ["0", "2", "3", "6"]
+    assert table_row(output.out, "3") == ["3", "2.58", "1.5", "4.5"]
+    assert table_row(output.out, "21")[2:4] == ["1.091", "4.091"]
+    swing_rows = [line for line in output.out.split("## 2")[1].split("## 3")[0].splitlines() if line.startswith("| 0 ")]
+    assert swing_rows == ["| 0 | 2 | 95 | 80.5 | 80.5 |"]
+    assert "| 21 | slow_cold | 3 | 90 | 200 |" in output.out
+
+
+@pytest.mark.parametrize("swings, lowest", [
+    ({"typical": {0: 95.0, 21: 140.0}, "slow_cold": {0: 80.5, 21: 150.2}}, "140"),
+    ({"typical": {0: 95.0, 21: 150.2}, "slow_cold": {0: 80.5, 21: 140.0}}, "140"),
+])
+def test_area_lowest_swing_in_either_order(files, capsys, swings, lowest):
+    code, output = area(files, capsys, area_logs(files[0], swings))
+    assert code == 0
+    section = output.out.split("## 2")[1].split("## 3")[0]
+    assert table_row(section, "21")[-1] == lowest
+
+
+def test_area_failed_search_is_listed(files, capsys):
+    code, output = area(files, capsys, area_logs(files[0], broken=("slow_cold", 21)))
+    assert code == 2
+    assert "timestep too small" in table_row(output.out, "swing slow_cold code=21")[1]
+    section = output.out.split("## 2")[1].split("## 3")[0]
+    assert table_row(section, "21")[-2:] == ["", ""]
+
+
+def test_area_missing_log_and_codes(files, capsys):
+    sweep, searches = area_logs(files[0])
+    code, output = area(files, capsys, (files[0] / "none.log", searches))
+    assert code == 2 and "thd_sweep (all runs)" in output.out
+    code, output = area(files, capsys, (sweep, searches), codes="0,3,5,21")
+    assert code == 2 and "thd_sweep typical code=5" in output.out
+    code, output = area(files, capsys, (sweep, searches), swing_codes="0,21,31")
+    assert code == 2 and "swing code" in output.err

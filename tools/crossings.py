@@ -22,6 +22,15 @@ COLUMNS = [
 NEAR_DB   = 1.0
 GM_FIGURE = "ac.gm_ms"
 
+# figure of the per-finger table, its heading and the row that bounds it
+FINGER_COLUMNS = [
+    ("gm_ms",    "gm (mS)",    None),
+    ("f3db_mhz", "f3db (MHz)", "ac.f3db_mhz"),
+    ("rout_ohm", "Rout (ohm)", None),
+]
+FINGER_SECTION = "## 6 Per-finger netlist"
+CORNER_KEYS    = ("process", "vdd", "temp", "res", "cap", "hbt", "params")
+
 
 class ReportError(Exception):
     pass
@@ -30,6 +39,23 @@ class ReportError(Exception):
 #-------------------------------------------------------------------------------
 # configuration
 #-------------------------------------------------------------------------------
+
+def expand(text, config):
+    """text with each $name of the configuration's [vars] replaced by its value."""
+    for name, value in sorted(config.get("vars", {}).items(), key=lambda item: -len(item[0])):
+        text = text.replace(f"${name}", str(value))
+    return text
+
+
+def locked_twin(corner, path):
+    """Name of the corner of the configuration at path, or of its include, with the settings of corner."""
+    config = load_config(path)
+    others = config.get("corner", []) + (load_config(config["include"]).get("corner", []) if "include" in config else [])
+    for other in others:
+        if all(other.get(key) == corner.get(key) for key in CORNER_KEYS):
+            return other["name"]
+    return None
+
 
 def read_config(path):
     """Corners in file order, and {figure: (min, max)} of the rows that bound one."""
@@ -216,24 +242,106 @@ def report(corners, limits, runs, command, commit, source, verdicts):
     return "\n".join(lines) + "\n", missed, broken
 
 
+#-------------------------------------------------------------------------------
+# per-finger netlist
+#-------------------------------------------------------------------------------
+
+def fingers_section(merged, split, corner, netlists, twin, limits, command, commit):
+    """Lines of the section that sets the ac figures of both netlists side by side, and its errors."""
+    low = limits.get("ac.f3db_mhz", (None, None))[0]
+    where = f"{corner}, the settings of the locked corner {twin}," if twin else f"{corner}"
+    lines = [FINGER_SECTION, "",
+             "The crossings above simulate the core's extraction with the parallel fingers of",
+             f"each device merged ({netlists[0]}). Magic's own netlist of the same layout",
+             f"({netlists[1]}) holds one device a finger, and the kit's model gives each such",
+             "device the outer fringe capacitance of a whole device, so the bandwidth on it is lower.",
+             f"The ac bench ran on both at {where} in `{command}` at commit {commit}.", ""]
+    if low:
+        lines += [f"The f3db margin is 20 log10(f3db / {low:g} MHz).", ""]
+    lines += ["| Netlist | " + " | ".join(heading for _, heading, _ in FINGER_COLUMNS) + " | f3db margin (dB) |",
+              "|" + "---|" * (len(FINGER_COLUMNS) + 2)]
+
+    errors = []
+    for label, runs, netlist in (("merged fingers", merged, netlists[0]), ("one device a finger", split, netlists[1])):
+        found = [run for run in runs if run.bench == "ac" and run.corner == corner and not run.at]
+        figures = found[0].figures if found and not found[0].error else None
+        if not found or found[0].error:
+            errors.append((corner, f"ac on {netlist}", found[0].error if found else "no line in the log"))
+        cells = []
+        for key, _, _ in FINGER_COLUMNS:
+            if figures is None or key not in figures:
+                cells.append("error")
+                if figures is not None:
+                    errors.append((corner, f"ac on {netlist}", f"no figure {key}"))
+            else:
+                cells.append(f"{figures[key]:.4g}")
+        margin = ""
+        if low and figures and figures.get("f3db_mhz", 0) > 0:
+            margin = f"{20 * math.log10(figures['f3db_mhz'] / low):.2f}"
+        lines.append(f"| {label} ({netlist}) | " + " | ".join(cells) + f" | {margin} |")
+    lines.append("")
+    if errors:
+        lines += ["The runs below gave no figure.", "", "| Crossing | Run | Error |", "|---|---|---|"]
+        lines += [f"| {name} | {what} | {error.replace('|', '/')} |" for name, what, error in errors] + [""]
+    return lines, errors
+
+
+def replace_section(path, lines):
+    """The text of path with its per-finger section, or the end, replaced by lines."""
+    try:
+        text = open(path).read().splitlines()
+    except OSError as error:
+        raise ReportError(f"{path}: {error.strerror}") from None
+    start = next((number for number, line in enumerate(text) if line == FINGER_SECTION), len(text))
+    stop = next((number for number in range(start + 1, len(text)) if text[number].startswith("## ")), len(text))
+    head = text[:start]
+    while head and not head[-1].strip():
+        head.pop()
+    return "\n".join(head + [""] + lines + text[stop:]).rstrip() + "\n"
+
+
+#-------------------------------------------------------------------------------
+# command line
+#-------------------------------------------------------------------------------
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="results table of the crossings run")
     parser.add_argument("log")
     parser.add_argument("--config", required=True)
     parser.add_argument("--command", required=True)
     parser.add_argument("--commit", required=True)
+    parser.add_argument("--fingers", required=True, help="log of the ac bench on Magic's per-finger netlist")
+    parser.add_argument("--fingers-netlist", required=True, help="the per-finger netlist that the log simulated")
+    parser.add_argument("--fingers-corner", required=True, help="crossing of both per-finger runs")
+    parser.add_argument("--limits", required=True, help="configuration holding the locked corners")
+    parser.add_argument("--into", help="replace only the per-finger section of this results file, "
+                                       "from the ac runs of log")
     args = parser.parse_args(argv)
 
     try:
         corners, limits = read_config(args.config)
+        config = load_config(args.config)
+        named = [corner for corner in corners if corner["name"] == args.fingers_corner]
+        if not named:
+            raise ReportError(f"{args.config}: no crossing {args.fingers_corner}")
         benches = {figure.split(".")[0] for _, figure, _ in COLUMNS}
-        runs = read_runs(args.log, benches)
-        source = netlists_text(source_line(args.log), args.config)
-        with open(args.log) as handle:
-            verdicts = [line.rstrip() for line in handle if line.startswith("row ")]
-        text, missed, broken = report(corners, limits, runs, args.command,
-                                      args.commit, source, verdicts)
-    except (LogError, ReportError) as error:
+        runs = read_runs(args.log, {"ac"} if args.into else benches)
+        merged = [cell.get("extracted", "") for cell in config.get("cell", []) if cell.get("name") == "lld_core"]
+        netlists = (expand(merged[0] if merged else "the merged netlist", config), args.fingers_netlist)
+        section, finger_errors = fingers_section(runs, read_runs(args.fingers, {"ac"}), args.fingers_corner, netlists,
+                                                 locked_twin(named[0], args.limits), limits, args.command, args.commit)
+        if args.into:
+            text, missed, broken = replace_section(args.into, section), [], []
+        else:
+            source = expand(netlists_text(source_line(args.log), args.config), config)
+            with open(args.log) as handle:
+                verdicts = [line.rstrip() for line in handle if line.startswith("row ")]
+            text, missed, broken = report(corners, limits, runs, args.command,
+                                          args.commit, source, verdicts)
+            text = text + "\n" + "\n".join(section).rstrip() + "\n"
+        if finger_errors:
+            broken = broken + [args.fingers_corner]
+    except (LogError, ReportError, OSError) as error:
         print(f"crossings.py: {error}", file=sys.stderr)
         return 2
 

@@ -155,6 +155,11 @@ def limit_text(low, high, stretch, unit):
     return " and ".join(f"{part} {unit}" for part in parts) + (" (a stretch figure, printed only)" if stretch else "")
 
 
+def spoken(items):
+    words = [str(item) for item in items]
+    return ", ".join(words[:-1]) + " and " + words[-1] if len(words) > 1 else "".join(words)
+
+
 def within(value, low, high):
     return (low is None or value >= low) and (high is None or value <= high)
 
@@ -444,9 +449,9 @@ def trim_report(samples, nominal, verdicts, source, limit, command, commit):
 
 def area_report(sweep, swing, corners, codes, swing_codes, source, command, commit):
     report = Report("Operating area of bias code and input swing", command, commit, (sweep, swing))
-    report.out(f"Every run simulates the {source}, at the corners {', '.join(corners)}.",
+    report.out(f"Every run simulates the {source}, at {spoken(corners)}.",
                "THD is that of the VCSEL current at 100 MHz, over 10 periods after 300 ns, as in the",
-               f"thd bench. Codes {', '.join(map(str, swing_codes))} ran the swing bench (tools/swing.py), which",
+               f"thd bench. Codes {spoken(swing_codes)} ran the swing bench (tools/swing.py), which",
                "starts at 100 mVpp and steps the input by secants of THD against input in log-log,",
                f"at most {MAX_RUNS} transient runs a search. The other codes ran the thd bench once at 100 mVpp.", "")
 
