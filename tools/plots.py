@@ -173,7 +173,7 @@ def area_plot(results, path):
     codes = sorted(set.intersection(*(set(swing_curve[0]) for _, swing_curve in curves.values())))
     if codes:
         lowest = [min(dict(zip(*swing_curve))[code] for _, swing_curve in curves.values()) for code in codes]
-        right.fill_between(codes, 0, lowest, color="0.9", label="all corners")
+        right.fill_between(codes, 0, lowest, color="0.9", label="3 % at every corner")
     left.legend(loc="upper right")
     right.legend(loc="lower right")
     save(figure, path, results)
