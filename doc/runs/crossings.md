@@ -63,3 +63,18 @@ row bias_trimmed, met on the schematic: 2.35216 % (at most 5) at ff_hot_low_wcs;
 row power, measured on the schematic: 16.20775 mW (no limit) at ss_cold_low_wcs; 10 values from 16.208 to 22.469
 row dac_loop, met on the schematic: 94.1463 deg (at least 45) at ff_cold_low_wcs; 10 values from 94.146 to 101.27
 ```
+
+## 6 Per-finger netlist
+
+The crossings above simulate the core's extraction with the parallel fingers of
+each device merged (build/pex/lld_core.spice). Magic's own netlist of the same layout
+(build/extracted/lld_core.spice) holds one device a finger, and the kit's model gives each such
+device the outer fringe capacitance of a whole device, so the bandwidth on it is lower.
+The ac bench ran on both at ss_cold_low_wcs, the settings of the locked corner slow_cold, in `make crossings-fingers` at commit b005489.
+
+The f3db margin is 20 log10(f3db / 450 MHz).
+
+| Netlist | gm (mS) | f3db (MHz) | Rout (ohm) | f3db margin (dB) |
+|---|---|---|---|---|
+| merged fingers (build/pex/lld_core.spice) | 31.88 | 605 | 47.52 | 2.57 |
+| one device a finger (build/extracted/lld_core.spice) | 31.65 | 493.5 | 47.22 | 0.80 |
