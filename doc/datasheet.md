@@ -120,6 +120,38 @@ soft start of each bit, 10 to 90 % in 0.66 to 1.37 us (schematic, note on the
 DAC soft start), so the resonance of the cathode inductor with the isink
 bypass (near 25 MHz) is not rung.
 
+### 5.3 Operating area
+
+THD of the VCSEL current rises as the bias code falls, because the same input
+then swings the laser current closer to zero. The THD of section 6 is
+specified at code 21 with 100 mVpp. At any other code, the differential input
+must stay at or below the limit of the table below, which keeps THD within
+3 % at 100 MHz at typical, slow_cold and fast_hot. Between two codes of the
+table, the limit of the lower code applies.
+
+The table below gives the largest input for 3 % THD at each corner, and the
+limit, which is the lowest of the three.
+
+| Code | Bias at typical (mA) | typical (mVpp) | slow_cold (mVpp) | fast_hot (mVpp) | Limit (mVpp) |
+|---|---|---|---|---|---|
+| 0 | 2.005 | 83 | 65 | 104 | 65 |
+| 5 | 2.976 | 133 | 103 | 166 | 103 |
+| 10 | 3.946 | 160 | 121 | 201 | 121 |
+| 21 | 6.081 | 177 | 132 | 223 | 132 |
+| 31 | 8.020 | 180 | 134 | 227 | 134 |
+
+A 100 mVpp input therefore needs code 5 (3.0 mA) or more. At 100 mVpp, THD
+exceeded 3 % at codes 0 to 3 at slow_cold (3.48 % at code 3) and at codes 0
+and 1 at typical, stayed under it at every code at fast_hot, and fell with
+every code run at every corner. The limits come from `make area-record`
+(doc/runs/operating_area.md) at commit 3286297, on the extracted core with
+lld_bias and lld_dac as schematics, with no mismatch. The bias column is the
+operating point of `make gm-record` (doc/runs/gm_code.md). At code 21 and
+typical, the 8 mismatch samples of section 6 spread THD from 0.93 to 1.06 %
+about the nominal 0.995 %. THD fell with frequency from 100 to 300 MHz at
+typical and code 21 (doc/runs/thd.md), which is why the limits are taken at
+100 MHz. No other frequency was run for them.
+
 ## 6 Electrical characteristics
 
 The figures below come from the `signoff run signoff/dalvcsel.toml` that
@@ -196,8 +228,9 @@ schematic bias and DAC with the extracted core).
 
 ## 8 Typical performance curves
 
-The curves below are drawn by `make plots` (tools/plots.py) from the recorded
-runs of section 9.
+The curves below are drawn by `make plots` (tools/plots.py), the Gm curves
+from a short AC run of their own and the others from the recorded runs of
+sections 5.3 and 9.
 
 Transconductance against frequency at code 21, at the three locked corners
 (extracted core). The notch near 25 MHz is the resonance of the cathode
@@ -213,6 +246,12 @@ model with the transistor points as markers.
 Bias current against code at typical, transistors and model.
 
 ![Bias current against code](bias_code.png)
+
+THD of the VCSEL current at 100 mVpp against code, and the largest input for
+3 % THD against code, at 100 MHz at the three locked corners (extracted core,
+section 5.3). The shaded area keeps THD within 3 % at every corner.
+
+![Operating area](operating_area.png)
 
 The drawn core measures 119.5 um by 344.2 um (41 131 um2).
 
