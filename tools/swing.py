@@ -8,6 +8,7 @@ import os
 import sys
 from pathlib import Path
 
+import model
 from settings import Settings, print_figures
 from thd import TRAN_HEADER, MeasureError, measure, read_wrdata
 from trim import FAILURES, recovered_messages, run_ngspice
@@ -135,27 +136,17 @@ def figures(swing, points, bias_ma, first=FIRST_VPP, target=TARGET_PCT):
 # bench
 #-------------------------------------------------------------------------------
 
-class Bench:
+class Bench(model.Bench):
     def __init__(self, environment):
-        settings = Settings(environment, MeasureError)
-        needed = settings.text
-
-        self.folder = Path(needed("SIGNOFF_DIR")).resolve()
-        if not self.folder.is_dir():
-            raise MeasureError(f"{self.folder}: no such folder")
-        code = settings.number("SIGNOFF_CODE")
+        super().__init__(environment)
+        code = Settings(environment, MeasureError).number("SIGNOFF_CODE")
         if code != round(code) or not 0 <= code <= 31:
             raise MeasureError(f"code {code:g} is not 0 to 31")
         self.code = round(code)
-        paths = {"header": Path(needed("SIGNOFF_HEADER")), "netlist": Path(needed("SIGNOFF_NETLIST")),
-                 "top": Path("spice/dalvcsel.spice"), "models": Path("benches/models.spice"),
-                 "harness": Path("benches/harness.spice"), "analysis": Path("benches/thd_analysis.spice")}
-        for path in paths.values():
-            if not path.is_file():
-                raise MeasureError(f"{path}: no such file")
-        self.paths = {name: path.resolve() for name, path in paths.items()}
-        self.title = " ".join(f"{name}={environment.get('SIGNOFF_' + name.upper(), '')}"
-                              for name in ("corner", "process", "seed"))
+        analysis = Path("benches/thd_analysis.spice")
+        if not analysis.is_file():
+            raise MeasureError(f"{analysis}: no such file")
+        self.analysis = analysis.resolve()
         self.count = 0
         self.bias_ma = {}
 
@@ -164,7 +155,9 @@ class Bench:
         name = f"swing_{self.count}"
         data = self.folder / "thd.data"
         data.unlink(missing_ok=True)
-        text = DECK.format(code=self.code, vpp=vpp, vpp_mv=vpp * 1e3, freq=FREQ_HZ, title=self.title, **self.paths)
+        text = DECK.format(code=self.code, vpp=vpp, vpp_mv=vpp * 1e3, freq=FREQ_HZ, title=self.title,
+                           header=self.header, netlist=self.netlist, top=self.top, models=self.models,
+                           harness=self.harness, analysis=self.analysis)
         log, messages = run_ngspice(self.folder, name, text, MeasureError)
         for line in log.read_text().splitlines() + recovered_messages(messages.read_text()):
             if FAILURES.search(line):
