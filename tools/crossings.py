@@ -22,11 +22,11 @@ COLUMNS = [
 NEAR_DB   = 1.0
 GM_FIGURE = "ac.gm_ms"
 
-# figure of the per-finger table, its heading and the row that bounds it
+# figure of the ac bench and heading of the per-finger table
 FINGER_COLUMNS = [
-    ("gm_ms",    "gm (mS)",    None),
-    ("f3db_mhz", "f3db (MHz)", "ac.f3db_mhz"),
-    ("rout_ohm", "Rout (ohm)", None),
+    ("gm_ms",    "gm (mS)"),
+    ("f3db_mhz", "f3db (MHz)"),
+    ("rout_ohm", "Rout (ohm)"),
 ]
 FINGER_SECTION = "## 6 Per-finger netlist"
 CORNER_KEYS    = ("process", "vdd", "temp", "res", "cap", "hbt", "params")
@@ -258,7 +258,7 @@ def fingers_section(merged, split, corner, netlists, twin, limits, command, comm
              f"The ac bench ran on both at {where} in `{command}` at commit {commit}.", ""]
     if low:
         lines += [f"The f3db margin is 20 log10(f3db / {low:g} MHz).", ""]
-    lines += ["| Netlist | " + " | ".join(heading for _, heading, _ in FINGER_COLUMNS) + " | f3db margin (dB) |",
+    lines += ["| Netlist | " + " | ".join(heading for _, heading in FINGER_COLUMNS) + " | f3db margin (dB) |",
               "|" + "---|" * (len(FINGER_COLUMNS) + 2)]
 
     errors = []
@@ -268,7 +268,7 @@ def fingers_section(merged, split, corner, netlists, twin, limits, command, comm
         if not found or found[0].error:
             errors.append((corner, f"ac on {netlist}", found[0].error if found else "no line in the log"))
         cells = []
-        for key, _, _ in FINGER_COLUMNS:
+        for key, _ in FINGER_COLUMNS:
             if figures is None or key not in figures:
                 cells.append("error")
                 if figures is not None:

@@ -488,7 +488,7 @@ def area_report(sweep, swing, corners, codes, swing_codes, source, command, comm
                  rows)
 
     report.out("## 3 Searches", "",
-               f"The table below gives the transient runs of each search and the nearest inputs run under",
+               "The table below gives the transient runs of each search and the nearest inputs run under",
                f"and over {TARGET_PCT:g} % THD. A blank cell had no run on that side.", "")
     report.table(["Code", "Corner", "Runs", "Under (mVpp)", "Over (mVpp)"], searches)
 
