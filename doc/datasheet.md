@@ -140,17 +140,18 @@ limit, which is the lowest of the three.
 | 21 | 6.081 | 177 | 132 | 223 | 132 |
 | 31 | 8.020 | 180 | 134 | 227 | 134 |
 
-A 100 mVpp input therefore needs code 5 (3.0 mA) or more. At 100 mVpp, THD
-exceeded 3 % at codes 0 to 3 at slow_cold (3.48 % at code 3) and at codes 0
-and 1 at typical, stayed under it at every code at fast_hot, and fell with
-every code run at every corner. The limits come from `make area-record`
-(doc/runs/operating_area.md) at commit 3286297, on the extracted core with
-lld_bias and lld_dac as schematics, with no mismatch. The bias column is the
-operating point of `make gm-record` (doc/runs/gm_code.md). At code 21 and
-typical, the 8 mismatch samples of section 6 spread THD from 0.93 to 1.06 %
-about the nominal 0.995 %. THD fell with frequency from 100 to 300 MHz at
-typical and code 21 (doc/runs/thd.md), which is why the limits are taken at
-100 MHz. No other frequency was run for them.
+A 100 mVpp input therefore needs code 5 (3.0 mA) or more. Limits above 100
+mVpp lie outside the conditions of section 5.1, where only THD was run. At
+100 mVpp, THD exceeded 3 % at codes 0 to 3 at slow_cold (3.48 % at code 3)
+and at codes 0 and 1 at typical, stayed under it at every code at fast_hot,
+and fell with every code run at every corner. The limits come from `make
+area-record` (doc/runs/operating_area.md) at commit 3286297, on the extracted
+core with lld_bias and lld_dac as schematics, with no mismatch. The bias
+column is the operating point of `make gm-record` (doc/runs/gm_code.md). At
+code 21 and typical, the 8 mismatch samples of section 6 spread THD from 0.93
+to 1.06 % about the nominal 0.995 %. THD fell with frequency from 100 to 300
+MHz at typical and code 21 (doc/runs/thd.md), which is why the limits are
+taken at 100 MHz. No other frequency was run for them.
 
 ## 6 Electrical characteristics
 
