@@ -22,6 +22,7 @@ bcode0 code0 0 v = {vdd} * (floor(v(code) + 0.5)        - 2 * floor((v(code) + 0
 set wr_vecnames
 set wr_singlescale
 set numdgt=10
+option klu
 save vsink#branch
 dc vcode 0 31 1
 let isink_ma = -i(vsink) * 1e3

@@ -256,7 +256,7 @@ set switch_nets {en base_gate bit0_gate bit1_gate bit2_gate bit3_gate bit4_gate}
 # Trunks beside the array on Metal4: drains on the left, switch gates, the
 # bias gates and replica_top on the right, replica_top and vdd on the left.
 set column 0
-foreach net [concat $drain_nets {replica_top vdd vss}] {
+foreach net [concat $drain_nets {replica_top vdd vss pmos_gate}] {
     set left [expr {-$trunk_edge - 1.5 - $column * 1.2}]
     set trunk_x($net,left) [list [expr {$left - 0.6}] $left]
     incr column
@@ -481,7 +481,7 @@ proc code_net {tag} {
 
 # resistors: name, width, segment length, segments, terminal nets
 set res_row {
-    Rpmos         1.0  1.5   2  pmos_gate    vbd
+    Rpmos         1.0  3.0   1  pmos_gate    vbd
     Rchain_bottom 1.0  13.8  2  cascode_gate mirror_gate
     Rlevel        1.0  32.0  4  level_hv     level_switch
 }
@@ -496,6 +496,7 @@ set nmos_row {
     sg13_lv_nmos 1.29 0.13 1 sink_switch  en           vss
     sg13_lv_nmos 5.0  0.13 2 level_switch en           vss
 }
+set pmos_logic {}
 set pmos_row {
     sg13_lv_pmos 25.0 4.0  16 vdd         pmos_gate pmos_drain
     sg13_lv_pmos 25.0 1.0  16 pmos_gate   vbd       pmos_drain
@@ -508,13 +509,13 @@ foreach tag $tags {
     lappend nmos_row sg13_lv_nmos 2.0 0.13 1 ${tag}_inverted $code ${tag}_stack \
                      sg13_lv_nmos 2.0 0.13 1 vss en ${tag}_stack \
                      sg13_lv_nmos 1.0 0.13 1 ${tag}_drive ${tag}_inverted vss
-    lappend pmos_row sg13_lv_pmos 2.0 0.13 1 ${tag}_inverted $code vdd \
+    lappend pmos_logic sg13_lv_pmos 2.0 0.13 1 ${tag}_inverted $code vdd \
                      sg13_lv_pmos 2.0 0.13 1 ${tag}_inverted en vdd \
                      sg13_lv_pmos 2.0 0.13 1 ${tag}_drive ${tag}_inverted vdd
 }
 set hv_level {sg13_hv_nmos 6.45 0.6 1 vdd vdd level_hv}
 
-set periphery_x [expr {-$trunk_edge - 1.5 - 11 * 1.2}]
+set periphery_x [expr {-$trunk_edge - 1.5 - 12 * 1.2}]
 set device_gap 0.6
 
 # One transistor from x with its lower diffusion edge at y. Returns the stubs
@@ -543,7 +544,8 @@ proc periphery_fet {kind w l nf a g b x y} {
 
 # One resistor of series segments from x, bodies from y upward. Segments join
 # head to head on Metal2, alternately below and above, so with an even count
-# both terminals sit on top heads.
+# both terminals sit on top heads. Rpmos stays one segment, because two
+# segments of 1.5 um left their middle node singular in ngspice.
 proc periphery_res {name w seg count a b x y} {
     set key $w/$seg
     if {![info exists ::rescell($key)]} {
@@ -562,12 +564,21 @@ proc periphery_res {name w seg count a b x y} {
             rect metal2 [expr {$sx - $half}] [expr {$head - 0.18}] [expr {$sx + $pitch + $half}] [expr {$head + 0.18}]
         }
     }
-    set stubs {}
-    foreach net [list $a $b] sx [list [expr {$x + 0.5}] [expr {$x + 0.5 + ($count - 1) * $pitch}]] {
-        stack 2 4 [expr {$sx - 0.25}] [expr {$top - 0.25}] [expr {$sx + 0.25}] [expr {$top + 0.25}]
-        lappend stubs [list $net [expr {$sx - 0.25}] [expr {$sx + 0.25}] [expr {$top - 0.25}]]
+    set sx [expr {$x + 0.5}]
+    stack 2 4 [expr {$sx - 0.25}] [expr {$top - 0.25}] [expr {$sx + 0.25}] [expr {$top + 0.25}]
+    set stubs [list [list $a [expr {$sx - 0.25}] [expr {$sx + 0.25}] [expr {$top - 0.25}]]]
+    if {$count == 1} {
+        # lone segment: the lower head steps right and climbs beside the body
+        set right [expr {$sx + $w / 2.0 + 0.9}]
+        rect metal2 [expr {$sx - $half}] [expr {$low - 0.18}] $right [expr {$low + 0.18}]
+        stack 2 4 [expr {$right - 0.5}] [expr {$low - 0.25}] $right [expr {$low + 0.25}]
+        lappend stubs [list $b [expr {$right - 0.5}] $right [expr {$low - 0.25}]]
+        return [list $stubs [expr {$right + 1.2}] [expr {$top + 0.25}]]
     }
-    return [list $stubs [expr {$x + 0.5 + ($count - 1) * $pitch + $w / 2.0 + 1.2}] [expr {$top + 0.25}]]
+    set sx [expr {$x + 0.5 + ($count - 1) * $pitch}]
+    stack 2 4 [expr {$sx - 0.25}] [expr {$top - 0.25}] [expr {$sx + 0.25}] [expr {$top + 0.25}]
+    lappend stubs [list $b [expr {$sx - 0.25}] [expr {$sx + 0.25}] [expr {$top - 0.25}]]
+    return [list $stubs [expr {$sx + $w / 2.0 + 1.2}] [expr {$top + 0.25}]]
 }
 
 # Bus of one row: tracks in the order first met, stubs ended on them
@@ -595,6 +606,18 @@ proc draw_bus {stubs y extra} {
     return [list $tracks [expr {$y + $index * $::lane_pitch}]]
 }
 
+# Tie rail of one row from x1 to x2, its stub at the left end. Stubs of
+# rails that share a left end stack on one column.
+set rail_stubs {}
+proc tie_rail {diffusion contact net x1 x2 rail} {
+    lassign $rail lo hi
+    rect metal1 $x1 $lo $x2 $hi
+    rect $diffusion [expr {$x1 + 0.1}] [expr {$lo + 0.1}] [expr {$x2 - 0.1}] [expr {$hi - 0.1}]
+    rect $contact   [expr {$x1 + 0.2}] [expr {$lo + 0.2}] [expr {$x2 - 0.2}] [expr {$hi - 0.2}]
+    stack 1 4 $x1 $lo [expr {$x1 + 0.6}] $hi
+    lappend ::rail_stubs [list $net $x1 [expr {$x1 + 0.6}] $lo]
+}
+
 # Rows top down, each under its bus. The bus heights follow from the nets.
 proc row_nets {kind row} {
     set nets {}
@@ -607,13 +630,14 @@ proc row_nets {kind row} {
     }
     return $nets
 }
-set trunk_nets {vdd vss replica_top en base_gate bit0_gate bit1_gate bit2_gate bit3_gate bit4_gate cascode_gate mirror_gate}
+set trunk_nets {vdd vss pmos_gate replica_top en base_gate bit0_gate bit1_gate bit2_gate bit3_gate bit4_gate cascode_gate mirror_gate}
 set bus_nets(1) [lsort -unique [concat $trunk_nets [row_nets res $res_row]]]
-set bus_nets(2) [lsort -unique [concat {vss} [row_nets fet $nmos_row] [row_nets fet $hv_level]]]
+set bus_nets(2) [lsort -unique [concat {vss vdd} [row_nets fet $nmos_row] [row_nets fet $hv_level] [row_nets fet $pmos_logic]]]
 set bus_nets(3) [lsort -unique [concat {vdd} [row_nets fet $pmos_row]]]
 
 # Rows start right of the left trunks, which end on the top bus.
 set row_left [expr {-$trunk_edge + 0.5}]
+set low_left [expr {$periphery_x + 0.5}]
 set y -1.0
 
 # resistor row
@@ -635,7 +659,7 @@ set bus_top(2) $y
 set y [expr {$y - [llength $bus_nets(2)] * $lane_pitch - 1.0}]
 set row_bottom [expr {$y - 6.45 - 1.5}]
 set stubs {}
-set x [expr {$row_left + 2.0}]
+set x [expr {$low_left + 2.0}]
 foreach {kind w l nf a g b} [concat $nmos_row $hv_level] {
     if {$kind eq "sg13_hv_nmos"} {
         set x [expr {$x + 2.0}]
@@ -643,14 +667,19 @@ foreach {kind w l nf a g b} [concat $nmos_row $hv_level] {
     lassign [periphery_fet $kind $w $l $nf $a $g $b $x $row_bottom] found x
     set stubs [concat $stubs $found]
 }
-set row_end(2) $x
 set rail [list [expr {$row_bottom - 2.2}] [expr {$row_bottom - 1.4}]]
-rect metal1 $row_left [lindex $rail 0] $x [lindex $rail 1]
-rect psd [expr {$row_left + 0.1}] [expr {[lindex $rail 0] + 0.1}] [expr {$x - 0.1}] [expr {[lindex $rail 1] - 0.1}]
-rect psc [expr {$row_left + 0.2}] [expr {[lindex $rail 0] + 0.2}] [expr {$x - 0.2}] [expr {[lindex $rail 1] - 0.2}]
-stack 1 4 $row_left [lindex $rail 0] [expr {$row_left + 0.6}] [lindex $rail 1]
-lappend stubs [list vss $row_left [expr {$row_left + 0.6}] [lindex $rail 0]]
-set bus_stubs(2) $stubs
+tie_rail psd psc vss $low_left $x $rail
+set island [expr {$x + 3.0}]
+set x [expr {$island + 2.0}]
+foreach {kind w l nf a g b} $pmos_logic {
+    lassign [periphery_fet $kind $w $l $nf $a $g $b $x $row_bottom] found x
+    set stubs [concat $stubs $found]
+}
+rect nwell [expr {$island - 0.4}] [expr {[lindex $rail 0] - 0.4}] [expr {$x + 0.4}] [expr {$row_bottom + 4.0}]
+tie_rail nsd nsc vdd $island $x $rail
+set row_end(2) $x
+set bus_stubs(2) [concat $stubs $rail_stubs]
+set rail_stubs {}
 set y [expr {[lindex $rail 0] - 2.0}]
 
 # PMOS row in one nwell, its tie rail below
@@ -658,7 +687,7 @@ set bus_top(3) $y
 set y [expr {$y - [llength $bus_nets(3)] * $lane_pitch - 1.0}]
 set row_bottom [expr {$y - 25.0 - 3.0}]
 set stubs {}
-set x [expr {$row_left + 2.0}]
+set x [expr {$low_left + 2.0}]
 foreach {kind w l nf a g b} $pmos_row {
     lassign [periphery_fet $kind $w $l $nf $a $g $b $x $row_bottom] found x
     set stubs [concat $stubs $found]
@@ -668,26 +697,17 @@ set rail [list [expr {$row_bottom - 2.2}] [expr {$row_bottom - 1.4}]]
 
 # A second tie rail above the row keeps every P+ within 20 um of a tie.
 set top_rail [list [expr {$row_bottom + 26.6}] [expr {$row_bottom + 27.4}]]
-rect nwell [expr {$row_left - 0.4}] [expr {[lindex $rail 0] - 0.4}] [expr {$x + 0.4}] [expr {[lindex $top_rail 1] + 0.4}]
-rect metal1 $row_left [lindex $top_rail 0] $x [lindex $top_rail 1]
-rect nsd [expr {$row_left + 0.1}] [expr {[lindex $top_rail 0] + 0.1}] [expr {$x - 0.1}] [expr {[lindex $top_rail 1] - 0.1}]
-rect nsc [expr {$row_left + 0.2}] [expr {[lindex $top_rail 0] + 0.2}] [expr {$x - 0.2}] [expr {[lindex $top_rail 1] - 0.2}]
-stack 1 4 $row_left [lindex $top_rail 0] [expr {$row_left + 0.6}] [lindex $top_rail 1]
-rect metal1 $row_left [lindex $rail 0] $x [lindex $rail 1]
-rect nsd [expr {$row_left + 0.1}] [expr {[lindex $rail 0] + 0.1}] [expr {$x - 0.1}] [expr {[lindex $rail 1] - 0.1}]
-rect nsc [expr {$row_left + 0.2}] [expr {[lindex $rail 0] + 0.2}] [expr {$x - 0.2}] [expr {[lindex $rail 1] - 0.2}]
-stack 1 4 $row_left [lindex $rail 0] [expr {$row_left + 0.6}] [lindex $rail 1]
-lappend stubs [list vdd $row_left [expr {$row_left + 0.6}] [lindex $rail 0]]
-set bus_stubs(3) $stubs
+rect nwell [expr {$low_left - 0.4}] [expr {[lindex $rail 0] - 0.4}] [expr {$x + 0.4}] [expr {[lindex $top_rail 1] + 0.4}]
+tie_rail nsd nsc vdd $low_left $x $top_rail
+tie_rail nsd nsc vdd $low_left $x $rail
+set bus_stubs(3) [concat $stubs $rail_stubs]
 set periphery_bottom [expr {[lindex $rail 0] - 1.0}]
 
 # buses and the columns that join them
-set track_right [lindex $trunk_x(replica_top,right) 1]
+set track_right [lindex $trunk_x(vss,right) 1]
 foreach bus {1 2 3} {
     set track_right [expr {max($track_right, $row_end($bus))}]
 }
-set cap_x [expr {$track_right + 14.0}]
-set track_right [expr {$cap_x + 16.0}]
 set columns {}
 foreach bus {1 2 3} {
     foreach net $bus_nets($bus) {
@@ -731,6 +751,117 @@ foreach net [array names join_x] {
 }
 
 #===============================================================================
+# vss sheet, isink plate and capacitors
+#===============================================================================
+# Metal5 over the array is one vss sheet, fed from the vss trunk on the left
+# and the bands of every row. Worst source drop against the replica at code
+# 31 (8.0 mA), sheet and bands at 0.103 ohm/sq and 20 ohm a via cut:
+#  - sheet: 8.0 mA spread over 170 um by 350 um, fed from both sides, drop
+#    at the centre I R L / (8 W) = 8.0 mA x 0.103 x 0.49 / 8 = 0.05 mV
+#  - band to sheet: each unit lifts its 193.5 uA through about 240 Via3 and
+#    240 Via4 cuts (0.17 ohm), 0.03 mV, and the replica its 93.75 uA through
+#    the same cuts, 0.02 mV, so they differ by 0.02 mV
+#  - band along a unit: 193.5 uA over 10 um of Metal1 to Metal3 stacked, 2
+#    um wide (0.17 ohm), under 0.02 mV, alike in unit and replica
+# The drops of the sheet are symmetric about the centre, so they cancel in
+# every group but bit 0. Worst unit against the replica: about 0.09 mV.
+set sheet_x1 [expr {$periphery_x + 0.5}]
+set sheet_x2 94.2
+#
+# Plain Metal5 and TopMetal1 wider than 30 um need slits, though not over a
+# MIM, so the sheet and the isink plate are strips of 28 um.
+set strip_pitch 30.0
+lassign $trunk_x(vss,left) l1 l2
+lassign $trunk_x(vss,right) r1 r2
+set mim_pitch 32.0
+set decap_x [expr {-$array_x - 12.0}]
+set decap_y [expr {9.5 * $mim_pitch}]
+for {set lo -0.5} {$lo < $array_top - 2.0} {set lo [expr {$lo + $strip_pitch}]} {
+    set hi [expr {min($lo + 28.0, $array_top)}]
+
+    # the strips beside the turnaround decoupling start right of its plate
+    if {$hi > $decap_y - 11.5 && $lo < $decap_y + 11.5} {
+        rect metal5 [expr {-$array_x - 0.8}] $lo $sheet_x2 $hi
+    } else {
+        rect metal5 $sheet_x1 $lo $sheet_x2 $hi
+        vias 4 5 $l1 [expr {$lo + 1.0}] $l2 [expr {$hi - 1.0}]
+    }
+
+    # bridge over the right trunks, below the soft start islands
+    set bridge [list [expr {$lo + 2.0}] [expr {$lo + 10.0}]]
+    rect metal5 $sheet_x2 [lindex $bridge 0] $r2 [lindex $bridge 1]
+    vias 4 5 $r1 [lindex $bridge 0] $r2 [lindex $bridge 1]
+    lappend trunk_y(vss,right) {*}$bridge
+}
+set hv_strips {}
+for {set lo [expr {$hv_bottom + 0.5}]} {$lo < $hv_top - 2.0} {set lo [expr {$lo + $strip_pitch}]} {
+    set hi [expr {min($lo + 28.0, $hv_top)}]
+    rect metal5 [expr {-$hv_x}] $lo $hv_x $hi
+    lappend hv_strips [list $lo $hi]
+}
+
+# MIM grid over the array: soft starts in rows 0 to 5, columns 2 to 5, one
+# row each; the bypass fills the rest of rows 0 to 8
+set grid_x -98.0
+set bypass_cell [magic::gencell_makecell sg13g2::cap_cmim w 30 l 30]
+set soft_cell   [magic::gencell_makecell sg13g2::cap_cmim w 26 l 26]
+set bypass 0
+for {set row 0} {$row < 9} {incr row} {
+    set yc [expr {($row + 0.5) * $mim_pitch}]
+    for {set col 0} {$col < 6} {incr col} {
+        set xc [expr {$grid_x + ($col + 0.5) * $mim_pitch}]
+        if {$row < 6 && $col >= 2} {
+            place $soft_cell $xc $yc
+        } elseif {$bypass < 30} {
+            place $bypass_cell $xc $yc
+            incr bypass
+        }
+    }
+}
+
+# soft start plates joined on TopMetal1 and out to the trunk of their gate
+foreach tag $tags row {0 1 2 3 4 5} {
+    set yc [expr {($row + 0.5) * $mim_pitch}]
+    lassign $trunk_x(${tag}_gate,right) t1 t2
+    rect metal6 [expr {$grid_x + 2 * $mim_pitch + 3.0}] [expr {$yc - 13.0}] [expr {$grid_x + 6 * $mim_pitch - 3.0}] [expr {$yc + 13.0}]
+    rect metal6 [expr {$grid_x + 6 * $mim_pitch - 4.0}] [expr {$yc - 1.5}] [expr {$t2 + 0.7}] [expr {$yc + 1.5}]
+    rect metal5 [expr {$t1 - 0.7}] [expr {$yc - 1.5}] [expr {$t2 + 0.7}] [expr {$yc + 1.5}]
+    vias 5 6 [expr {$t1 - 0.7}] [expr {$yc - 1.5}] [expr {$t2 + 0.7}] [expr {$yc + 1.5}]
+    vias 4 5 $t1 [expr {$yc - 1.5}] $t2 [expr {$yc + 1.5}]
+}
+
+# bypass plates on one TopMetal1 sheet, which takes isink from the hv plate
+rect metal6 [expr {$grid_x + 1.0}] 1.0 [expr {$grid_x + 2 * $mim_pitch - 1.0}] [expr {6 * $mim_pitch - 1.0}]
+rect metal6 [expr {$grid_x + 1.0}] [expr {6 * $mim_pitch + 1.0}] [expr {$grid_x + 6 * $mim_pitch - 1.0}] [expr {9 * $mim_pitch - 1.0}]
+rect metal6 [expr {$grid_x + 1.0}] [expr {6 * $mim_pitch - 1.0}] [expr {$grid_x + 2 * $mim_pitch - 1.0}] [expr {6 * $mim_pitch + 1.0}]
+for {set col 1} {$col < 6} {incr col} {
+    set xc [expr {$grid_x + ($col + 0.5) * $mim_pitch}]
+    rect metal6 [expr {$xc - 10.0}] [expr {9 * $mim_pitch - 1.0}] [expr {$xc + 10.0}] $hv_top
+    foreach strip $hv_strips {
+        lassign $strip lo hi
+        vias 5 6 [expr {$xc - 9.0}] [expr {$lo + 0.5}] [expr {$xc + 9.0}] [expr {$hi - 0.5}]
+    }
+}
+# turnaround decoupling left of the array: its lower plate (pmos_gate) and
+# its upper plate (vdd) reach their trunks on Metal5 and TopMetal1
+place [magic::gencell_makecell sg13g2::cap_cmim w 20 l 20] $decap_x $decap_y
+rect metal6 [expr {$decap_x - 9.5}] [expr {$decap_y - 9.5}] [expr {$decap_x + 9.5}] [expr {$decap_y + 9.5}]
+lassign $trunk_x(pmos_gate,left) t1 t2
+rect metal5 [expr {$t1 - 0.7}] [expr {$decap_y - 1.5}] [expr {$decap_x - 10.0}] [expr {$decap_y + 1.5}]
+vias 4 5 $t1 [expr {$decap_y - 1.5}] $t2 [expr {$decap_y + 1.5}]
+lappend trunk_y(pmos_gate,left) [expr {$decap_y - 1.5}] [expr {$decap_y + 1.5}]
+lassign $trunk_x(vdd,left) t1 t2
+set lo [expr {$decap_y + 5.5}]
+set hi [expr {$decap_y + 8.5}]
+rect metal5 [expr {$t1 - 0.7}] $lo [expr {$t2 + 0.7}] $hi
+vias 4 5 $t1 $lo $t2 $hi
+vias 5 6 [expr {$t1 - 0.7}] $lo [expr {$t2 + 0.7}] $hi
+rect metal6 [expr {$t1 - 0.7}] $lo $decap_x $hi
+lappend trunk_y(vdd,left) $lo $hi
+
+port_label isink metal6 -5.0 [expr {$hv_top - 4.0}] 5.0 [expr {$hv_top - 1.0}] 3
+
+#===============================================================================
 # Trunks
 #===============================================================================
 # Each trunk runs from its lowest to its highest tap. Those that reach the
@@ -769,113 +900,13 @@ foreach key [array names trunk_y] {
 }
 
 #===============================================================================
-# vss sheet, isink plate and capacitors
-#===============================================================================
-# Metal5 over the array is one vss sheet, fed from the vss trunk on the left
-# and the bands of every row. Worst source drop against the replica at code
-# 31 (8.0 mA), sheet and bands at 0.103 ohm/sq and 20 ohm a via cut:
-#  - sheet: 8.0 mA spread over 170 um by 350 um, fed from both sides, drop
-#    at the centre I R L / (8 W) = 8.0 mA x 0.103 x 0.49 / 8 = 0.05 mV
-#  - band to sheet: each unit lifts its 193.5 uA through about 240 Via3 and
-#    240 Via4 cuts (0.17 ohm), 0.03 mV, and the replica its 93.75 uA through
-#    the same cuts, 0.02 mV, so they differ by 0.02 mV
-#  - band along a unit: 193.5 uA over 10 um of Metal1 to Metal3 stacked, 2
-#    um wide (0.17 ohm), under 0.02 mV, alike in unit and replica
-# The drops of the sheet are symmetric about the centre, so they cancel in
-# every group but bit 0. Worst unit against the replica: about 0.09 mV.
-set sheet_x1 [expr {$periphery_x + 11 * 1.2 - 13.0}]
-set sheet_x2 94.2
-#
-# Plain Metal5 and TopMetal1 wider than 30 um need slits, though not over a
-# MIM, so the sheet and the isink plate are strips of 28 um.
-set strip_pitch 30.0
-lassign $trunk_x(vss,left) l1 l2
-lassign $trunk_x(vss,right) r1 r2
-for {set lo -0.5} {$lo < $array_top - 2.0} {set lo [expr {$lo + $strip_pitch}]} {
-    set hi [expr {min($lo + 28.0, $array_top)}]
-    rect metal5 $sheet_x1 $lo $sheet_x2 $hi
-    vias 4 5 $l1 [expr {$lo + 1.0}] $l2 [expr {$hi - 1.0}]
-
-    # bridge over the right trunks, below the soft start islands
-    set bridge [list [expr {$lo + 2.0}] [expr {$lo + 10.0}]]
-    rect metal5 $sheet_x2 [lindex $bridge 0] $r2 [lindex $bridge 1]
-    vias 4 5 $r1 [lindex $bridge 0] $r2 [lindex $bridge 1]
-    lappend trunk_y(vss,right) {*}$bridge
-}
-set hv_strips {}
-for {set lo [expr {$hv_bottom + 0.5}]} {$lo < $hv_top - 2.0} {set lo [expr {$lo + $strip_pitch}]} {
-    set hi [expr {min($lo + 28.0, $hv_top)}]
-    rect metal5 [expr {-$hv_x}] $lo $hv_x $hi
-    lappend hv_strips [list $lo $hi]
-}
-
-# MIM grid over the array: soft starts in rows 0 to 5, columns 2 to 5, one
-# row each; the bypass fills the rest of rows 0 to 8
-set mim_pitch 32.0
-set grid_x -98.0
-set bypass_cell [magic::gencell_makecell sg13g2::cap_cmim w 30 l 30]
-set soft_cell   [magic::gencell_makecell sg13g2::cap_cmim w 26 l 26]
-set bypass 0
-for {set row 0} {$row < 9} {incr row} {
-    set yc [expr {($row + 0.5) * $mim_pitch}]
-    for {set col 0} {$col < 6} {incr col} {
-        set xc [expr {$grid_x + ($col + 0.5) * $mim_pitch}]
-        if {$row < 6 && $col >= 2} {
-            place $soft_cell $xc $yc
-        } elseif {$bypass < 30} {
-            place $bypass_cell $xc $yc
-            incr bypass
-        }
-    }
-}
-
-# soft start plates joined on TopMetal1 and out to the trunk of their gate
-foreach tag $tags row {0 1 2 3 4 5} {
-    set yc [expr {($row + 0.5) * $mim_pitch}]
-    lassign $trunk_x(${tag}_gate,right) t1 t2
-    rect metal6 [expr {$grid_x + 2 * $mim_pitch + 3.0}] [expr {$yc - 13.0}] [expr {$grid_x + 6 * $mim_pitch - 3.0}] [expr {$yc + 13.0}]
-    rect metal6 [expr {$grid_x + 6 * $mim_pitch - 4.0}] [expr {$yc - 1.5}] [expr {$t2 + 0.7}] [expr {$yc + 1.5}]
-    rect metal5 [expr {$t1 - 0.7}] [expr {$yc - 1.5}] [expr {$t2 + 0.7}] [expr {$yc + 1.5}]
-    vias 5 6 [expr {$t1 - 0.7}] [expr {$yc - 1.5}] [expr {$t2 + 0.7}] [expr {$yc + 1.5}]
-    vias 4 5 $t1 [expr {$yc - 1.5}] $t2 [expr {$yc + 1.5}]
-}
-
-# bypass plates on one TopMetal1 sheet, which takes isink from the hv plate
-rect metal6 [expr {$grid_x + 1.0}] 1.0 [expr {$grid_x + 2 * $mim_pitch - 1.0}] [expr {6 * $mim_pitch - 1.0}]
-rect metal6 [expr {$grid_x + 1.0}] [expr {6 * $mim_pitch + 1.0}] [expr {$grid_x + 6 * $mim_pitch - 1.0}] [expr {9 * $mim_pitch - 1.0}]
-rect metal6 [expr {$grid_x + 1.0}] [expr {6 * $mim_pitch - 1.0}] [expr {$grid_x + 2 * $mim_pitch - 1.0}] [expr {6 * $mim_pitch + 1.0}]
-for {set col 0} {$col < 6} {incr col} {
-    set xc [expr {$grid_x + ($col + 0.5) * $mim_pitch}]
-    rect metal6 [expr {$xc - 10.0}] [expr {9 * $mim_pitch - 1.0}] [expr {$xc + 10.0}] $hv_top
-    foreach strip $hv_strips {
-        lassign $strip lo hi
-        vias 5 6 [expr {$xc - 9.0}] [expr {$lo + 0.5}] [expr {$xc + 9.0}] [expr {$hi - 0.5}]
-    }
-}
-port_label isink metal6 -5.0 [expr {$hv_top - 4.0}] 5.0 [expr {$hv_top - 1.0}] 3
-
-# turnaround decoupling beyond the rows, over the third bus
-set cap_y [expr {[lindex $track(3,pmos_gate) 0] + 0.25}]
-place [magic::gencell_makecell sg13g2::cap_cmim w 20 l 20] $cap_x $cap_y
-rect metal6 [expr {$cap_x - 9.5}] [expr {$cap_y - 9.5}] [expr {$cap_x + 9.5}] [expr {$cap_y + 9.5}]
-lassign $track(3,pmos_gate) lo hi
-stack 3 4 [expr {$cap_x - 0.6}] $lo [expr {$cap_x + 0.6}] $hi
-vias 4 5 [expr {$cap_x - 0.6}] $lo [expr {$cap_x + 0.6}] $hi
-lassign $track(3,vdd) lo hi
-set x [expr {$cap_x + 13.0}]
-rect metal4 [expr {$x - 0.8}] $lo [expr {$x + 0.8}] [expr {$lo + 1.6}]
-vias 3 4 [expr {$x - 0.8}] $lo [expr {$x + 0.8}] $hi
-rect metal5 [expr {$x - 0.8}] $lo [expr {$x + 0.8}] [expr {$lo + 1.6}]
-vias 4 5 [expr {$x - 0.8}] $lo [expr {$x + 0.8}] [expr {$lo + 1.6}]
-rect metal6 [expr {$cap_x + 5.0}] [expr {min($lo, $cap_y) - 0.5}] [expr {$x + 0.8}] [expr {max($lo + 1.6, $cap_y + 2.0)}]
-vias 5 6 [expr {$x - 0.8}] $lo [expr {$x + 0.8}] [expr {$lo + 1.6}]
-
-#===============================================================================
 # Ports
 #===============================================================================
 set index 1
 foreach net {vdd vss isink vbd en code4 code3 code2 code1 code0} {
-    if {$net ne "isink"} {
+    if {$net eq "vss"} {
+        port_label vss metal5 $sheet_x1 0.0 [expr {$sheet_x1 + 3.0}] 27.0 $index
+    } elseif {$net ne "isink"} {
         lassign $join_x($net) x1 x2
         set ys [lsort -real $join_y($net)]
         port_label $net metal4 $x1 [lindex $ys 0] $x2 [expr {[lindex $ys 0] + 0.5}] $index
