@@ -753,18 +753,20 @@ foreach net [array names join_x] {
 #===============================================================================
 # vss sheet, isink plate and capacitors
 #===============================================================================
-# Metal5 over the array is one vss sheet, fed from the vss trunk on the left
-# and the bands of every row. Worst source drop against the replica at code
-# 31 (8.0 mA), sheet and bands at 0.103 ohm/sq and 20 ohm a via cut:
-#  - sheet: 8.0 mA spread over 170 um by 350 um, fed from both sides, drop
-#    at the centre I R L / (8 W) = 8.0 mA x 0.103 x 0.49 / 8 = 0.05 mV
-#  - band to sheet: each unit lifts its 193.5 uA through about 240 Via3 and
-#    240 Via4 cuts (0.17 ohm), 0.03 mV, and the replica its 93.75 uA through
-#    the same cuts, 0.02 mV, so they differ by 0.02 mV
-#  - band along a unit: 193.5 uA over 10 um of Metal1 to Metal3 stacked, 2
-#    um wide (0.17 ohm), under 0.02 mV, alike in unit and replica
-# The drops of the sheet are symmetric about the centre, so they cancel in
-# every group but bit 0. Worst unit against the replica: about 0.09 mV.
+# Metal5 over the array is the vss sheet: strips of 28 um at a 30 um pitch
+# from the left margin, where vss is labelled, to bridges over the right
+# trunks. Worst source drop against the replica at code 31, at 0.103 ohm/sq
+# and 20 ohm a via cut, with the strips fed at both ends:
+#  - along a strip (0.0037 ohm/um): a row sinks at most 5 units, 21.6 um
+#    apart, so the outer unit sits 21.6 x (0.10 + 0.29 mA) x 0.0037 = 0.03
+#    mV from the centre of its row. The path from the outer units to the
+#    feeds (0.13 mV at most) is common to a row, and rows of 0.87 to 0.97 mA
+#    differ there by 0.01 mV.
+#  - band to sheet: a unit lifts its 193.5 uA through about 126 Via3 and 126
+#    Via4 cuts (0.32 ohm), 0.06 mV, and the replica its 93.75 uA through the
+#    same cuts, 0.03 mV, so they differ by 0.03 mV.
+# Worst unit against the replica: 0.07 mV. The plates of the MIMs join the
+# strips over rows 0 to 8, which spreads the row current and lowers it.
 set sheet_x1 [expr {$periphery_x + 0.5}]
 set sheet_x2 94.2
 #
@@ -906,6 +908,9 @@ set index 1
 foreach net {vdd vss isink vbd en code4 code3 code2 code1 code0} {
     if {$net eq "vss"} {
         port_label vss metal5 $sheet_x1 0.0 [expr {$sheet_x1 + 3.0}] 27.0 $index
+        lassign $trunk_x(vss,right) t1 t2
+        box values [on_grid $t1] 1.5 [on_grid $t2] 9.5
+        label vss c metal5
     } elseif {$net ne "isink"} {
         lassign $join_x($net) x1 x2
         set ys [lsort -real $join_y($net)]
