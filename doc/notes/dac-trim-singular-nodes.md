@@ -18,3 +18,12 @@ the pattern widened to `check nodes? \S+(\s+and\s+\S+)?` in a working copy,
 the same run at commit 5e4bfef gave figures in all 8 samples: bias_trimmed
 0.86 to 2.07 %, code 0 1.945 to 1.993 mA, code 31 7.98 to 8.17 mA, steps
 0.192 to 0.200 mA.
+
+The same form stopped the nominal run at slow_hot_low (`signoff sim
+signoff/dalvcsel.toml trim loop --corner typical,slow_cold,fast_hot,slow_hot_low
+--samples 0 -j 2`, commit 6e576e1, nodes of xbit3_3 and xbit3_4), so the
+replica_vds row of the whole IP depends on the wider pattern as well. With it
+in a working copy that run gave code 20, 1.76 % trimmed and 445 mV of replica
+hv drain-source voltage. The 8 samples at slow_cold passed with the script as
+it stands (bias_trimmed 0.99 to 2.11 %).
+
