@@ -149,10 +149,16 @@ def test_singular_step_of_completed_gmin_stepping_passes():
     assert trim.parse_log(log_text(POINTS, CURRENTS), RECOVERED, POINTS) == (CURRENTS, DRAINS)
 
 
+def test_singular_pair_of_completed_gmin_stepping_passes():
+    pair = RECOVERED.replace("check node xdut.xdac.bit4_hv", "check nodes xdut.xdac.xbit4_0_a and xdut.xdac.xbit4_1_a")
+    assert trim.parse_log(log_text(POINTS, CURRENTS), pair, POINTS) == (CURRENTS, DRAINS)
+
+
 @pytest.mark.parametrize("messages", [
     RECOVERED.replace("Note: Dynamic gmin stepping completed\n", ""),
     RECOVERED.replace("Note: Dynamic gmin stepping completed", "Warning: Dynamic gmin stepping failed"),
     "Warning: singular matrix:  check node xdut.xdac.bit4_hv\n" + RECOVERED,
+    "Warning: singular matrix:  check nodes xdut.xdac.xbit4_0_a and xdut.xdac.xbit4_1_a\n" + RECOVERED,
     RECOVERED + "Warning: singular matrix:  check node xdut.xdac.bit3_hv\n",
     RECOVERED.replace("Warning: singular", "Error: singular"),
 ])

@@ -44,7 +44,7 @@ FAILURE_TEXT = (
 FAILURES = re.compile(FAILURE_TEXT, re.IGNORECASE)
 GMIN_START = re.compile(r"starting dynamic gmin stepping", re.IGNORECASE)
 GMIN_DONE = re.compile(r"dynamic gmin stepping completed", re.IGNORECASE)
-SINGULAR = re.compile(r"^\s*warning: singular matrix:\s+check node \S+\s*$", re.IGNORECASE)
+SINGULAR = re.compile(r"^\s*warning: singular matrix:\s+check nodes? \S+(\s+and\s+\S+)?\s*$", re.IGNORECASE)
 VALUE = re.compile(r"^\s*([a-z][a-z0-9]*)_(\d{3})\s*=\s*(\S+)\s*$")
 LOOKS_LIKE_VALUE = re.compile(r"^\s*[a-z][a-z0-9]*_\d+\s*=")
 TEMPERATURE = re.compile(r"^Doing analysis at TEMP = (-?\d+\.\d+) and TNOM")
