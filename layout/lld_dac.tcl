@@ -486,7 +486,7 @@ set res_row {
     Rlevel        1.0  32.0  4  level_hv     level_switch
 }
 foreach tag $tags {
-    lappend res_row Rsoft_$tag 0.5 96.0 10 ${tag}_drive ${tag}_gate
+    lappend res_row Rsoft_$tag 0.5 32.0 10 ${tag}_drive ${tag}_gate
 }
 
 # transistors: kind, w a finger, l, fingers, nets of even strips, gate, odd strips

@@ -149,6 +149,14 @@ def test_singular_step_of_completed_gmin_stepping_passes():
     assert trim.parse_log(log_text(POINTS, CURRENTS), RECOVERED, POINTS) == (CURRENTS, DRAINS)
 
 
+def test_singular_step_before_completed_source_stepping_passes():
+    fallback = RECOVERED.replace("Note: Dynamic gmin stepping completed\n",
+                                 "Warning: Dynamic gmin stepping failed\nNote: Starting true gmin stepping\n"
+                                 "Warning: True gmin stepping failed\nNote: Starting source stepping\n"
+                                 "Note: Source stepping completed\n")
+    assert trim.parse_log(log_text(POINTS, CURRENTS), fallback, POINTS) == (CURRENTS, DRAINS)
+
+
 def test_singular_pair_of_completed_gmin_stepping_passes():
     pair = RECOVERED.replace("check node xdut.xdac.bit4_hv", "check nodes xdut.xdac.xbit4_0_a and xdut.xdac.xbit4_1_a")
     assert trim.parse_log(log_text(POINTS, CURRENTS), pair, POINTS) == (CURRENTS, DRAINS)
@@ -157,6 +165,7 @@ def test_singular_pair_of_completed_gmin_stepping_passes():
 @pytest.mark.parametrize("messages", [
     RECOVERED.replace("Note: Dynamic gmin stepping completed\n", ""),
     RECOVERED.replace("Note: Dynamic gmin stepping completed", "Warning: Dynamic gmin stepping failed"),
+    RECOVERED.replace("Note: Dynamic gmin stepping completed", "Note: Starting source stepping"),
     "Warning: singular matrix:  check node xdut.xdac.bit4_hv\n" + RECOVERED,
     "Warning: singular matrix:  check nodes xdut.xdac.xbit4_0_a and xdut.xdac.xbit4_1_a\n" + RECOVERED,
     RECOVERED + "Warning: singular matrix:  check node xdut.xdac.bit3_hv\n",

@@ -43,7 +43,7 @@ FAILURE_TEXT = (
     r"too (few|many) parameters")
 FAILURES = re.compile(FAILURE_TEXT, re.IGNORECASE)
 GMIN_START = re.compile(r"starting dynamic gmin stepping", re.IGNORECASE)
-GMIN_DONE = re.compile(r"dynamic gmin stepping completed", re.IGNORECASE)
+GMIN_DONE = re.compile(r"(dynamic gmin|true gmin|source) stepping completed", re.IGNORECASE)
 SINGULAR = re.compile(r"^\s*warning: singular matrix:\s+check nodes? \S+(\s+and\s+\S+)?\s*$", re.IGNORECASE)
 VALUE = re.compile(r"^\s*([a-z][a-z0-9]*)_(\d{3})\s*=\s*(\S+)\s*$")
 LOOKS_LIKE_VALUE = re.compile(r"^\s*[a-z][a-z0-9]*_\d+\s*=")
@@ -160,7 +160,8 @@ def recovered_messages(messages):
     """Lines of stderr, less singular-matrix warnings of a gmin stepping that completed.
 
     Dynamic gmin stepping retries a step that meets a singular matrix, and an
-    op whose stepping completes has converged. Warnings of a stepping that
+    op whose stepping completes has converged, also where ngspice falls back
+    to true gmin or source stepping after it. Warnings of a stepping that
     never completes stay in, so they still fail the run.
     """
     kept, held, stepping = [], [], False
