@@ -4,7 +4,7 @@
 CELLS    := lld_core lld_bias lld_dac
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
 CONFIGS  := $(wildcard signoff/*.toml)
-BENCHES  := ac thd trim loop power function offset model
+BENCHES  := ac thd trim loop power function offset model enable
 PYTHON   ?= python3
 PACKAGES := build/python.stamp
 XSCHEM   := xschem -n -s -q -x --rcfile xschem/xschemrc
@@ -68,10 +68,14 @@ build/pex/%.spice: build/layout/%.gds build/netlists/%.spice signoff/%.toml tool
 	signoff extract signoff/$*.toml $*
 	$(PYTHON) tools/merge_fingers.py build/extracted/$*.spice $@
 
+# picture size in pixels, width and height, to suit each cell's aspect
+PICTURE_lld_core := 300 800
+PICTURE_lld_dac  := 300 800
+PICTURE_lld_bias := 1000 500
+
 layout-png: $(LAYOUT) $(PACKAGES)
-	@for cell in $(DRAWN); do \
-	  $(PYTHON) tools/layout_png.py build/layout/$$cell.gds doc/$${cell}_layout.png --width 300 --height 800 || exit 1; \
-	done
+	$(foreach cell,$(DRAWN),$(PYTHON) tools/layout_png.py build/layout/$(cell).gds doc/$(cell)_layout.png \
+	  --width $(word 1,$(PICTURE_$(cell))) --height $(word 2,$(PICTURE_$(cell))) &&) true
 
 #-------------------------------------------------------------------------------
 # Verilog-A model
