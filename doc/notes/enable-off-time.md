@@ -26,3 +26,24 @@ A larger Rsoft moves the tails later but not the sink. With the same scratch
 configuration, 124 kohm gave 9.39 us at typical and 9.78 us at fast_hot, and
 249 kohm gave 8.91 and 8.88 us, while vbn then settles too late after
 power-up (note on tail gate leakage), so Rsoft stays at 62 kohm.
+
+Fix. Once the DAC had its own enable, the same bench on the whole IP (all
+three blocks extracted, commit f889882 with the DAC's soft start as drawn)
+read 10.74 us at typical, 10.09 at slow_cold, 11.27 at fast_hot, 9.80 at
+slow_hot_low and 9.88 at slow_cold_high. Probes of the cathode inductor
+current showed the sink under 0.1 mA 3.5 us after en fell at typical, and
+the VCSEL then needed about 7 us more to charge the cathode capacitor. The
+tails stop within about 1 us, so their 0.17 V step on outn lifts the
+cathode while the sink still holds the laser current, and it does not
+shorten the tail. A larger Rsoft in lld_bias moved the figure by less than
+0.5 us either way.
+
+The DAC's soft-start resistors were cut from 960 um to 320 um of rppd
+(493 to 165 kohm, an RC of 0.67 us with the 4 pF plates), so the sink stops
+within 1.5 us. The ramp of a code change is still over several periods of
+the 25 MHz cathode resonance. `signoff sim signoff/dalvcsel.toml enable`
+at commit 1ab48a4 then read 8.85 us at typical, 8.56 at slow_cold, 9.07 at
+fast_hot, 8.33 at slow_hot_low and 8.46 at slow_cold_high, with the peak
+after en rises at 100.9 to 101.7 % of the settled current. The remaining
+7 us belongs to the off-chip coupling capacitor and the laser, so the
+margin at fast_hot is 0.93 us.
