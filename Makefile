@@ -135,7 +135,7 @@ FINGER_TABLE    = --config benches/crossings.toml --limits signoff/dalvcsel.toml
 
 crossings: netlists $(PEX) $(PACKAGES)
 	@mkdir -p build/runs doc/runs
-	signoff sim -j $(RUN_JOBS) --out build/runs/crossings benches/crossings.toml ac thd trim power loop \
+	signoff sim -j $(RUN_JOBS) --out build/runs/crossings benches/crossings.toml ac thd trim power loop enable \
 	  --samples 0 > build/runs/crossings.log 2>&1; echo $$? > build/runs/crossings.status
 	$(FINGER_RUN) > build/runs/crossings_fingers.log 2>&1; echo $$? > build/runs/crossings_fingers.status
 	@cat build/runs/crossings.log build/runs/crossings_fingers.log

@@ -62,6 +62,11 @@ stretch = true
 name   = "dac_loop"
 figure = "loop.phase_margin_deg"
 min    = 45
+
+[[spec]]
+name   = "pd_off_time"
+figure = "enable.pd_off_time_us"
+max    = 10
 """
 
 GOOD = """\
@@ -70,11 +75,13 @@ thd ss_cold_low_wcs: thd_pct=1.1, gm_ms=20
 trim ss_cold_low_wcs: error_pct=2.5
 power ss_cold_low_wcs: core_mw=15.2
 loop ss_cold_low_wcs: phase_margin_deg=94, ugf_mhz=4.8, dc_gain_db=23.2
+enable ss_cold_low_wcs: pd_off_time_us=8.6, pd_on_peak_pct=101.1
 ac ff_hot_low_bcs: gm_ms=16.2, f3db_mhz=700, rout_ohm=63.0
 thd ff_hot_low_bcs: thd_pct=0.8
 trim ff_hot_low_bcs: error_pct=2.6
 power ff_hot_low_bcs: core_mw=16.0
 loop ff_hot_low_bcs: phase_margin_deg=48, ugf_mhz=3.6, dc_gain_db=23.3
+enable ff_hot_low_bcs: pd_off_time_us=6.0, pd_on_peak_pct=101.7
 row gm, met on the schematic: 16.2 mS (at least 15) at ff_hot_low_bcs
 Not a sign-off. Schematic of lld_core, lld_bias, lld_dac; runs in build/runs/crossings/spec
 """
@@ -152,9 +159,9 @@ def test_table(tmp_path, capsys):
     text = output.out
     assert "make crossings" in text and "abc1234" in text and "schematic of lld_core" in text
     cold = row(text, "ss_cold_low_wcs")
-    assert "| ss | 1.08 | -40 | wcs | wcs | 22.3 | 3.44 | 640 | 40.1 | 1.1 | 2.5 | 15.2 | 94 | PASS |" in cold
+    assert "| ss | 1.08 | -40 | wcs | wcs | 22.3 | 3.44 | 640 | 40.1 | 1.1 | 2.5 | 15.2 | 94 | 8.6 | PASS |" in cold
     hot = row(text, "ff_hot_low_bcs")
-    assert "| 16.2 | 0.67 |" in hot and hot.endswith("| 48 | PASS | gm, rout, dac_loop |")
+    assert "| 16.2 | 0.67 |" in hot and hot.endswith("| 48 | 6 | PASS | gm, rout, dac_loop |")
     assert "| ff_hot_low_bcs | gm, rout, dac_loop |" in text
     assert "row gm, met on the schematic" in text
 

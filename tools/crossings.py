@@ -18,6 +18,7 @@ COLUMNS = [
     ("bias_trimmed", "trim.error_pct", "Bias error (%)"),
     ("power",        "power.core_mw",  "Power (mW)"),
     ("dac_loop",     "loop.phase_margin_deg", "Loop margin (deg)"),
+    ("pd_off_time",  "enable.pd_off_time_us", "Off time (us)"),
 ]
 NEAR_DB   = 1.0
 GM_FIGURE = "ac.gm_ms"

@@ -20,7 +20,7 @@ from top to bottom.
 | isink plate | Metal5 strips over the hv rows, joined by TopMetal1 straps to the plates of the bypass |
 | unit array | 7 columns by 11 rows of units at a pitch of 21.6 um, the replica in the centre and a ring of dummies, a routing channel above every row |
 | MIMs | bypass (30 plates of 30 um), soft starts (6 rows of 4 plates of 26 um) and the turnaround decoupling (20 um) over the array, on the vss sheet |
-| resistor row | Rpmos, Rchain_bottom, Rlevel in segments of 32 um and the six Rsoft in ten segments of 96 um, each under the first bus |
+| resistor row | Rpmos, Rchain_bottom, Rlevel in segments of 32 um and the six Rsoft in ten segments of 32 um, each under the first bus |
 | NMOS row | the sink devices, Mlevel_switch, the NAND and inverter NMOS of the code gates, Mlevel_hv, and the code-gate PMOS in an nwell at its right end |
 | PMOS row | the turnaround (16 fingers of 25 um) and Mlevel_shift in one nwell with tie rails above and below |
 

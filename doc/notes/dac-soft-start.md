@@ -15,3 +15,7 @@ resonance, and the runs showed no ringing on isink (under 2 mV). A longer RC
 would delay the power-up settling that the power and function benches count
 on. These block runs were made outside the project's benches, and the
 supply-sequencing run is still pending.
+
+Later change. The enable bench needs the sink to stop soon after en falls,
+so the soft-start resistors are now 165 kohm, an RC of 0.67 us (note on the
+power-down off time). The figures above belong to the 493 kohm first cut.
