@@ -11,9 +11,10 @@ The signal path is an open-loop cascade of two resistively degenerated NMOS
 differential pairs on sg13_lv at 1.2 V. Stage 1 has rppd loads and sets the
 gain. Stage 2 has rsil loads with a short rppd segment in series and sets a
 differential output resistance near 50 ohm. The VCSEL is AC-coupled to outp
-and outn. Its bias comes from a 5-bit binary-weighted current sink with
-sg13_hv cascodes, whose code is a static pin bus, and a cascoded NMOS mirror
-tree sets every current of the IP from a 100 uA reference.
+and outn. Its bias comes from a 5-bit binary-weighted current sink of 41
+identical 193.5 uA legs under sg13_hv cascodes, whose code is a static pin
+bus, and a cascoded NMOS mirror tree sets every current of the IP from a
+100 uA reference. Pin en powers the IP down to a few microamps.
 
 Main figures, each at every corner of section 6:
 
@@ -21,8 +22,10 @@ Main figures, each at every corner of section 6:
 - upper -3 dB frequency of 450 MHz or more
 - differential output resistance of 35 to 70 ohm
 - THD of 3 % or less at 100 MHz with a 100 mVpp input
-- bias of 2.0 mA + code x 193.5 uA, within 5 % of 6 mA after one trim
+- bias of (10 + code) x 193.5 uA, within 5 % of 6 mA after one trim
 - core power of 22 mW or less at typical, VCSEL current excluded
+- power-down current of 10 uA or less at typical, and the VCSEL current under
+  0.1 mA within 10 us of en falling
 
 ## 2 Block diagram
 
@@ -36,18 +39,19 @@ The signal path runs left to right, and the bias path below it.
                   | tail1 3 mA            | tail2 12 mA           |
                   +------------+----------+                     isink
                                | vbn                              |
- iref 100 uA -->  lld_bias (mirror tree) --- vbd --->  lld_dac (2.0 mA + code x 193.5 uA)
-                                                          ^
-                                                    code4..code0
+ iref 100 uA -->  lld_bias (mirror tree) --- vbd --->  lld_dac ((10 + code) x 193.5 uA)
+                        ^                                 ^     ^
+                        en                                en    code4..code0
 ```
 
-The IP contains the three blocks below. Only the core is drawn.
+The IP contains the three blocks below, each drawn, and every figure of
+section 6 comes from their extracted layouts (capacitance only).
 
-| Block | Contents | Source of the figures |
+| Block | Contents | Size |
 |---|---|---|
-| lld_core | both pairs, RD1, RS1, RD2 with its rppd segment, RS2, both tails | extracted layout, capacitance only |
-| lld_bias | cascoded reference for iref giving vbn, a 100 uA copy for the DAC (vbd), decoupling | schematic |
-| lld_dac | replica leg with its level shift, base leg, five binary bits with lv and hv cascodes, source switches, code buffers, soft start, isink bypass | schematic |
+| lld_core | both pairs, RD1, RS1, RD2 with its rppd segment, RS2, both tails | 119.5 x 344.2 um |
+| lld_bias | cascoded reference for iref giving vbn through an enable RC, a 100 uA copy for the DAC (vbd), power-down switch, decoupling | 106.2 x 51.35 um |
+| lld_dac | replica leg with its level shift, base of 10 leg cells, five bits of 2^k leg cells with hv cascodes, code gates with en, soft starts, isink bypass | 242.8 x 667.8 um |
 
 ## 3 Pins
 
@@ -61,6 +65,7 @@ The pins of the IP are listed below.
 | outp, outn | output | near vdd - 0.17 V at rest | modulation output, AC-coupled to the VCSEL anode and cathode |
 | isink | output | 0.8 to 3.6 V settled | bias sink, through the cathode inductor |
 | iref | input | 100 uA into the pin | reference current |
+| en | input | 0 or vdd | enable, high = on; low powers the IP down |
 | code4 to code0 | input | 0 or vdd, static | bias code, code4 is the MSB |
 
 The IP holds no ESD protection, because every pin is meant to be wired
@@ -76,7 +81,7 @@ only, and in the power-up runs of section 5.2.
 | Pin | Rating | Device that sets it |
 |---|---|---|
 | vdd | 1.65 V | sg13_lv gate to source |
-| inp, inn, code4 to code0, iref | vss to vdd | sg13_lv gates |
+| inp, inn, en, code4 to code0, iref | vss to vdd | sg13_lv gates |
 | outp, outn | 2.0 V drain to source of stage 2 | sg13_lv drain to source |
 | isink | vdd + 3.3 V, and 5.3 V at most | sg13_hv gate to drain (the hv gates sit at vdd), sg13_hv drain to source |
 
@@ -96,7 +101,7 @@ The IP meets section 6 over the conditions below.
 | input swing, differential | | 100 | 100 | mVpp |
 | IF frequency | 100 | | 300 | MHz |
 | reference current into iref | | 100 | | uA |
-| code pins | 0 | | vdd | V |
+| code pins and en | 0 | | vdd | V |
 
 The VCSEL is AC-coupled through 10 nF on each side, and the anode and
 cathode are fed through 1 uH bias-tee inductors, the cathode one to isink.
@@ -116,11 +121,33 @@ or 2.19 V from gate to drain, and no stage 2 device came near its rating
 bias and DAC, at typical, slow_cold and fast_hot).
 
 The code pins are static. A code change ramps the sink current through the
-soft start of each bit, 10 to 90 % in 0.66 to 1.37 us (schematic, note on the
-DAC soft start), so the resonance of the cathode inductor with the isink
-bypass (near 25 MHz) is not rung.
+soft start of each bit, an RC of 165 kohm and 4 pF (0.67 us), many periods of
+the resonance of the cathode inductor with the isink bypass (near 25 MHz).
+The 10 to 90 % time of a code change was measured only with the first soft
+start of 2 us (0.66 to 1.37 us, note on the DAC soft start), not with the
+present one.
 
-### 5.3 Operating area
+### 5.3 Power-down
+
+Pin en is high for normal operation and may follow vdd at power-up. With en
+low the IP draws a few microamps from vdd beyond the 100 uA reference, which
+the host may keep forcing into iref. The tails of both pairs follow en
+through an RC of about 2 us, and every DAC leg, the base included, follows
+its soft start, so neither edge kicks the cathode inductor or the coupling
+capacitors. The VCSEL current then falls below 0.1 mA within 10 us, most of
+which is the cathode coupling capacitor charging through the laser after the
+sink has stopped (about 7 us with the load of section 5.1). After en rises,
+the bias returns without overshoot. The table below gives the figures of the
+enable bench (power-up, en low for 2 ms, en high again, code 21), from the
+CI run named in section 6.
+
+⟦PD_TABLE⟧
+
+The power-down current is bound at typical only. At fast_hot the off tails
+of the core leak about 54 uA. Every path from vdd to vss in power-down is
+listed with its current in the README, section 2.3.
+
+### 5.4 Operating area
 
 THD of the VCSEL current rises as the bias code falls, because the same input
 then swings the laser current closer to zero. The THD of section 6 is
@@ -231,7 +258,7 @@ schematic bias and DAC with the extracted core).
 
 The curves below are drawn by `make plots` (tools/plots.py), the Gm curves
 from a short AC run of their own and the others from the recorded runs of
-sections 5.3 and 9.
+sections 5.4 and 9.
 
 Transconductance against frequency at code 21, at the three locked corners
 (extracted core). The notch near 25 MHz is the resonance of the cathode
@@ -250,7 +277,7 @@ Bias current against code at typical, transistors and model.
 
 THD of the VCSEL current at 100 mVpp against code, and the largest input for
 3 % THD against code, at 100 MHz at the three locked corners (extracted core,
-section 5.3). The shaded area keeps THD within 3 % at every corner.
+section 5.4). The shaded area keeps THD within 3 % at every corner.
 
 ![Operating area](operating_area.png)
 
