@@ -88,6 +88,8 @@ R1 to R10 come from the first review and S1 to S3 from the second.
        range.
      - cosmetic
      - A base leg of 2.0 mA: code 21 gives 6.06 mA and code 31 gives 8.0 mA.
+       The DAC built later from one leg cell went back to a base of 10 units,
+       ⟦R10⟧
      - trim bench, dac_code0 and dac_code31 rows
    * - S1
      - Only code 21 is ever simulated, and 21 reads the same in both bit

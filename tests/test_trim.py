@@ -157,6 +157,11 @@ def test_singular_step_before_completed_source_stepping_passes():
     assert trim.parse_log(log_text(POINTS, CURRENTS), fallback, POINTS) == (CURRENTS, DRAINS)
 
 
+def test_singular_direct_attempt_before_completed_gmin_stepping_passes():
+    direct = "Warning: singular matrix:  check node xdut.xdac.net_24_58_n87_3\n\n" + RECOVERED
+    assert trim.parse_log(log_text(POINTS, CURRENTS), direct, POINTS) == (CURRENTS, DRAINS)
+
+
 def test_singular_pair_of_completed_gmin_stepping_passes():
     pair = RECOVERED.replace("check node xdut.xdac.bit4_hv", "check nodes xdut.xdac.xbit4_0_a and xdut.xdac.xbit4_1_a")
     assert trim.parse_log(log_text(POINTS, CURRENTS), pair, POINTS) == (CURRENTS, DRAINS)
@@ -166,8 +171,8 @@ def test_singular_pair_of_completed_gmin_stepping_passes():
     RECOVERED.replace("Note: Dynamic gmin stepping completed\n", ""),
     RECOVERED.replace("Note: Dynamic gmin stepping completed", "Warning: Dynamic gmin stepping failed"),
     RECOVERED.replace("Note: Dynamic gmin stepping completed", "Note: Starting source stepping"),
-    "Warning: singular matrix:  check node xdut.xdac.bit4_hv\n" + RECOVERED,
-    "Warning: singular matrix:  check nodes xdut.xdac.xbit4_0_a and xdut.xdac.xbit4_1_a\n" + RECOVERED,
+    "Warning: singular matrix:  check node xdut.xdac.bit4_hv\nNote: other\n" + RECOVERED,
+    "Warning: singular matrix:  check nodes xdut.xdac.xbit4_0_a and xdut.xdac.xbit4_1_a\nNote: other\n" + RECOVERED,
     RECOVERED + "Warning: singular matrix:  check node xdut.xdac.bit3_hv\n",
     RECOVERED.replace("Warning: singular", "Error: singular"),
 ])

@@ -61,6 +61,11 @@ TONE_HEADER   = ["time", "vdiff", "ijunc"]
 TONE_TOLERANCE = 0.01
 
 FAILURES = re.compile(FAILURE_TEXT, re.IGNORECASE)
+
+# The transistor decks run on ngspice's own sparse solver, because with KLU
+# the operating point of the input sweep failed on the extracted DAC at
+# typical. They are operating points and short sweeps, so speed is no matter.
+SOLVER = ".option sparse"
 PRINTED = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*(\S+)\s*$", re.IGNORECASE)
 
 
@@ -276,7 +281,7 @@ HARNESS_PARAMS = ".param code={code} tvdd=0 tanode=0 vpp={vpp} tsine=0 fin=100me
 
 def transistor_deck(header, netlist, top, models, harness):
     """Operating points at the low, high and nominal code, then gm and Rout at the nominal code."""
-    lines = [f".include {header}", f".include {netlist}", f".include {top}", f".include {models}",
+    lines = [f".include {header}", SOLVER, f".include {netlist}", f".include {top}", f".include {models}",
              f".include {harness}", HARNESS_PARAMS.format(code=CODE, vpp=0, acmag=1), "",
              ".control", "set wr_singlescale", "set wr_vecnames",
              "save vdd outp outn isink inp inn v.xload.xlaser.vjunction#branch vtest#branch v.xload.vcouplep#branch"]
@@ -304,7 +309,7 @@ def transistor_deck(header, netlist, top, models, harness):
 def sweep_deck(header, netlist, top, models, harness):
     """DC transfer of the whole IP over the differential input at the nominal code."""
     return "\n".join([
-        f".include {header}", f".include {netlist}", f".include {top}", f".include {models}",
+        f".include {header}", SOLVER, f".include {netlist}", f".include {top}", f".include {models}",
         with_source(harness, SWEPT_SOURCE), HARNESS_PARAMS.format(code=CODE, vpp=0, acmag=0), "",
         ".control", "set wr_singlescale", "set wr_vecnames", "save inp inn outp outn",
         f"dc vdrive {-SWEEP_VD:g} {SWEEP_VD:g} {SWEEP_STEP:g}",
@@ -315,7 +320,7 @@ def sweep_deck(header, netlist, top, models, harness):
 def sink_deck(header, netlist, models):
     """Bias tree and DAC alone, with a voltage source on isink, at the nominal code."""
     return "\n".join([
-        f".include {header}", f".include {netlist}", f".include {models}", "",
+        f".include {header}", SOLVER, f".include {netlist}", f".include {models}", "",
         "xbias   vdd 0 iref vbn vbd vdd lld_bias",
         "xdac    vdd 0 isink vbd vdd code4 code3 code2 code1 code0 lld_dac",
         "xref    vdd iref reference",

@@ -157,23 +157,31 @@ def control(points):
 #-------------------------------------------------------------------------------
 
 def recovered_messages(messages):
-    """Lines of stderr, less singular-matrix warnings of a gmin stepping that completed.
+    """Lines of stderr, less singular-matrix warnings of an op that gmin stepping completed.
 
-    Dynamic gmin stepping retries a step that meets a singular matrix, and an
-    op whose stepping completes has converged, also where ngspice falls back
-    to true gmin or source stepping after it. Warnings of a stepping that
-    never completes stay in, so they still fail the run.
+    ngspice first tries Newton directly, and a singular matrix there is
+    printed just before it starts dynamic gmin stepping. Gmin stepping
+    retries a step that meets a singular matrix, and an op whose stepping
+    completes has converged, also where ngspice falls back to true gmin or
+    source stepping after it. Warnings of a stepping that never completes,
+    or followed by anything but the start of one, stay in, so they still
+    fail the run.
     """
     kept, held, stepping = [], [], False
     for line in messages.splitlines():
         if GMIN_START.search(line):
-            kept += held
-            held, stepping = [], True
+            if stepping:
+                kept += held
+                held = []
+            stepping = True
         elif GMIN_DONE.search(line):
             held, stepping = [], False
-        elif stepping and SINGULAR.match(line):
+        elif SINGULAR.match(line):
             held.append(line)
             continue
+        elif line.strip() and not stepping:
+            kept += held
+            held = []
         kept.append(line)
     return kept + held
 

@@ -135,10 +135,12 @@ the three corners, with 100 uA sunk from vbd, en at vdd and isink held at
 The limit of dac_dnl is 0.5 LSB. The whole IP was also simulated once with
 this DAC extracted (`make pex`, parallel fingers merged) in place of its
 schematic, at typical with no mismatch, against the schematic at the same
-commit. The trim figure needs the wider singular-matrix pattern and the loop
-figure a break found by its nets, both in a working copy of the scripts (see
-the note on the two-node singular warning), so these runs are outside the
-project's configurations.
+commit 6e576e1, with the trim bench's wider singular-matrix pattern and the
+loop bench's break found by its nets in a working copy of both scripts (see
+the note on the two-node singular warning). Both changes are now in the
+scripts, the whole IP simulates this DAC extracted in every bench, and the
+figures of the CI run are in the README. The soft-start resistors were
+shortened after these runs (note on the power-down off time).
 
 | Figure | Extracted DAC | Schematic DAC |
 |---|---|---|
@@ -160,6 +162,4 @@ resistance of the trunks and buses are not simulated. The top level must
 feed the vss sheet at its left margin and at the bridges over the right
 trunks, and take isink from the TopMetal1 straps, because the Metal4 join
 columns that carry vdd, vbd, en and the code pins are sized for their small
-currents only. In the extracted netlist the replica hv cascode is no longer
-named XMreplica_hv, and its drain and source may be listed in either order,
-so the loop bench of the whole IP cannot yet find its break there.
+currents only.

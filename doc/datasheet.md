@@ -237,7 +237,8 @@ of Gm, which the extracted figures above do not include.
 ## 7 Trim procedure
 
 The bias is trimmed once, at 27 C with nominal supplies, and the code is then
-held for life. The untrimmed code is 21 (6.06 mA by design).
+held for life. The untrimmed code is 21, which switches on 31 of the 41 legs
+(6.00 mA by design).
 
 1. Power up in the order of section 5.2, with vdd at 1.2 V, vanode at 3.3 V
    and 100 uA into iref, at 27 C.
@@ -319,9 +320,11 @@ doc/runs/. They are listed below.
 | `make im3-record` | doc/runs/im3.md | two-tone IM3 at 195 and 205 MHz on the model and once on the transistors, at typical |
 | `make gm-record` | doc/runs/gm_code.md | Gm at 100 MHz and the bias current at every code, model and transistors, at typical |
 | `make trim-record` | doc/runs/trim.md | the trim procedure on 100 fixed-seed mismatch samples at typical |
-| `make crossings` | doc/runs/crossings.md | the ac, thd, trim, power and loop benches at ten crossings of process, supply, temperature and passives |
+| `make area-record` | doc/runs/operating_area.md | THD at 100 mVpp against code, and the largest input for 3 % THD at codes 0, 5, 10, 21 and 31, at typical, slow_cold and fast_hot |
+| `make crossings` | doc/runs/crossings.md | the ac, thd, trim, power, loop and enable benches at ten crossings of process, supply, temperature and passives, and the ac bench on Magic's per-finger netlist of the core at slow_cold |
 | `make sequencing` | doc/runs/sequencing.md | power-up in both supply orders with anode ramps of 10 to 80 us at typical, slow_cold and fast_hot |
 
-The transistor figures of these runs come from the extracted core with
-lld_bias and lld_dac as schematics, and each results file names the commit
-that made it.
+The records now simulate all three extracted blocks, as the sign-off does.
+Each results file names the commit that made it and the netlists it
+simulated, and the records made before the bias tree and the DAC were drawn
+say that they ran those blocks as schematics.
