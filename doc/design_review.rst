@@ -89,7 +89,10 @@ R1 to R10 come from the first review and S1 to S3 from the second.
      - cosmetic
      - A base leg of 2.0 mA: code 21 gives 6.06 mA and code 31 gives 8.0 mA.
        The DAC built later from one leg cell went back to a base of 10 units,
-       ⟦R10⟧
+       because the spread of the extracted DAC over the three locked corners
+       and 8 mismatch samples put code 0 at 1.93 to 2.02 mA and code 31 at
+       7.89 to 8.27 mA, inside the project's bounds of 1.7 to 2.3 and 6.8 to
+       9.2 mA (CI run named in the README).
      - trim bench, dac_code0 and dac_code31 rows
    * - S1
      - Only code 21 is ever simulated, and 21 reads the same in both bit

@@ -60,7 +60,7 @@ tables below give every row of the sign-off with its source and run.
 
 ### 2.1 Whole IP
 
-⟦RUN⟧ Every bench of the whole IP simulates all three blocks from their
+The figures below come from the `signoff run signoff/dalvcsel.toml` that `bash .ci/run` made in a fresh clone of commit 8995682 with an empty HOME, which ended SIGNOFF PASS for dalvcsel.toml, lld_bias.toml and lld_core.toml and SIGNOFF FAIL for lld_dac.toml (one run of the dac bench did not converge, section 2.2). Every bench of the whole IP simulates all three blocks from their
 extracted layouts (capacitance only, parallel fingers merged, see 2.4), so
 signoff labels every row "configured netlists". Typical is tt, 1.2 V, 27 C.
 The worst value is taken over typical, slow_cold (ss, 1.08 V, -40 C, res and
@@ -69,11 +69,39 @@ corners slow_hot_low (ss, 1.08 V, 85 C, res and cap bcs) and slow_cold_high
 (ss, 1.32 V, -40 C, res and cap bcs), each row at its own corners. Rows with
 samples ran 8 fixed-seed mismatch samples a corner.
 
-⟦TABLE_SPEC⟧
+| Row | Figure | Limit | Typical | Worst (where) | Source |
+|---|---|---|---|---|---|
+| gm | ac.gm_ms, lowest of codes 0, 21, 31 | >= 15 mS | 25.49 | 18.66 (slow_hot_low) | extracted |
+| f3db | ac.f3db_mhz | >= 450 MHz | 661.7 | 604.8 (slow_cold) | extracted |
+| rout | ac.rout_ohm at -40, 27, 85 C | 35 to 70 ohm | 42.74 to 55.38 | 38.02 (fast_hot, -40 C), 61.93 (slow_cold, 85 C) | extracted |
+| thd | thd.thd_pct, 8 samples | <= 3 % | 0.94 to 1.05 | 1.78 (slow_cold) | extracted |
+| thd_typical (stretch) | thd.thd_pct, nominal | <= 1 % | 0.992 | | extracted |
+| bias_trimmed | trim.error_pct, 8 samples | <= 5 % | 0.57 to 1.87 | 2.12 (slow_cold) | extracted |
+| bias_untrimmed (reported) | trim.untrimmed_error_pct | none | 0.57 to 4.96 | 5.02 (fast_hot) | extracted |
+| power | power.core_mw | <= 22 mW | 19.49 | | extracted |
+| function_typical, function | function.gm_ms | >= 15 mS | 28.88 | 21.35 (slow_hot_low) | extracted |
+| dac_loop | loop.phase_margin_deg | >= 45 deg | 91.2 | 87.5 (slow_cold) | extracted |
+| model_gm | model.gm_error_db | <= 0.5 dB | 0.012 | 0.013 (slow_cold) | model against extracted |
+| model_im3 (stretch) | model.im3_dbc | <= -40 dBc | -43.2 | -38.3 (slow_cold), missed | model |
+| modulation_index (reported) | thd.mod_index | none | 0.281 | 0.210 to 0.344 | extracted |
+| offset (reported) | offset.offset_mv, 8 samples | none | -3.76 to 5.06 | | extracted |
 
 The project adds rows of its own, with the same corners and samples.
 
-⟦TABLE_OWN⟧
+| Row | Figure | Bound | Typical | Worst (where) | Source |
+|---|---|---|---|---|---|
+| dac_code0 | trim.i_code0_ma | 1.7 to 2.3 mA | 1.93 to 2.01 | 1.93 (slow_cold), 2.02 (fast_hot) | extracted |
+| dac_code31 | trim.i_code31_ma | 6.8 to 9.2 mA | 7.92 to 8.24 | 7.89 (slow_cold), 8.27 (fast_hot) | extracted |
+| dac_step_min | trim.step_min_ma | >= 0.12 mA | 0.189 to 0.199 | 0.187 (slow_cold) | extracted |
+| dac_step_max | trim.step_max_ma | <= 0.27 mA | 0.195 to 0.206 | 0.208 (slow_cold) | extracted |
+| thd_slow_hot_low | thd.thd_pct, 8 samples | <= 3 % | | 0.71 (slow_hot_low) | extracted |
+| power_settled | power.probe_avg_ua | <= 10 uA | 0.16 | | extracted |
+| replica_vds (reported) | trim.replica_vds_mv | none | 399 | 339 (fast_hot) | extracted |
+| pd_current | enable.pd_current_ua | <= 10 uA at typical | 1.67 | | extracted |
+| pd_current_corners (stretch) | enable.pd_current_ua | <= 10 uA | 1.67 | 54.9 (fast_hot), missed | extracted |
+| pd_off_time | enable.pd_off_time_us | <= 10 us | 8.85 | 9.07 (fast_hot) | extracted |
+| pd_on_peak | enable.pd_on_peak_pct | <= 110 % | 101.4 | 101.7 (fast_hot) | extracted |
+| pd_on_settle | enable.pd_on_settle_pct, 100 to 110 us after en rises | <= 2 % | 0.0002 | 0.0011 (slow_cold) | extracted |
 
 The model takes its parameters at each corner from the transistors of that
 corner (doc/model.md), and its IM3 follows theirs, which is why the stretch
@@ -90,7 +118,17 @@ limits; the rows of the DAC and the bias tree are the project's, with the
 three locked corners written in their files. The figures below come from the
 CI run named in 2.1.
 
-⟦TABLE_DRAWN⟧
+The table below gives the items of the three configurations of kind analog.
+
+| Configuration | DRC | LVS | Area | Wiring capacitance | Row | Result |
+|---|---|---|---|---|---|---|
+| lld_core.toml | no error | match | 41 131 um2 | 3 922 fF | core_gm >= 15 mS; core_f3db >= 450 MHz (project row) | 22.80 mS (fast_hot) to 34.35; 500.8 MHz (slow_cold) to 591.2, SIGNOFF PASS |
+| lld_bias.toml | no error | match | 5 453 um2 | 552 fF | bias_copy_drift <= 1 %, 8 samples | 0.20 to 0.961 % (fast_hot), SIGNOFF PASS; absolute copy error -2.57 to 2.51 % (reported) |
+| lld_dac.toml | no error | match | 162 159 um2 | 12 848 fF | dac_dnl <= 0.5 LSB, 8 samples | 23 of 24 runs gave a value; typical sample 3 did not converge at code 27, so the row failed and stands open in signoff/pending |
+
+In an earlier run of lld_dac.toml (commit 6e576e1, before the soft-start
+resistors were shortened) every one of the 24 runs converged, with dac_dnl
+from 0.004 to 0.029 LSB (doc/dac_layout.md, section 6).
 
 Extraction gives capacitance only, so the straps of the blocks carry no
 resistance in any simulation. The core's layout script estimates each strap
@@ -100,7 +138,7 @@ along (0.51 ohm lumped), and the source path to 0.33 ohm (0.45 ohm), which
 three attempts have not brought under it (doc/core_layout.md, section 2).
 All source paths together cost an estimated 4.4 to 6.0 % of Gm, which the
 extracted figures do not include. With 6.0 % taken off, the lowest Gm of 2.1
-is ⟦GM_LESS⟧ mS. The DAC's script estimates the worst drop between a unit's
+is 17.54 mS. The DAC's script estimates the worst drop between a unit's
 source and the replica's on its vss mesh at 0.07 mV at code 31, against a
 target of 0.2 mV (doc/dac_layout.md, section 4).
 
@@ -149,11 +187,33 @@ Each planted fault is a patch in tests/faults/ that the faults check of
 signoff applies to a copy of the project, and each was caught in the CI run
 named in 2.1.
 
-⟦TABLE_FAULTS⟧
+| Fault | Slip | Configuration | Caught by |
+|---|---|---|---|
+| reversed_code_pins | the code pins wired in reverse order at the top level | dalvcsel | dac_step_min, -5.85 mA at fast_hot |
+| drive_inverters_on_code | every drive inverter of the code buffers gated by its code net instead of the NAND output, in the DAC's schematic and layout script | dalvcsel, DAC rebuilt and extracted | dac_code0, 6.25 mA at fast_hot |
+| stage2_load_length_slip | RD2 entered 2.6 um long instead of 26 um, in the schematic and the layout alike, which moved the model's rd2 from 24.8 to 10.0 ohm (model bench at typical on a patched copy, outside CI, commit edc7773) | dalvcsel, core rebuilt and extracted | gm, 9.54 mS at slow_hot_low |
+| level_switch_on_vdd | the switch of the DAC's level-shift leg gated by vdd instead of en, in the schematic and layout script | dalvcsel, DAC rebuilt and extracted | pd_current, 12.59 uA at typical |
+| stage1_drain_net_slip | o1p named twice in the stage 1 nets of the layout script | lld_core, layout rebuilt | LVS |
+| bit4_unit_on_bit3_gate | one unit of bit 4 wired to bit 3's switch gate in the DAC's layout script | lld_dac, layout rebuilt | LVS |
 
 ### 2.6 Recorded runs
 
-⟦RECORDS⟧
+Every recorded run below was made before the bias tree and the DAC were
+drawn, with lld_bias and lld_dac as schematics of their earlier design (a
+2.0 mA base leg and no enable), and each results file names its commit. None
+was run again on the drawn blocks in this work, so the crossings of the drawn
+bias tree and DAC, and of the enable bench, stand open in signoff/pending.
+
+| Record | Figure | Result | Commit |
+|---|---|---|---|
+| `make crossings` (doc/runs/crossings.md) | every row at ten crossings | all held, lowest Gm 18.74 mS | afc5535 |
+| `make crossings-fingers` | f3db at slow_cold, merged and per-finger netlist of the core | 605.0 and 493.5 MHz | b005489 |
+| `make sequencing` (doc/runs/sequencing.md) | peak VCSEL current, vdd first, 10 us anode ramp | 8.98 to 9.72 mA for a 6 mA bias; anode first, no overshoot | dda89c2 |
+| `make thd-record` (doc/runs/thd.md) | THD at 100 mVpp, 100 MHz, model and transistors | 0.977 and 0.996 % | 80eb88c |
+| `make im3-record` (doc/runs/im3.md) | IM3, 195 and 205 MHz | -43.2 dBc model, -43.8 dBc transistors | 80eb88c |
+| `make gm-record` (doc/runs/gm_code.md) | Gm over codes 0 to 31 | model within 0.013 dB of the transistors | 3c74390 |
+| `make trim-record` (doc/runs/trim.md) | trimmed bias error, 100 samples | 2.07 % worst | 80eb88c |
+| `make area-record` (doc/runs/operating_area.md) | largest input for 3 % THD | 65 mVpp at code 0 to 134 mVpp at code 31 (lowest corner) | 3286297 |
 
 Every figure not met is listed with its reason in signoff/pending, which CI
 prints.
@@ -192,7 +252,7 @@ the next record after one that fails.
 
 CI runs `bash .ci/run`, which installs the apt packages it needs, checks for
 the tools of the machine image (openvaf among them) and calls `make test`.
-⟦CITIME⟧
+`make test` ran for 4 370 s (73 minutes, from the clone's start to the end of lld_dac.toml, where it stopped with SIGNOFF FAIL) in a fresh clone on 8 cores with an empty HOME (the run named in 2.1). The spec check of dalvcsel.toml took 1 646 s and its planted faults 1 970 s, far over the 30 minutes that CI aims at, because the extracted DAC slows every transient of the whole IP (note on the whole-IP solver).
 
 The project needs `signoff`, the sign-off command of the machine image, along
 with ngspice, xschem, Magic, openvaf and the IHP SG13G2 kit under $PDK_ROOT.

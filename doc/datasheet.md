@@ -141,7 +141,12 @@ the bias returns without overshoot. The table below gives the figures of the
 enable bench (power-up, en low for 2 ms, en high again, code 21), from the
 CI run named in section 6.
 
-⟦PD_TABLE⟧
+| Parameter | Conditions | Min | Typ | Max | Limit | Source |
+|---|---|---|---|---|---|---|
+| vdd current with en low | less the 100 uA reference, late in a 2 ms off time | 0.005 (slow_cold) | 1.67 | 54.9 (fast_hot) | at most 10 uA at typical | extracted |
+| off time | en falling until the VCSEL current stays under 0.1 mA | 8.33 (slow_hot_low) | 8.85 | 9.07 (fast_hot) | at most 10 us | extracted |
+| peak after en rises | against the settled current before en fell | 100.9 (slow_hot_low) | 101.4 | 101.7 (fast_hot) | at most 110 % | extracted |
+| error 100 us after en rises | largest deviation over 100 to 110 us | 0.0001 (fast_hot) | 0.0002 | 0.0011 (slow_cold) | at most 2 % | extracted |
 
 The power-down current is bound at typical only. At fast_hot the off tails
 of the core leak about 54 uA. Every path from vdd to vss in power-down is
@@ -182,36 +187,35 @@ taken at 100 MHz. No other frequency was run for them.
 
 ## 6 Electrical characteristics
 
-The figures below come from the `signoff run signoff/dalvcsel.toml` that
-`bash .ci/run` made in a fresh clone of commit edc7773, which ended SIGNOFF
-PASS. The corners are typical (tt, 1.2 V, 27 C, vanode 3.3 V, vcm 0.80 V), slow_cold (ss, 1.08 V, -40 C,
-res and cap wcs, 3.0 V, 0.75 V), fast_hot (ff, 1.32 V, 85 C, res and cap bcs,
-3.6 V, 0.85 V) and two of the project's own: slow_hot_low (ss, 1.08 V, 85 C,
-res and cap bcs, 3.0 V, 0.75 V) and slow_cold_high (ss, 1.32 V, -40 C, res
-and cap bcs, 3.6 V, 0.85 V). Unless stated, the code is 21 and the input is
-100 mVpp at 100 MHz. Min and max are over every corner of the row, and
-over 8 fixed-seed mismatch samples a corner where the row says so. The source
-column says whether a figure comes from the extracted core (with lld_bias and
-lld_dac as schematics), the schematic alone or the model.
+The figures below come from the `signoff run signoff/dalvcsel.toml` that `bash .ci/run` made in a fresh clone of commit 8995682, which ended SIGNOFF PASS. The corners are typical (tt, 1.2 V, 27 C, vanode 3.3 V, vcm 0.80 V),
+slow_cold (ss, 1.08 V, -40 C, res and cap wcs, 3.0 V, 0.75 V), fast_hot (ff,
+1.32 V, 85 C, res and cap bcs, 3.6 V, 0.85 V) and two of the project's own:
+slow_hot_low (ss, 1.08 V, 85 C, res and cap bcs, 3.0 V, 0.75 V) and
+slow_cold_high (ss, 1.32 V, -40 C, res and cap bcs, 3.6 V, 0.85 V). Unless
+stated, the code is 21 and the input is 100 mVpp at 100 MHz. Min and max are
+over every corner of the row, and over 8 fixed-seed mismatch samples a corner
+where the row says so. Every transistor figure comes from the extracted
+layouts of all three blocks (capacitance only), and the model rows from the
+model.
 
 | Parameter | Conditions | Min | Typ | Max | Limit | Source |
 |---|---|---|---|---|---|---|
-| transconductance | 100 MHz, lowest of codes 0, 21 and 31 | 18.74 (slow_hot_low) | 25.61 | 31.88 (slow_cold) | at least 15 mS | extracted core |
-| transconductance from power-up | 100 MHz, 100 mVpp, transient | 21.35 (slow_hot_low) | 28.89 | 35.32 (slow_cold) | at least 15 mS | extracted core |
-| upper -3 dB frequency | of the transconductance | 605 (slow_cold) | 662 | 734 (slow_hot_low) | at least 450 MHz | extracted core |
-| differential output resistance | 100 MHz, at -40, 27 and 85 C | 38.02 (fast_hot, -40 C) | 42.74 to 55.37 | 61.93 (slow_cold, 85 C) | 35 to 70 ohm | extracted core |
-| THD of the VCSEL current | 8 samples a corner | 0.63 | 0.93 to 1.06 | 1.80 (slow_cold) | at most 3 % | extracted core |
-| THD at slow_hot_low | 8 samples | 0.63 | | 0.72 | at most 3 % | extracted core |
-| THD, nominal sample | typical | | 0.995 | | at most 1 % (stretch) | extracted core |
-| modulation index m | 6 mA bias, m = dI / (IB - 1 mA) | 0.211 (slow_hot_low) | 0.284 | 0.348 (slow_cold) | reported | extracted core |
-| untrimmed output offset | 8 samples, typical | -3.69 | | 5.03 | reported, mV | extracted core |
-| bias current at code 0 | 8 samples a corner | 1.957 | 1.97 to 2.02 | 2.037 | 1.7 to 2.3 mA | schematic |
-| bias current at code 31 | 8 samples a corner | 7.833 | 7.90 to 8.09 | 8.145 | 6.8 to 9.2 mA | schematic |
-| bias step between adjacent codes | 8 samples a corner | 0.186 | 0.188 to 0.199 | 0.200 | 0.12 to 0.27 mA | schematic |
-| bias error after one trim | -40 to 85 C, both supply ranges, 8 samples a corner | | 0.86 to 2.02 | 2.09 (fast_hot) | at most 5 % | schematic |
-| bias error untrimmed | code 21, same sweep | | 0.86 to 2.58 | 2.86 (fast_hot) | reported, % | schematic |
-| core power | VCSEL current excluded, read settled | | 19.52 | | at most 22 mW at typical | extracted core |
-| phase margin of the DAC bias loop | loop broken at the replica drain | 94.3 (slow_cold) | 97.4 | 101.1 (fast_hot) | at least 45 deg | schematic |
+| transconductance | 100 MHz, lowest of codes 0, 21 and 31 | 18.66 (slow_hot_low) | 25.49 | 31.79 (slow_cold) | at least 15 mS | extracted |
+| transconductance from power-up | 100 MHz, 100 mVpp, transient | 21.35 (slow_hot_low) | 28.88 | 35.36 (slow_cold) | at least 15 mS | extracted |
+| upper -3 dB frequency | of the transconductance | 605 (slow_cold) | 662 | 734 (slow_hot_low) | at least 450 MHz | extracted |
+| differential output resistance | 100 MHz, at -40, 27 and 85 C | 38.02 (fast_hot, -40 C) | 42.74 to 55.38 | 61.93 (slow_cold, 85 C) | 35 to 70 ohm | extracted |
+| THD of the VCSEL current | 8 samples a corner | 0.64 | 0.94 to 1.05 | 1.78 (slow_cold) | at most 3 % | extracted |
+| THD at slow_hot_low | 8 samples | 0.63 | | 0.71 | at most 3 % | extracted |
+| THD, nominal sample | typical | | 0.992 | | at most 1 % (stretch) | extracted |
+| modulation index m | 6 mA bias, m = dI / (IB - 1 mA) | 0.210 (slow_hot_low) | 0.281 | 0.344 (slow_cold) | reported | extracted |
+| untrimmed output offset | 8 samples, typical | -3.76 | | 5.06 | reported, mV | extracted |
+| bias current at code 0 | 8 samples a corner | 1.927 | 1.93 to 2.01 | 2.018 | 1.7 to 2.3 mA | extracted |
+| bias current at code 31 | 8 samples a corner | 7.888 | 7.92 to 8.24 | 8.266 | 6.8 to 9.2 mA | extracted |
+| bias step between adjacent codes | 8 samples a corner | 0.187 | 0.189 to 0.206 | 0.208 | 0.12 to 0.27 mA | extracted |
+| bias error after one trim | -40 to 85 C, both supply ranges, 8 samples a corner | | 0.57 to 1.87 | 2.12 (slow_cold) | at most 5 % | extracted |
+| bias error untrimmed | code 21, same sweep | | 0.57 to 4.96 | 5.02 (fast_hot) | reported, % | extracted |
+| core power | VCSEL current excluded, read settled | | 19.49 | | at most 22 mW at typical | extracted |
+| phase margin of the DAC bias loop | loop broken at the replica drain | 87.5 (slow_cold) | 91.2 | 97.2 (slow_hot_low) | at least 45 deg | extracted |
 | model transconductance error | 100 MHz, code 21, against the transistors | 0.011 | 0.012 | 0.013 (slow_cold) | at most 0.5 dB | model |
 | model output IM3 | 195 and 205 MHz, 50 mVpp each | -46.9 (fast_hot) | -43.2 | -38.3 (slow_cold) | at most -40 dBc (stretch) | model |
 
@@ -226,6 +230,13 @@ in the same CI run, SIGNOFF PASS). Into the bench VCSEL load at 6 mA, on
 Magic's extraction with one device a finger, its transconductance is 22.80
 to 34.35 mS (at least 15 mS) and its upper -3 dB frequency 501 to 591 MHz
 (at least 450 MHz), over typical, slow_cold and fast_hot.
+
+The bias tree is signed off alone too (`signoff run signoff/lld_bias.toml`,
+SIGNOFF PASS). Its copy current for the DAC drifts by 0.20 to 0.961 % from
+its value at 27 C and 1.2 V over -40 to 85 C and both supply ranges (at most
+1 %). The DAC alone (`signoff run signoff/lld_dac.toml`) passed DRC and LVS,
+but one of the 24 runs of its linearity bench did not converge, so its row
+is open. The runs that converged gave a DNL of at most 0.03 LSB.
 
 The extracted core carries no wire resistance, because extraction gives
 capacitance only. The layout estimates the strap resistance of every source
