@@ -259,7 +259,9 @@ held for life. The untrimmed code is 21, which switches on 31 of the 41 legs
 3. Take the code whose current is nearest 6 mA. On a tie take the lower code.
 4. Store the code in the host and apply it at every power-up.
 
-Codes 0 to 31 reach an untrimmed error from -8 to +14 LSB at 6 mA. Over 100
+The figures of this paragraph come from the earlier schematic of the DAC,
+with a 2.0 mA base leg, and were not run again on the drawn DAC. Codes 0 to
+31 reached an untrimmed error from -8 to +14 LSB at 6 mA. Over 100
 fixed-seed mismatch samples at typical, the procedure chose code 20 in 37
 samples and code 21 in 63. Over -40 to 85 C, vdd 1.08 to 1.32 V and vanode 3.0
 to 3.6 V, the trimmed error was at most 2.07 % (mean 1.35 %, sigma 0.42 %)
@@ -283,7 +285,10 @@ model with the transistor points as markers.
 
 ![THD against input amplitude](thd_amplitude.png)
 
-Bias current against code at typical, transistors and model.
+Bias current against code at typical, transistors and model. This curve
+comes from `make gm-record` at commit 3c74390, with the extracted core and
+the earlier schematic of the DAC (a 2.0 mA base leg), so its code 0 reads
+about 60 uA above the present DAC's (1.93 to 2.01 mA at typical in section 6).
 
 ![Bias current against code](bias_code.png)
 
