@@ -290,3 +290,88 @@ not built yet, so the rows that will cover them are named but do not exist.
      - No hysteresis, one strobed decision an update, and the mpd node reset
        before each decision.
      - monitor loop, not built: row apc_dither
+
+5 Review of power-down and the drawn bias tree and DAC
+======================================================
+
+The landed power-down, bias tree and DAC were read from a clean CI run, their
+netlists, layout scripts and extraction, and a few short simulations of mode
+changes of en. Rows W4 and X3 change the core's tails and the vbn reference,
+which is planned for the assembly of the IP into one layout, so their fix is
+not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 12 25 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - Every unit of the DAC was a source-switched stack, so an off unit's
+       mirror and switch drains rested on picoamps. One sweep point of the
+       dac bench did not converge in one mismatch sample, and a solver
+       option and an excused singular-matrix warning hid the cause.
+     - blocks the DAC's sign-off
+     - No switch in series with the mirrors. Each group of units is switched
+       at its lv cascode gates, every unit drain shares one hv cascode held
+       by the base (and by a PMOS tie while en is low), and an off group's
+       mirror keeps its middle node at vss. No script excuses a singular
+       matrix.
+     - dac_dnl at every corner and sample of lld_dac.toml; trim rows
+   * - W2
+     - CI ran 73 minutes against an aim of 30, because the extracted DAC's
+       180 MOS devices took about 90 % of every whole-IP transient and the
+       planted faults reran rows with mismatch samples.
+     - blocks later work
+     - About 100 MOS after the units of a group are merged, parallel MIM
+       plates merged, and every fault aimed at a short row without samples.
+     - CI wall time of each configuration, printed by .ci/run and quoted in
+       the README
+   * - W3
+     - The DAC was 162 159 um2, 78 % of the drawn area, with unit mirrors of
+       124 um2 where the matching needs about 3 um2.
+     - erodes area
+     - Unit mirror of 31 um2, dummies of the unit's size, one hv cascode, a
+       bypass sized by the cathode choke.
+     - area of lld_dac.toml; dac_dnl with 8 samples
+   * - W4
+     - With en low at fast_hot the core's off tails leak 54.5 uA.
+     - erodes a printed figure
+     - Planned for the assembly: vbn gets its own pull-down at the core and
+       each tail becomes two series devices.
+     - pd_current_corners (stretch), printed at every corner
+   * - X1
+     - A binary carry switched at the cascode gates cut the DAC current for
+       about 100 ns, and the VCSEL current moved 4.7 to 6.1 LSB the wrong
+       way on a one-code step.
+     - blocks a soft, monotonic code step
+     - The three upper code bits drive a thermometer of seven 4-unit
+       segments, so a one-code step swaps at most 3 units against 4, and the
+       fall of a group's gate is slowed against the rise.
+     - dac_glitch_lsb at every corner (glitch bench)
+   * - X2
+     - A group's turn-on charge came out of the replica loop and dipped the
+       base by 11 to 13 %.
+     - erodes margin
+     - The drive gates run from their own switching level, with its own
+       bias leg and decoupling.
+     - dac_glitch_lsb; dac_loop
+   * - X3
+     - Stacked tails copy a 1 um reference by only 53 to 73 % over the
+       corners.
+     - blocks thd once W4 is built
+     - Planned for the assembly, with W4: the vbn reference becomes the same
+       stacked pair.
+     - thd, gm and bias_copy_drift at every corner, once built
+   * - X4
+     - The PMOS ties of the off groups add a power-down path of about 18 uA
+       at fast_hot through the off lv cascodes.
+     - erodes a printed figure
+     - One tie for the shared hv source, on only while en is low. The README
+       lists it among the power-down paths with its current at typical and
+       fast_hot.
+     - pd_current and pd_current_corners; the README's list of power-down
+       paths
