@@ -1,11 +1,11 @@
 #-------------------------------------------------------------------------------
-# test_merge_fingers.py   parallel fingers of the extracted core
+# test_merge_fingers.py   parallel fingers, DAC units and MIM plates
 #-------------------------------------------------------------------------------
 
 import pytest
 
 import merge_fingers
-from merge_fingers import NetlistError, merge, parse_device
+from merge_fingers import NetlistError, merge, parse_device, parse_plate
 
 FINGER = "sg13_lv_nmos ad=0.95p pd=5.38u as=1.7p ps=10.68u w=5u l=0.3u pre_layout=0"
 
@@ -83,10 +83,125 @@ def test_subcircuits_are_merged_apart():
     assert list(devices(lines)) == ["X0", "X1"]
 
 
+def test_length_written_two_ways_is_one_length():
+    other = "X1 d g s b " + FINGER.replace("l=0.3u", "l=0.30u")
+    assert len(devices(merge(netlist(f"X0 d g s b {FINGER}", other)))) == 1
+
+
 def test_fingers_already_grouped_add_up():
     lines = merge(netlist(f"X0 d g s b {FINGER} ng=4", f"X1 d g s b {FINGER}"))
     (_, parameters), = devices(lines).values()
     assert parameters["ng"] == "5"
+
+
+# units of DAC groups
+UNIT_MIRROR  = "sg13_lv_nmos ad=1.4725p pd=8.13u as=1.4725p ps=8.13u w=7.75u l=2u pre_layout=0"
+UNIT_CASCODE = "sg13_lv_nmos ad=1.4725p pd=8.13u as=1.4725p ps=8.13u w=7.75u l=1u pre_layout=0"
+
+
+def dac(*body):
+    return [".subckt dac vdd vss isink", *body, ".ends"]
+
+
+def test_units_of_one_group_join():
+    lines = merge(dac(
+        f"X0 base_md mirror_gate vss vss {UNIT_MIRROR}",
+        f"X7 base_hv base_gate base_md vss {UNIT_CASCODE}",
+        f"X12 vss mirror_gate base_md vss {UNIT_MIRROR}",
+        f"X30 base_md base_gate base_hv vss {UNIT_CASCODE}",
+        f"X41 base_md mirror_gate vss vss {UNIT_MIRROR}",
+        f"X55 base_hv base_gate base_md vss {UNIT_CASCODE}"))
+    found = devices(lines)
+    assert sorted(found) == ["X0", "X7"]
+    for name, length in (("X0", "2u"), ("X7", "1u")):
+        _, parameters = found[name]
+        assert parameters["ng"] == "3"
+        assert merge_fingers.value(parameters["w"]) == pytest.approx(23.25e-6)
+        assert merge_fingers.value(parameters["as"]) == pytest.approx(3 * 1.4725e-12)
+        assert parameters["l"] == length
+
+
+def test_units_of_two_groups_stay_apart():
+    lines = merge(dac(
+        f"X0 bit0_md mirror_gate vss vss {UNIT_MIRROR}",
+        f"X1 bit0_hv bit0_gate bit0_md vss {UNIT_CASCODE}",
+        f"X2 bit1_md mirror_gate vss vss {UNIT_MIRROR}",
+        f"X3 bit1_md mirror_gate vss vss {UNIT_MIRROR}",
+        f"X4 bit1_hv bit1_gate bit1_md vss {UNIT_CASCODE}",
+        f"X5 bit1_hv bit1_gate bit1_md vss {UNIT_CASCODE}"))
+    found = devices(lines)
+    assert sorted(found) == ["X0", "X1", "X2", "X4"]
+    assert [found[name][1]["ng"] for name in ("X0", "X1", "X2", "X4")] == ["1", "1", "2", "2"]
+
+
+def test_cascodes_on_one_source_with_other_gates_stay_apart():
+    for first, second in (("bit0_gate", "bit1_gate"), ("bit1_gate", "bit0_gate")):
+        lines = merge(dac(f"X0 hv {first} md vss {UNIT_CASCODE}", f"X1 hv {second} md vss {UNIT_CASCODE}"))
+        assert len(devices(lines)) == 2
+
+
+# MIM plates
+def plates(lines):
+    """{name: (top, bottom, w, l)} of the cap_cmim lines."""
+    found = {}
+    for line in lines:
+        plate = parse_plate(line)
+        if plate:
+            name, (top, bottom), parameters = plate
+            found[name] = (top, bottom, merge_fingers.value(parameters["w"]),
+                           merge_fingers.value(parameters["l"]))
+    return found
+
+
+def test_plates_on_the_same_nets_join():
+    lines = merge(dac("X30 isink vss cap_cmim l=30u w=30u",
+                      "X31 isink vss cap_cmim l=30u w=30u",
+                      "X32 isink vss cap_cmim l=20u w=10u",
+                      "C5 isink vss 2f"))
+    (top, bottom, width, length), = plates(lines).values()
+    assert (top, bottom) == ("isink", "vss")
+    assert width * length == pytest.approx(2 * 900e-12 + 200e-12, rel=1e-9)
+    assert 2 * (width + length) == pytest.approx(2 * 120e-6 + 60e-6, rel=1e-9)
+    assert width > length
+    assert "C5 isink vss 2f" in lines
+
+
+def test_single_plate_is_kept_as_written():
+    line = "X6 vbn vss cap_cmim l=20u w=20u"
+    assert merge(dac(line, "X45 iref vss cap_cmim l=20u w=20u"))[1:3] == [line, "X45 iref vss cap_cmim l=20u w=20u"]
+
+
+def test_plates_on_other_nets_stay():
+    lines = merge(dac("X1 bit0_gate vss cap_cmim l=26u w=26u",
+                      "X2 bit1_gate vss cap_cmim l=26u w=26u",
+                      "X3 bit0_gate vss cap_cmim l=26u w=26u",
+                      "X4 bit1_gate vdd cap_cmim l=26u w=26u"))
+    found = plates(lines)
+    assert sorted(found) == ["X1", "X2", "X4"]
+    assert found["X1"][2] * found["X1"][3] == pytest.approx(2 * 676e-12)
+    assert found["X2"][2] * found["X2"][3] == pytest.approx(676e-12)
+
+
+def test_plate_orientation_counts():
+    for first, second in (("a b", "b a"), ("b a", "a b")):
+        lines = merge(dac(f"X1 {first} cap_cmim l=26u w=26u", f"X2 {second} cap_cmim l=26u w=26u"))
+        found = plates(lines)
+        assert [found[name][:2] for name in ("X1", "X2")] == [tuple(first.split()), tuple(second.split())]
+
+
+def test_plates_and_transistors_on_the_same_nets_stay_apart():
+    lines = merge(netlist(f"X0 d g s b {FINGER}", "X1 d g cap_cmim l=26u w=26u", "X2 d g cap_cmim l=26u w=26u"))
+    assert len(devices(lines)) == 1
+    (_, _, width, length), = plates(lines).values()
+    assert width * length == pytest.approx(2 * 676e-12)
+
+
+def test_mim_count_is_reported(tmp_path, capsys):
+    source = tmp_path / "dac.spice"
+    source.write_text("\n".join(dac(*[f"X{index} isink vss cap_cmim l=30u w=30u" for index in range(30)],
+                                     f"X40 md g vss vss {UNIT_MIRROR}", f"X41 md g vss vss {UNIT_MIRROR}")) + "\n")
+    assert merge_fingers.main([str(source), str(tmp_path / "out.spice")]) == 0
+    assert capsys.readouterr().out.endswith("MOS 2 to 1, MIM 30 to 1\n")
 
 
 # garbled and missing input
@@ -103,6 +218,25 @@ def test_garbled_number_fails():
 def test_parameter_without_value_fails():
     with pytest.raises(NetlistError, match="without a value"):
         merge(netlist(f"X0 d g s b {FINGER} ng"))
+
+
+def test_plate_without_width_fails():
+    with pytest.raises(NetlistError, match="no w on a MIM plate"):
+        merge(dac("X1 isink vss cap_cmim l=30u"))
+
+
+def test_garbled_plate_fails():
+    with pytest.raises(NetlistError, match="not a number"):
+        merge(dac("X1 isink vss cap_cmim l=30u w=3O0u"))
+    with pytest.raises(NetlistError, match="without a value"):
+        merge(dac("X1 isink vss cap_cmim l=30u w="))
+    with pytest.raises(NetlistError, match="without two nets"):
+        merge(dac("X1 isink cap_cmim l=30u w=30u"))
+
+
+def test_mos_line_short_of_a_net_fails():
+    with pytest.raises(NetlistError, match="without four nets"):
+        merge(netlist(f"X0 d g s {FINGER}"))
 
 
 def test_command_refuses_missing_and_empty_files(tmp_path):
