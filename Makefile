@@ -58,9 +58,10 @@ build/layout/%.gds: layout/%.tcl layout/fix_gds.py
 	@test -s $@ || { echo "$@: not written"; exit 1; }
 	$(PYTHON) layout/fix_gds.py $@
 
-# Magic writes each finger as a device of its own, which makes every bench of
-# the whole IP an order of magnitude slower. The benches take the extraction
-# with the parallel fingers of each device merged and every capacitor kept.
+# Magic writes each finger, each DAC unit and each MIM plate as a device of its
+# own, which makes every bench of the whole IP an order of magnitude slower.
+# The benches take the extraction with every set of parallel MOS devices and
+# MIM plates merged and every wiring capacitor kept.
 pex: $(PEX)
 
 build/pex/%.spice: build/layout/%.gds build/netlists/%.spice signoff/%.toml tools/merge_fingers.py
@@ -96,17 +97,28 @@ typical: netlists $(PEX) $(MODEL) $(PACKAGES)
 #-------------------------------------------------------------------------------
 # tests and sign-off
 #-------------------------------------------------------------------------------
-test: pytest signoff pending
+# Each part prints its wall time as "== time PART: N s", which .ci/run
+# gathers into one table.
+TIMED = start=$$(date +%s); $(2); status=$$?; echo "== time $(1): $$(( $$(date +%s) - start )) s"; exit $$status
+
+test:
+	@$(call TIMED,pytest,$(MAKE) --no-print-directory pytest)
+	@$(call TIMED,build,$(MAKE) --no-print-directory netlists $(PEX) $(MODEL))
+	@$(MAKE) --no-print-directory signoff
+	@$(MAKE) --no-print-directory pending
 
 pytest: $(PACKAGES)
 	$(PYTHON) -m pytest -q tests
 
+# Every configuration runs even after one fails, so that each gets its time.
 signoff: netlists $(PEX) $(MODEL) $(PACKAGES)
-	@for config in $(CONFIGS); do \
+	@failed=0; for config in $(CONFIGS); do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$config"; \
-	  signoff run $$config || exit 1; \
-	done
+	  start=$$(date +%s); \
+	  signoff run $$config || failed=1; \
+	  echo "== time $$config: $$(( $$(date +%s) - start )) s"; \
+	done; exit $$failed
 
 pending:
 	@echo "== signoff/pending"
