@@ -1,6 +1,168 @@
 #-------------------------------------------------------------------------------
-# lld_dac.tcl   drawn 5-bit bias sink with replica and enable
+# lld_dac.tcl   drawn unit-cell bias sink with replica and decoder
 #-------------------------------------------------------------------------------
+
+#-------------------------------------------------------------------------------
+# Sizes
+#-------------------------------------------------------------------------------
+# Transistors as finger width, length and fingers. LVS compares totals, so
+# the hv cascode takes the finger width that fits the array.
+set unit_cascode    {7.75 1.0 12}
+set unit_mirror     {7.75 1.0 4}
+set replica_cascode {3.72 1.0 12}
+set replica_mirror  {3.72 1.0 4}
+set hv_main         {50.0 0.6 164}
+set hv_replica      {12.1 0.6 8}
+
+# Periphery transistors: name, kind, finger width, length, fingers, nets of
+# the even strips, the gate and the odd strips
+set pmos_row {
+    Mpmos_diode            sg13_lv_pmos  33.335  4     12  pmos_drain       pmos_gate        vdd
+    Mpmos_diode_cascode    sg13_lv_pmos  33.335  1     12  pmos_gate        vbd              pmos_drain
+    Mpmos_copy             sg13_lv_pmos  33.335  4     12  copy_drain       pmos_gate        vdd
+    Mpmos_copy_cascode     sg13_lv_pmos  33.335  1     12  replica_top      vbd              copy_drain
+    Mswitch_copy           sg13_lv_pmos  25      4     2   switch_drain     pmos_gate        vdd
+    Mswitch_cascode        sg13_lv_pmos  25      1     2   switch_level     vbd              switch_drain
+    Mlevel_shift           sg13_lv_pmos  5       1     4   cascode_gate     level_hv         replica_top
+}
+set nmos_row {
+    Msink_cascode          sg13_lv_nmos  3       1     1   mirror_gate      cascode_gate     sink_middle
+    Msink_mirror           sg13_lv_nmos  2       2     1   sink_middle      mirror_gate      sink_switch
+    Msink_switch           sg13_lv_nmos  1.29    0.13  1   sink_switch      en               vss
+    Mswitch_diode          sg13_lv_nmos  5       1     1   switch_bottom    switch_bottom    vss
+    Mlevel_switch          sg13_lv_nmos  5       0.13  2   level_switch     en               vss
+    Men_inv_2              sg13_lv_nmos  2       0.13  1   en_inverted      en               vss
+    Mbit0_nand_3           sg13_lv_nmos  2       0.13  1   bit0_low         en               bit0_nand_stack
+    Mbit0_nand_4           sg13_lv_nmos  2       0.13  1   bit0_nand_stack  code0            vss
+    Mbit1_nand_3           sg13_lv_nmos  2       0.13  1   bit1_low         en               bit1_nand_stack
+    Mbit1_nand_4           sg13_lv_nmos  2       0.13  1   bit1_nand_stack  code1            vss
+    Mseg4_nand_3           sg13_lv_nmos  2       0.13  1   seg4_low         en               seg4_nand_stack
+    Mseg4_nand_4           sg13_lv_nmos  2       0.13  1   seg4_nand_stack  code4            vss
+    Mupper_nand_3          sg13_lv_nmos  2       0.13  1   upper_low        code4            upper_nand_stack
+    Mupper_nand_4          sg13_lv_nmos  2       0.13  1   upper_nand_stack code3            vss
+    Mlower_nand_3          sg13_lv_nmos  2       0.13  1   lower_low        code3            lower_nand_stack
+    Mlower_nand_4          sg13_lv_nmos  2       0.13  1   lower_nand_stack code2            vss
+    Mbase_gate_drive_2     sg13_lv_nmos  1       0.13  1   base_drive       en_inverted      vss
+    Mbit0_gate_drive_2     sg13_lv_nmos  1       0.13  1   bit0_drive       bit0_low         vss
+    Mbit1_gate_drive_2     sg13_lv_nmos  1       0.13  1   bit1_drive       bit1_low         vss
+    Mseg4_gate_drive_2     sg13_lv_nmos  1       0.13  1   seg4_drive       seg4_low         vss
+    Mseg6_gate_drive_3     sg13_lv_nmos  1       0.13  1   seg6_drive       en_inverted      vss
+    Mseg6_gate_drive_4     sg13_lv_nmos  1       0.13  1   seg6_drive       upper_low        vss
+    Mseg7_gate_drive_4     sg13_lv_nmos  1       0.13  1   seg7_drive       en_inverted      vss
+    Mseg7_gate_drive_5     sg13_lv_nmos  1       0.13  1   seg7_drive       upper_low        vss
+    Mseg7_gate_drive_6     sg13_lv_nmos  1       0.13  1   seg7_drive       lower_low        vss
+    Mseg1_gate_drive_1     sg13_lv_nmos  1       0.13  1   seg1_drive       en_inverted      seg1_gate_drive_stack
+    Mseg1_gate_drive_2     sg13_lv_nmos  1       0.13  1   seg1_gate_drive_stack lower_low   vss
+    Mseg1_gate_drive_3     sg13_lv_nmos  1       0.13  1   seg1_drive       seg4_low         vss
+    Mseg2_gate_drive_1     sg13_lv_nmos  1       0.13  1   seg2_drive       seg4_low         seg2_gate_drive_stack
+    Mseg2_gate_drive_2     sg13_lv_nmos  1       0.13  1   seg2_gate_drive_stack en_inverted vss
+    Mseg2_gate_drive_3     sg13_lv_nmos  1       0.13  1   seg2_gate_drive_stack upper_low   vss
+    Mseg3_gate_drive_4     sg13_lv_nmos  1       0.13  1   seg3_drive       seg4_low         seg3_gate_drive_stack1
+    Mseg3_gate_drive_5     sg13_lv_nmos  1       0.13  1   seg3_gate_drive_stack1 upper_low  seg3_gate_drive_stack2
+    Mseg3_gate_drive_6     sg13_lv_nmos  1       0.13  1   seg3_gate_drive_stack2 lower_low  vss
+    Mseg5_gate_drive_1     sg13_lv_nmos  1       0.13  1   seg5_drive       upper_low        seg5_gate_drive_stack
+    Mseg5_gate_drive_2     sg13_lv_nmos  1       0.13  1   seg5_gate_drive_stack lower_low   vss
+    Mseg5_gate_drive_3     sg13_lv_nmos  1       0.13  1   seg5_drive       en_inverted      vss
+    Mlevel_hv              sg13_hv_nmos  6.45    0.6   1   vdd              vdd              level_hv
+}
+# logic PMOS in the vdd well and in the switch_level well
+set logic_vdd {
+    Mtie                   sg13_lv_pmos  2       0.13  1   hv_source        en               vdd
+    Men_inv_1              sg13_lv_pmos  2       0.13  1   en_inverted      en               vdd
+    Mbit0_nand_1           sg13_lv_pmos  2       0.13  1   bit0_low         en               vdd
+    Mbit0_nand_2           sg13_lv_pmos  2       0.13  1   bit0_low         code0            vdd
+    Mbit1_nand_1           sg13_lv_pmos  2       0.13  1   bit1_low         en               vdd
+    Mbit1_nand_2           sg13_lv_pmos  2       0.13  1   bit1_low         code1            vdd
+    Mseg4_nand_1           sg13_lv_pmos  2       0.13  1   seg4_low         en               vdd
+    Mseg4_nand_2           sg13_lv_pmos  2       0.13  1   seg4_low         code4            vdd
+    Mupper_nand_1          sg13_lv_pmos  2       0.13  1   upper_low        code4            vdd
+    Mupper_nand_2          sg13_lv_pmos  2       0.13  1   upper_low        code3            vdd
+    Mlower_nand_1          sg13_lv_pmos  2       0.13  1   lower_low        code3            vdd
+    Mlower_nand_2          sg13_lv_pmos  2       0.13  1   lower_low        code2            vdd
+}
+set logic_switch {
+    Mbase_gate_drive_1     sg13_lv_pmos  2       0.13  1   base_drive       en_inverted      switch_level
+    Mbit0_gate_drive_1     sg13_lv_pmos  2       0.13  1   bit0_drive       bit0_low         switch_level
+    Mbit1_gate_drive_1     sg13_lv_pmos  2       0.13  1   bit1_drive       bit1_low         switch_level
+    Mseg4_gate_drive_1     sg13_lv_pmos  2       0.13  1   seg4_drive       seg4_low         switch_level
+    Mseg6_gate_drive_1     sg13_lv_pmos  2       0.13  1   seg6_gate_drive_stack en_inverted switch_level
+    Mseg6_gate_drive_2     sg13_lv_pmos  2       0.13  1   seg6_drive       upper_low        seg6_gate_drive_stack
+    Mseg7_gate_drive_1     sg13_lv_pmos  2       0.13  1   seg7_gate_drive_stack1 en_inverted switch_level
+    Mseg7_gate_drive_2     sg13_lv_pmos  2       0.13  1   seg7_gate_drive_stack2 upper_low  seg7_gate_drive_stack1
+    Mseg7_gate_drive_3     sg13_lv_pmos  2       0.13  1   seg7_drive       lower_low        seg7_gate_drive_stack2
+    Mseg1_gate_drive_4     sg13_lv_pmos  2       0.13  1   seg1_gate_drive_stackp en_inverted switch_level
+    Mseg1_gate_drive_5     sg13_lv_pmos  2       0.13  1   seg1_gate_drive_stackp lower_low  switch_level
+    Mseg1_gate_drive_6     sg13_lv_pmos  2       0.13  1   seg1_drive       seg4_low         seg1_gate_drive_stackp
+    Mseg2_gate_drive_4     sg13_lv_pmos  2       0.13  1   seg2_gate_drive_stackp en_inverted switch_level
+    Mseg2_gate_drive_5     sg13_lv_pmos  2       0.13  1   seg2_drive       upper_low        seg2_gate_drive_stackp
+    Mseg2_gate_drive_6     sg13_lv_pmos  2       0.13  1   seg2_drive       seg4_low         switch_level
+    Mseg3_gate_drive_1     sg13_lv_pmos  2       0.13  1   seg3_drive       seg4_low         switch_level
+    Mseg3_gate_drive_2     sg13_lv_pmos  2       0.13  1   seg3_drive       upper_low        switch_level
+    Mseg3_gate_drive_3     sg13_lv_pmos  2       0.13  1   seg3_drive       lower_low        switch_level
+    Mseg5_gate_drive_4     sg13_lv_pmos  2       0.13  1   seg5_gate_drive_stackp upper_low  switch_level
+    Mseg5_gate_drive_5     sg13_lv_pmos  2       0.13  1   seg5_gate_drive_stackp lower_low  switch_level
+    Mseg5_gate_drive_6     sg13_lv_pmos  2       0.13  1   seg5_drive       en_inverted      seg5_gate_drive_stackp
+}
+
+# Resistors: name, width, length, nets. Each is cut into segments of at most
+# res_segment um, in an even count unless it is one segment.
+set resistors {
+    Rpmos                  1     3       pmos_gate        vbd
+    Rchain_bottom          1     27.6    cascode_gate     mirror_gate
+    Rlevel                 1     128     level_hv         level_switch
+    Rswitch                1     27.6    switch_level     switch_bottom
+    Rsoft_base             0.5   320     base_drive       base_gate
+    Rsoft_seg1             0.5   320     seg1_drive       seg1_gate
+    Rsoft_seg2             0.5   320     seg2_drive       seg2_gate
+    Rsoft_seg3             0.5   320     seg3_drive       seg3_gate
+    Rsoft_seg4             0.5   320     seg4_drive       seg4_gate
+    Rsoft_seg5             0.5   320     seg5_drive       seg5_gate
+    Rsoft_seg6             0.5   320     seg6_drive       seg6_gate
+    Rsoft_seg7             0.5   320     seg7_drive       seg7_gate
+    Rsoft_bit0             0.5   320     bit0_drive       bit0_gate
+    Rsoft_bit1             0.5   320     bit1_drive       bit1_gate
+}
+set res_segment 40.0
+
+# MIMs: plate side and count. The bypass lies over the array on the vss
+# sheet; the two decouplings lie over the join columns.
+set bypass_side   30.0
+set bypass_count  15
+set decaps {
+    Cpmos_gate             20    vdd              pmos_gate
+    Cswitch                20    switch_level     vss
+}
+
+#-------------------------------------------------------------------------------
+# Array groups
+#-------------------------------------------------------------------------------
+# Units of each group, and the places of the map: quads at (+-x, +-y), pairs
+# on an axis at (+-x, 0) or (0, +-y), single places as they are.
+set group_units {base 10 seg1 4 seg2 4 seg3 4 seg4 4 seg5 4 seg6 4 seg7 4 bit0 1 bit1 2}
+set quads {
+    1 1 seg1   2 1 seg2
+    1 2 seg3   2 2 base
+    1 3 base   2 3 seg4
+    1 4 seg5   2 4 seg6
+}
+set pairs {
+    2 0 seg7   0 2 seg7
+    0 3 base   1 0 bit1
+    0 4 dummy
+}
+set singles {
+    0 0 replica   0 1 bit0   0 -1 dummy
+}
+
+#-------------------------------------------------------------------------------
+# Floorplan constants
+#-------------------------------------------------------------------------------
+set unit_pitch 25.6
+set lane_pitch 0.9
+set band_top   2.0
+set drain_lane {2.25 3.05}
+set unit_base  3.55
+set column_lanes 18
 
 #-------------------------------------------------------------------------------
 # Drawing helpers
@@ -30,12 +192,9 @@ proc stack {lo hi x1 y1 x2 y2} {
     vias $lo $hi $x1 $y1 $x2 $y2
 }
 
-proc place {cell x y {flip 0}} {
+proc place {cell x y} {
     box values [on_grid $x] [on_grid $y] [on_grid $x] [on_grid $y]
     getcell $cell child 0 0
-    if {$flip} {
-        sideways
-    }
 }
 
 proc port_label {name layer x1 y1 x2 y2 index} {
@@ -47,36 +206,35 @@ proc port_label {name layer x1 y1 x2 y2 index} {
 #-------------------------------------------------------------------------------
 # Devices
 #-------------------------------------------------------------------------------
-# A transistor is drawn with its gates joined by the top bar. Strips of even
-# index are its first net (a), carried up on Metal2 to a Metal3 lane above the
-# bar; odd strips (b) go down to a lane below. The gate leaves on a via stack
-# to the left of the first strip. Geometry comes back as a dict.
-proc fet {kind w l nf x y} {
+# A transistor with its gates joined by the top bar, placed by its lower
+# diffusion edge. Geometry comes back as a dict.
+proc fet {kind w l nf x base} {
     set key $kind/$w/$l/$nf
     if {![info exists ::fetcell($key)]} {
         set ::fetcell($key) [magic::gencell_makecell sg13g2::$kind w $w l $l nf $nf \
             guard 0 botc 0 viagate 0 conn_gates 1]
     }
+    set y [expr {$base + $w / 2.0 + 0.095}]
     place $::fetcell($key) $x $y
     set pitch [expr {$l + 0.38}]
     set strips {}
     for {set k 0} {$k <= $nf} {incr k} {
         lappend strips [expr {$x + ($k - $nf / 2.0) * $pitch}]
     }
-    set bottom [expr {$y - $w / 2.0 - 0.095}]
-    set top    [expr {$y + $w / 2.0 - 0.095}]
-    set bar    [expr {$y + $w / 2.0 + 0.125}]
-    return [dict create strips $strips bottom $bottom top $top bar $bar x $x]
+    return [dict create strips $strips bottom $base top [expr {$base + $w}] \
+        bar [expr {$base + $w + 0.22}] x $x]
 }
+
+proc first_strip {dev} { return [lindex [dict get $dev strips] 0] }
+proc last_strip {dev}  { return [lindex [dict get $dev strips] end] }
 
 # Strips of one parity joined to a Metal3 lane from y1 to y2
 proc strip_lane {dev parity y1 y2 {x1 {}} {x2 {}}} {
-    set strips [dict get $dev strips]
-    if {$x1 eq ""} { set x1 [expr {[lindex $strips 0] - 0.1}] }
-    if {$x2 eq ""} { set x2 [expr {[lindex $strips end] + 0.1}] }
+    if {$x1 eq ""} { set x1 [expr {[first_strip $dev] - 0.1}] }
+    if {$x2 eq ""} { set x2 [expr {[last_strip $dev] + 0.1}] }
     rect metal3 $x1 $y1 $x2 $y2
     set k 0
-    foreach sx $strips {
+    foreach sx [dict get $dev strips] {
         if {$k % 2 == $parity} {
             if {$y1 > [dict get $dev top]} {
                 rect metal2 [expr {$sx - 0.1}] [expr {[dict get $dev top] - 0.2}] [expr {$sx + 0.1}] $y2
@@ -89,101 +247,101 @@ proc strip_lane {dev parity y1 y2 {x1 {}} {x2 {}}} {
     }
 }
 
-# Gate pad left of the first strip, from the bar up to metal top
-proc gate_pad {dev top} {
-    set sx [expr {[lindex [dict get $dev strips] 0] - 0.7}]
+# Strips of one parity down on Metal2 to a band that ends at y
+proc strip_band {dev parity y} {
+    set k 0
+    foreach sx [dict get $dev strips] {
+        if {$k % 2 == $parity || $parity < 0} {
+            rect metal2 [expr {$sx - 0.1}] [expr {$y - 0.4}] [expr {$sx + 0.1}] [expr {[dict get $dev bottom] + 0.2}]
+        }
+        incr k
+    }
+}
+
+# Gate pad beside the first (left) or last (right) strip at the bar, up to
+# metal top. Returns its x range.
+proc gate_pad {dev top {side left}} {
     set bar [dict get $dev bar]
-    rect metal1 $sx [expr {$bar - 0.08}] [lindex [dict get $dev strips] 0] [expr {$bar + 0.08}]
+    if {$side eq "left"} {
+        set edge [first_strip $dev]
+        set sx [expr {$edge - 0.7}]
+    } else {
+        set edge [last_strip $dev]
+        set sx [expr {$edge + 0.7}]
+    }
+    rect metal1 $sx [expr {$bar - 0.08}] $edge [expr {$bar + 0.08}]
     stack 1 $top [expr {$sx - 0.25}] [expr {$bar - 0.25}] [expr {$sx + 0.25}] [expr {$bar + 0.25}]
     return [list [expr {$sx - 0.25}] [expr {$sx + 0.25}]]
 }
 
 #-------------------------------------------------------------------------------
-# Sizes
+# Unit
 #-------------------------------------------------------------------------------
-# unit and replica: cascode, mirror and switch as w l nf
-set unit_fets    {{7.75 1.0 12} {7.75 2.0 8} {5.0 0.13 8}}
-set replica_fets {{7.5 1.0 6} {7.5 2.0 4} {3.87 0.13 5}}
-
-# Unit frame heights: vss band, lower diffusion edges of switch, mirror and
-# cascode, cell top
-set band_top   2.0
-set switch_y   2.8
-set mirror_y   9.9
-set cascode_y  19.8
-set unit_top   29.6
-set unit_pitch 21.6
-set lane_pitch 0.9
-
-load lld_dac
-units microns
-
-#-------------------------------------------------------------------------------
-# Unit, replica and dummy
-#-------------------------------------------------------------------------------
-# Lanes between the devices: mid2 (switch to mirror), mid1 (mirror to
-# cascode), drain above the cascode. A dummy ties every strip and gate to its
-# lanes, and its lanes to the vss band by a strap on its right.
-set lanes_y {
-    mid2  {8.6 9.4}
-    mid1  {18.45 19.3}
-    drain {28.35 29.2}
+# Mirror on the left, cascode on the right, over the vss band of the row.
+# The mirror's sources fall to the band on Metal2, the drains of the cascode
+# to a lane below it, and both middles rise to a lane above. The gates cross
+# the cascode on Metal3 lines, which the column lanes on Metal4 tap.
+proc unit_x {cx} {
+    return [expr {($cx - 0.5) * $::unit_pitch}]
 }
 
-proc draw_unit {x y fets role} {
-    global lanes_y switch_y mirror_y cascode_y band_top unit_pitch
-    lassign $fets cascode mirror switch
-    set devices {}
-    foreach spec [list $switch $mirror $cascode] base [list $switch_y $mirror_y $cascode_y] {
-        lassign $spec w l nf
-        lappend devices [fet sg13_lv_nmos $w $l $nf $x [expr {$y + $base + $w / 2.0 + 0.095}]]
+proc lane_x {cx index} {
+    set x [expr {[unit_x $cx] + 8.42 + 0.25 + $index * $::lane_pitch}]
+    return [list $x [expr {$x + 0.5}]]
+}
+
+proc draw_unit {cx y role} {
+    global unit_base band_top drain_lane
+    set ux [unit_x $cx]
+    if {$role eq "replica"} {
+        set specs [list $::replica_mirror $::replica_cascode]
+    } else {
+        set specs [list $::unit_mirror $::unit_cascode]
     }
-    lassign $devices sw mi ca
-    set edge [expr {$role eq "dummy" ? $x + 10.4 : ""}]
-    set start [expr {$role eq "dummy" ? [lindex [dict get $mi strips] 0] - 0.1 : ""}]
-    lassign [dict get $lanes_y mid2] m2lo m2hi
-    lassign [dict get $lanes_y mid1] m1lo m1hi
-    lassign [dict get $lanes_y drain] dlo dhi
-    strip_lane $sw 0 [expr {$y + 0.3}] [expr {$y + $band_top - 0.1}]
-    strip_lane $sw 1 [expr {$y + $m2lo}] [expr {$y + $m2hi}] $start $edge
-    strip_lane $mi 1 [expr {$y + $m2lo}] [expr {$y + $m2hi}] $start $edge
-    strip_lane $mi 0 [expr {$y + $m1lo}] [expr {$y + $m1hi}] $start $edge
-    strip_lane $ca 1 [expr {$y + $m1lo}] [expr {$y + $m1hi}] $start $edge
-    strip_lane $ca 0 [expr {$y + $dlo}] [expr {$y + $dhi}] $start $edge
+    lassign [lindex $specs 0] w l nf
+    set mirror [fet sg13_lv_nmos $w $l $nf [expr {$ux + 0.6 + $nf * ($l + 0.38) / 2.0}] [expr {$y + $unit_base}]]
+    lassign [lindex $specs 1] w l nf
+    set cascode [fet sg13_lv_nmos $w $l $nf [expr {$ux + 8.42 + $nf * ($l + 0.38) / 2.0}] [expr {$y + $unit_base}]]
+    set band [expr {$y + $band_top}]
 
     if {$role eq "dummy"} {
-        foreach dev [list $sw $mi $ca] reach [list $m2hi $m1hi $dhi] {
-            lassign [gate_pad $dev 3] x1 x2
-            rect metal3 $x1 [expr {[dict get $dev bar] - 0.25}] [lindex [dict get $dev strips] 0] [expr {$y + $reach}]
+        strip_band $mirror -1 $band
+        strip_band $cascode -1 $band
+        foreach dev [list $mirror $cascode] side {right left} {
+            lassign [gate_pad $dev 3 $side] x1 x2
+            rect metal3 $x1 [expr {$band - 0.4}] $x2 [expr {[dict get $dev bar] + 0.25}]
         }
-        rect metal3 [expr {$x + 9.9}] [expr {$y + 0.3}] [expr {$x + 10.4}] [expr {$y + $dhi}]
         return {}
     }
 
-    # bias gates on Metal4 lines across the row, switch gate and drain on stubs
-    foreach dev [list $mi $ca] {
-        gate_pad $dev 4
-        set bar [dict get $dev bar]
-    }
-    set switch_pad [gate_pad $sw 4]
-    set last [lindex [dict get $ca strips] end]
-    set drain_stub [list [expr {$last - 0.7}] [expr {$last - 0.2}]]
-    vias 3 4 {*}[lindex $drain_stub 0] [expr {$y + $dlo}] [lindex $drain_stub 1] [expr {$y + $dhi}]
-    return [list $switch_pad [dict get $sw bar] $drain_stub [dict get $mi bar] [dict get $ca bar]]
+    strip_band $mirror 0 $band
+    lassign $drain_lane lo hi
+    strip_lane $cascode 0 [expr {$y + $lo}] [expr {$y + $hi}]
+    set bar [dict get $cascode bar]
+    set middle_lo [expr {$bar + 0.5}]
+    set middle_hi [expr {$bar + 1.3}]
+    strip_lane $mirror 1 $middle_lo $middle_hi [expr {[first_strip $mirror] - 0.1}] [expr {[last_strip $cascode] + 0.1}]
+    strip_lane $cascode 1 $middle_lo $middle_hi [expr {[first_strip $mirror] - 0.1}] [expr {[last_strip $cascode] + 0.1}]
+
+    # cascode gate line at the bar, mirror gate line through the cascode
+    set right [expr {[last_strip $cascode] + 0.1}]
+    lassign [gate_pad $cascode 3 left] x1 x2
+    rect metal3 $x1 [expr {$bar - 0.25}] $right [expr {$bar + 0.25}]
+    set mid [expr {([dict get $cascode bottom] + [dict get $cascode top]) / 2.0}]
+    lassign [gate_pad $mirror 3 right] x1 x2
+    rect metal3 $x1 [expr {$mid - 0.25}] $x2 [expr {[dict get $mirror bar] + 0.25}]
+    rect metal3 $x1 [expr {$mid - 0.25}] $right [expr {$mid + 0.25}]
+
+    return [dict create drain [list [expr {$y + $lo}] [expr {$y + $hi}]] \
+        gate [list [expr {$bar - 0.25}] [expr {$bar + 0.25}]] \
+        mirror_gate [list [expr {$mid - 0.25}] [expr {$mid + 0.25}]] \
+        middle [list $middle_lo $middle_hi]]
 }
 
 #-------------------------------------------------------------------------------
 # Array map
 #-------------------------------------------------------------------------------
-# Columns -3 to 3, rows -5 to 5 from the centre; the outer ring is dummies.
-# Every group but bit 0 is symmetric about both axes. Bit 0 has one unit and
-# sits above the replica on the vertical axis, with a dummy below it.
-set quads {
-    1 1 bit3   2 1 bit4
-    1 2 bit4   2 2 base
-    1 3 base   2 3 bit4
-    1 4 bit4   2 4 bit3
-}
+# Columns -3 to 3 and rows -5 to 5 from the centre, the outer ring dummies
 foreach {cx cy group} $quads {
     foreach sx {-1 1} {
         foreach sy {-1 1} {
@@ -191,12 +349,13 @@ foreach {cx cy group} $quads {
         }
     }
 }
-foreach {cx cy group} {1 0 bit1  2 0 base  0 2 bit2  0 3 bit2  0 4 dummy  0 1 bit0} {
+foreach {cx cy group} $pairs {
     set slot($cx,$cy) $group
     set slot([expr {-$cx}],[expr {-$cy}]) $group
 }
-set slot(0,-1) dummy
-set slot(0,0) replica
+foreach {cx cy group} $singles {
+    set slot($cx,$cy) $group
+}
 for {set cx -3} {$cx <= 3} {incr cx} {
     for {set cy -5} {$cy <= 5} {incr cy} {
         if {![info exists slot($cx,$cy)]} {
@@ -205,8 +364,8 @@ for {set cx -3} {$cx <= 3} {incr cx} {
     }
 }
 
-# count check against the schematic: 10 base units and 2^k of bit k
-foreach group {base bit0 bit1 bit2 bit3 bit4 replica} want {10 1 2 4 8 16 1} {
+# count check against the groups of the schematic
+foreach {group want} [concat $group_units {replica 1}] {
     set count 0
     foreach key [array names slot] {
         if {$slot($key) eq $group} { incr count }
@@ -216,316 +375,62 @@ foreach group {base bit0 bit1 bit2 bit3 bit4 replica} want {10 1 2 4 8 16 1} {
     }
 }
 
-proc drain_net {group} {
-    return [expr {$group eq "replica" ? "replica_hv" : "${group}_hv"}]
-}
-proc switch_net {group} {
-    return [expr {$group eq "replica" ? "en" : "${group}_gate"}]
-}
-
-#===============================================================================
-# Unit array
-#===============================================================================
-set array_x [expr {3.5 * $unit_pitch}]
-# Three rows above the array, each device in two halves mirrored about the
-# vertical axis, from the axis outward. Fingers are 20 um (12.1 um for the
-# replica); each half holds half the fingers.
-set hv_rows {
-    {bit0 5 bit1 10 bit2 20 bit3 40 replica 4}
-    {bit4 80}
-    {base 50}
-}
-set hv_gap 3.0
-
-proc hv_width {nf} {
-    return [expr {$nf * 0.98 + 0.3}]
-}
-
-set trunk_edge $array_x
-foreach row $hv_rows {
-    set width [expr {$hv_gap / 2.0}]
-    foreach {group nf} $row {
-        set width [expr {$width + [hv_width $nf] + $hv_gap}]
+# Nets of a unit by terminal. Middles of one-unit groups stay in the unit.
+proc unit_nets {group} {
+    if {$group eq "replica"} {
+        return {drain replica_hv gate cascode_gate mirror_gate mirror_gate}
     }
-    set trunk_edge [expr {max($trunk_edge, $width)}]
+    set nets [list drain hv_source gate ${group}_gate mirror_gate mirror_gate]
+    if {[dict get $::group_units $group] > 1} {
+        lappend nets middle ${group}_middle
+    }
+    return $nets
 }
 
-set drain_nets  {replica_hv base_hv bit0_hv bit1_hv bit2_hv bit3_hv bit4_hv}
-set switch_nets {en base_gate bit0_gate bit1_gate bit2_gate bit3_gate bit4_gate}
-
-# Trunks beside the array on Metal4: drains on the left, switch gates, the
-# bias gates and replica_top on the right, replica_top and vdd on the left.
-set column 0
-foreach net [concat $drain_nets {replica_top vdd vss pmos_gate}] {
-    set left [expr {-$trunk_edge - 1.5 - $column * 1.2}]
-    set trunk_x($net,left) [list [expr {$left - 0.6}] $left]
-    incr column
-}
-set column 0
-foreach net [concat $switch_nets {cascode_gate mirror_gate replica_top vss}] {
-    set right [expr {$trunk_edge + 1.5 + $column * 1.2}]
-    set trunk_x($net,right) [list $right [expr {$right + 0.6}]]
-    incr column
-}
-
-# channel nets: drains of the row below and switch gates of the row above
-proc row_groups {cy} {
-    set groups {}
-    for {set cx -3} {$cx <= 3} {incr cx} {
-        set group $::slot($cx,$cy)
-        if {$group ne "dummy" && $group ni $groups} {
-            lappend groups $group
+# Column lanes: each net of a column gets one Metal4 lane. Middles and the
+# drains rise to the channel above the array, every other net falls to the
+# first bus. hv_source also falls in column 0 for the tie, and replica_top
+# runs down column 0 from the replica's hv device.
+set up_nets {hv_source replica_hv}
+for {set cx -2} {$cx <= 2} {incr cx} {
+    set nets [expr {$cx == 0 ? {replica_hv replica_top} : {}}]
+    for {set cy -4} {$cy <= 4} {incr cy} {
+        if {$slot($cx,$cy) eq "dummy"} { continue }
+        foreach {terminal net} [unit_nets $slot($cx,$cy)] {
+            if {$net ni $nets} { lappend nets $net }
         }
     }
-    return $groups
-}
-
-set y 0.0
-set bias_bars {}
-for {set cy -5} {$cy <= 5} {incr cy} {
-    set row_y($cy) $y
-    set nets {}
-    foreach group [row_groups $cy] {
-        lappend nets [drain_net $group]
-    }
-    if {$cy < 5} {
-        foreach group [row_groups [expr {$cy + 1}]] {
-            lappend nets [switch_net $group]
-        }
-    }
-    set lane_base [expr {$y + $unit_top + 0.4}]
-    set index 0
-    foreach net $nets {
-        set lo [expr {$lane_base + $index * $lane_pitch}]
-        set channel($cy,$net) [list $lo [expr {$lo + 0.5}]]
-        incr index
-    }
-    set y [expr {$lane_base + $index * $lane_pitch + 0.4}]
-}
-set array_top $y
-
-foreach cy [lsort -integer [array names row_y]] {
-    set y $row_y($cy)
-
-    # vss band with its substrate ties, lifted to the Metal5 sheet in each unit
-    stack 1 3 -$array_x $y $array_x [expr {$y + $band_top}]
-    rect psd -$array_x [expr {$y + 0.4}] $array_x [expr {$y + 1.6}]
-    rect psc [expr {-$array_x + 0.2}] [expr {$y + 0.55}] [expr {$array_x - 0.2}] [expr {$y + 1.45}]
-    for {set cx -3} {$cx <= 3} {incr cx} {
-        set x [expr {$cx * $unit_pitch}]
-        stack 3 5 [expr {$x - 10.2}] [expr {$y + 0.2}] [expr {$x - 3.6}] [expr {$y + 1.8}]
-        stack 3 5 [expr {$x - 1.2}]  [expr {$y + 0.2}] [expr {$x + 10.2}] [expr {$y + 1.8}]
-    }
-
-    set bars {}
-    for {set cx -3} {$cx <= 3} {incr cx} {
-        set x [expr {$cx * $unit_pitch}]
-        set group $slot($cx,$cy)
-        if {$group eq "dummy"} {
-            draw_unit $x $y $unit_fets dummy
-            continue
-        }
-        set fets [expr {$group eq "replica" ? $replica_fets : $unit_fets}]
-        lassign [draw_unit $x $y $fets active] switch_pad switch_bar drain_stub mirror_bar cascode_bar
-        set bars [list $mirror_bar $cascode_bar]
-
-        # switch gate stub down to the channel below, drain stub up
-        lassign $channel([expr {$cy - 1}],[switch_net $group]) lo hi
-        lassign $switch_pad x1 x2
-        rect metal4 $x1 $lo $x2 [expr {$switch_bar + 0.25}]
-        vias 3 4 $x1 $lo $x2 $hi
-        lassign $channel($cy,[drain_net $group]) lo hi
-        lassign $drain_stub x1 x2
-        rect metal4 $x1 [expr {$y + [lindex [dict get $lanes_y drain] 0]}] $x2 $hi
-        vias 3 4 $x1 $lo $x2 $hi
-    }
-
-    # bias gate lines across the row, under the trunks on Metal3 to their own
-    foreach bar $bars net [lrange {mirror_gate cascode_gate} 0 [llength $bars]-1] {
-        set lo [expr {$bar - 0.25}]
-        set hi [expr {$bar + 0.25}]
-        lassign $trunk_x($net,right) t1 t2
-        rect metal4 -$array_x $lo [expr {$array_x + 1.1}] $hi
-        vias 3 4 [expr {$array_x + 0.5}] $lo [expr {$array_x + 1.1}] $hi
-        rect metal3 [expr {$array_x + 0.5}] $lo $t2 $hi
-        vias 3 4 $t1 $lo $t2 $hi
-        lappend bias_bars [list $net $lo $hi]
-    }
-}
-
-# channel lanes out to their trunks
-foreach key [array names channel] {
-    lassign [split $key ,] cy net
-    lassign $channel($key) lo hi
-    if {$net in $drain_nets} {
-        lassign $trunk_x($net,left) t1 t2
-        rect metal3 $t1 $lo $array_x $hi
-    } else {
-        lassign $trunk_x($net,right) t1 t2
-        rect metal3 -$array_x $lo $t2 $hi
-    }
-    vias 3 4 $t1 $lo $t2 $hi
-}
-
-#===============================================================================
-# hv cascodes
-#===============================================================================
-set y [expr {$array_top + 1.0}]
-set hv_bottom $y
-set hv_x 0.0
-set hv_rails {}
-foreach row $hv_rows {
-    set nets {}
-    foreach {group nf} $row {
-        lappend nets [drain_net $group]
+    if {[llength $nets] > $column_lanes} {
+        error "column $cx needs [llength $nets] lanes"
     }
     set index 0
     foreach net $nets {
-        set lo [expr {$y + $index * $lane_pitch}]
-        set hv_lane($net) [list $lo [expr {$lo + 0.5}]]
-        lassign $trunk_x($net,left) t1 t2
-        rect metal3 $t1 $lo $trunk_edge [expr {$lo + 0.5}]
-        vias 3 4 $t1 $lo $t2 [expr {$lo + 0.5}]
+        set lane($cx,$net) [lane_x $cx $index]
         incr index
     }
-    set rail_lo [expr {$y + $index * $lane_pitch + 0.3}]
-    lappend hv_rails [list $rail_lo [expr {$rail_lo + 0.8}]]
-    set source_lo [expr {$rail_lo + 1.2}]
-    set source_hi [expr {$source_lo + 0.9}]
-    set bottom [expr {$source_hi + 0.5}]
-
-    set offset 0.0
-    set gate_bar {}
-    foreach {group nf} $row {
-        set w [expr {$group eq "replica" ? 12.1 : 20.0}]
-        set half [expr {[hv_width $nf] / 2.0}]
-        foreach side {-1 1} {
-            set x [expr {$side * ($offset + $hv_gap / 2.0 + $half)}]
-            set dev [fet sg13_hv_nmos $w 0.6 $nf $x [expr {$bottom + $w / 2.0 + 0.095}]]
-            set bar [dict get $dev bar]
-            set strips [dict get $dev strips]
-            set first [lindex $strips 0]
-            set last  [lindex $strips end]
-            if {$gate_bar eq ""} {
-                set gate_bar $bar
-            }
-
-            # source lane and its stub down to the channel
-            strip_lane $dev 1 $source_lo $source_hi
-            lassign $hv_lane([drain_net $group]) lo hi
-            rect metal4 [expr {$last - 0.7}] $lo [expr {$last - 0.2}] $source_hi
-            vias 3 4 [expr {$last - 0.7}] $lo [expr {$last - 0.2}] $hi
-            vias 3 4 [expr {$last - 0.7}] $source_lo [expr {$last - 0.2}] $source_hi
-
-            # gate to the row's vdd line on Metal3; the replica's drain lane
-            # passes under its pad, so it climbs to the line on Metal4
-            if {$group eq "replica"} {
-                lassign [gate_pad $dev 4] x1 x2
-                rect metal4 $x1 [expr {$bar - 0.25}] $x2 [expr {$gate_bar + 0.25}]
-                vias 3 4 $x1 [expr {$gate_bar - 0.25}] $x2 [expr {$gate_bar + 0.25}]
-            } else {
-                lassign [gate_pad $dev 3] x1 x2
-                rect metal3 $x1 [expr {$bar - 0.25}] $x2 [expr {$gate_bar + 0.25}]
-            }
-
-            # drain lane: isink up to the Metal5 plate, the replica's out to
-            # its replica_top trunk
-            set dlo [expr {$bar + 0.55}]
-            set dhi [expr {$bar + 1.45}]
-            if {$group eq "replica"} {
-                set side_name [expr {$side < 0 ? "left" : "right"}]
-                lassign $trunk_x(replica_top,$side_name) t1 t2
-                strip_lane $dev 0 $dlo $dhi [expr {min($first - 0.1, $t1)}] [expr {max($last + 0.1, $t2)}]
-                vias 3 4 $t1 $dlo $t2 $dhi
-                set replica_tap($side_name) [list $dlo $dhi]
-            } else {
-                strip_lane $dev 0 $dlo $dhi
-                stack 3 5 [expr {$first - 0.1}] $dlo [expr {$last + 0.1}] $dhi
-            }
-        }
-        set offset [expr {$offset + 2 * $half + $hv_gap}]
-    }
-    set row_x [expr {$offset + 1.0}]
-    lassign $trunk_x(vdd,left) t1 t2
-    rect metal3 $t1 [expr {$gate_bar - 0.25}] $row_x [expr {$gate_bar + 0.25}]
-    vias 3 4 $t1 [expr {$gate_bar - 0.25}] $t2 [expr {$gate_bar + 0.25}]
-    lappend vdd_taps [list [expr {$gate_bar - 0.25}] [expr {$gate_bar + 0.25}]]
-    lappend hv_rails [list [expr {$gate_bar + 1.85}] [expr {$gate_bar + 2.65}]]
-    set y [expr {$gate_bar + 3.65}]
-    set hv_x [expr {max($hv_x, $row_x)}]
 }
-set hv_top $y
-
-# substrate ties above and below every row, out to the vss trunk on Metal1
-lassign $trunk_x(vss,left) t1 t2
-foreach rail $hv_rails {
-    lassign $rail lo hi
-    rect metal1 $t1 $lo $hv_x $hi
-    rect psd [expr {-$hv_x + 0.2}] [expr {$lo + 0.1}] [expr {$hv_x - 0.2}] [expr {$hi - 0.1}]
-    rect psc [expr {-$hv_x + 0.3}] [expr {$lo + 0.2}] [expr {$hv_x - 0.3}] [expr {$hi - 0.2}]
-    stack 1 4 $t1 $lo $t2 $hi
+proc lane_down {cx net} {
+    return [expr {![string match *_middle $net] && $net ni {hv_source replica_hv} ||
+                  ($cx == 0 && $net eq "hv_source")}]
+}
+proc lane_up {cx net} {
+    return [expr {[string match *_middle $net] || $net in {hv_source replica_hv replica_top}}]
 }
 
-
-#===============================================================================
-# Periphery
-#===============================================================================
-# Three rows below the array, each with a bus of Metal3 tracks above it:
-# resistors, NMOS and PMOS. Every terminal rises to its track on a Metal4
-# stub. Tracks of one net in several buses, and the trunks of the array, meet
-# on Metal4 columns left of the rows.
-set tags {base bit0 bit1 bit2 bit3 bit4}
-proc code_net {tag} {
-    return [expr {$tag eq "base" ? "vdd" : "code[string range $tag 3 end]"}]
-}
-
-# resistors: name, width, segment length, segments, terminal nets
-set res_row {
-    Rpmos         1.0  3.0   1  pmos_gate    vbd
-    Rchain_bottom 1.0  13.8  2  cascode_gate mirror_gate
-    Rlevel        1.0  32.0  4  level_hv     level_switch
-}
-foreach tag $tags {
-    lappend res_row Rsoft_$tag 0.5 32.0 10 ${tag}_drive ${tag}_gate
-}
-
-# transistors: kind, w a finger, l, fingers, nets of even strips, gate, odd strips
-set nmos_row {
-    sg13_lv_nmos 3.0  1.0  1 mirror_gate  cascode_gate sink_mirror
-    sg13_lv_nmos 2.0  2.0  1 sink_mirror  mirror_gate  sink_switch
-    sg13_lv_nmos 1.29 0.13 1 sink_switch  en           vss
-    sg13_lv_nmos 5.0  0.13 2 level_switch en           vss
-}
-set pmos_logic {}
-set pmos_row {
-    sg13_lv_pmos 25.0 4.0  16 vdd         pmos_gate pmos_drain
-    sg13_lv_pmos 25.0 1.0  16 pmos_gate   vbd       pmos_drain
-    sg13_lv_pmos 25.0 1.0  16 replica_top vbd       copy_drain
-    sg13_lv_pmos 25.0 4.0  16 vdd         pmos_gate copy_drain
-    sg13_lv_pmos 5.0  1.0  4  replica_top level_hv  cascode_gate
-}
-foreach tag $tags {
-    set code [code_net $tag]
-    lappend nmos_row sg13_lv_nmos 2.0 0.13 1 ${tag}_inverted $code ${tag}_stack \
-                     sg13_lv_nmos 2.0 0.13 1 vss en ${tag}_stack \
-                     sg13_lv_nmos 1.0 0.13 1 ${tag}_drive ${tag}_inverted vss
-    lappend pmos_logic sg13_lv_pmos 2.0 0.13 1 ${tag}_inverted $code vdd \
-                     sg13_lv_pmos 2.0 0.13 1 ${tag}_inverted en vdd \
-                     sg13_lv_pmos 2.0 0.13 1 ${tag}_drive ${tag}_inverted vdd
-}
-set hv_level {sg13_hv_nmos 6.45 0.6 1 vdd vdd level_hv}
-
-set periphery_x [expr {-$trunk_edge - 1.5 - 12 * 1.2}]
-set device_gap 0.6
-
-# One transistor from x with its lower diffusion edge at y. Returns the stubs
-# as {net x1 x2 y} and the right edge.
-proc periphery_fet {kind w l nf a g b x y} {
+#-------------------------------------------------------------------------------
+# Periphery helpers
+#-------------------------------------------------------------------------------
+# One transistor from x with its lower diffusion edge at y. Even strips rise
+# to a lane above, odd strips fall to a lane below, and every terminal
+# reaches a bus on a stub: up on Metal4 to the bus above, or down on Metal2
+# to the bus below. Returns the stubs as {net x1 x2 y layer} and the right
+# edge.
+proc periphery_fet {kind w l nf a g b x y {way up}} {
     set pitch [expr {$l + 0.38}]
     set first [expr {$x + 1.2}]
     set xc [expr {$first + $nf * $pitch / 2.0}]
-    set dev [fet $kind $w $l $nf $xc [expr {$y + $w / 2.0 + 0.095}]]
-    set last [lindex [dict get $dev strips] end]
+    set dev [fet $kind $w $l $nf $xc $y]
+    set last [last_strip $dev]
     set bar [dict get $dev bar]
     set bottom [dict get $dev bottom]
 
@@ -533,20 +438,28 @@ proc periphery_fet {kind w l nf a g b x y} {
     set blo [expr {$bottom - 0.85}]
     strip_lane $dev 0 $alo [expr {$alo + 0.5}] {} [expr {$last + 1.0}]
     strip_lane $dev 1 $blo [expr {$blo + 0.5}] {} [expr {$last + 2.1}]
-    lassign [gate_pad $dev 4] x1 x2
-    set stubs [list [list $g $x1 $x2 [expr {$bar - 0.25}]]]
-    lappend stubs [list $a [expr {$last + 0.5}] [expr {$last + 1.0}] $alo]
-    lappend stubs [list $b [expr {$last + 1.6}] [expr {$last + 2.1}] $blo]
-    vias 3 4 [expr {$last + 0.5}] $alo [expr {$last + 1.0}] [expr {$alo + 0.5}]
-    vias 3 4 [expr {$last + 1.6}] $blo [expr {$last + 2.1}] [expr {$blo + 0.5}]
-    return [list $stubs [expr {$last + 2.1 + $::device_gap}] [expr {$alo + 0.5}]]
+    set layer [expr {$way eq "up" ? 4 : 2}]
+    set lo [expr {$way eq "up" ? 3 : 2}]
+    lassign [gate_pad $dev $layer] x1 x2
+    set stubs {}
+    foreach net [list $g $a $b] x1 [list $x1 [expr {$last + 0.5}] [expr {$last + 1.6}]] \
+            lane [list [expr {$bar - 0.25}] $alo $blo] pad {1 0 0} {
+        set x2 [expr {$x1 + 0.5}]
+        lappend stubs [list $net $x1 $x2 [expr {$way eq "up" ? $lane : $lane + 0.5}] $layer]
+        if {!$pad} {
+            vias $lo [expr {$lo + 1}] $x1 $lane $x2 [expr {$lane + 0.5}]
+        }
+    }
+    return [list $stubs [expr {$last + 2.1 + 0.6}]]
 }
 
 # One resistor of series segments from x, bodies from y upward. Segments join
 # head to head on Metal2, alternately below and above, so with an even count
-# both terminals sit on top heads. Rpmos stays one segment, because two
-# segments of 1.5 um left their middle node singular in ngspice.
-proc periphery_res {name w seg count a b x y} {
+# both terminals sit on top heads and rise on Metal2.
+proc periphery_res {w length a b x y} {
+    set count [expr {int(ceil($length / $::res_segment - 1e-9))}]
+    if {$count > 1 && $count % 2} { incr count }
+    set seg [on_grid [expr {$length / $count}]]
     set key $w/$seg
     if {![info exists ::rescell($key)]} {
         set ::rescell($key) [magic::gencell_makecell sg13g2::rppd w $w l $seg bar 0 guard 0]
@@ -565,184 +478,441 @@ proc periphery_res {name w seg count a b x y} {
         }
     }
     set sx [expr {$x + 0.5}]
-    stack 2 4 [expr {$sx - 0.25}] [expr {$top - 0.25}] [expr {$sx + 0.25}] [expr {$top + 0.25}]
-    set stubs [list [list $a [expr {$sx - 0.25}] [expr {$sx + 0.25}] [expr {$top - 0.25}]]]
+    set stubs [list [list $a [expr {$sx - 0.25}] [expr {$sx + 0.25}] [expr {$top - 0.18}] 2]]
     if {$count == 1} {
         # lone segment: the lower head steps right and climbs beside the body
         set right [expr {$sx + $w / 2.0 + 0.9}]
         rect metal2 [expr {$sx - $half}] [expr {$low - 0.18}] $right [expr {$low + 0.18}]
-        stack 2 4 [expr {$right - 0.5}] [expr {$low - 0.25}] $right [expr {$low + 0.25}]
-        lappend stubs [list $b [expr {$right - 0.5}] $right [expr {$low - 0.25}]]
-        return [list $stubs [expr {$right + 1.2}] [expr {$top + 0.25}]]
+        lappend stubs [list $b [expr {$right - 0.5}] $right [expr {$low - 0.18}] 2]
+        return [list $stubs [expr {$right + 1.2}]]
     }
     set sx [expr {$x + 0.5 + ($count - 1) * $pitch}]
-    stack 2 4 [expr {$sx - 0.25}] [expr {$top - 0.25}] [expr {$sx + 0.25}] [expr {$top + 0.25}]
-    lappend stubs [list $b [expr {$sx - 0.25}] [expr {$sx + 0.25}] [expr {$top - 0.25}]]
-    return [list $stubs [expr {$sx + $w / 2.0 + 1.2}] [expr {$top + 0.25}]]
+    lappend stubs [list $b [expr {$sx - 0.25}] [expr {$sx + 0.25}] [expr {$top - 0.18}] 2]
+    return [list $stubs [expr {$sx + $w / 2.0 + 1.2}]]
 }
 
-# Bus of one row: tracks in the order first met, stubs ended on them
-proc draw_bus {stubs y extra} {
-    set nets $extra
-    foreach stub $stubs {
-        set net [lindex $stub 0]
-        if {$net ni $nets} {
-            lappend nets $net
-        }
-    }
-    set tracks {}
-    set index 0
-    foreach net $nets {
-        set lo [expr {$y + $index * $::lane_pitch}]
-        dict set tracks $net [list $lo [expr {$lo + 0.5}]]
-        incr index
-    }
-    foreach stub $stubs {
-        lassign $stub net x1 x2 from
-        lassign [dict get $tracks $net] lo hi
-        rect metal4 $x1 $from $x2 $hi
-        vias 3 4 $x1 $lo $x2 $hi
-    }
-    return [list $tracks [expr {$y + $index * $::lane_pitch}]]
-}
-
-# Tie rail of one row from x1 to x2, its stub at the left end. Stubs of
-# rails that share a left end stack on one column.
-set rail_stubs {}
-proc tie_rail {diffusion contact net x1 x2 rail} {
-    lassign $rail lo hi
+# Tie rail from x1 to x2 on Metal1, with its stub at the left end
+proc tie_rail {diffusion contact net x1 x2 lo hi {way up}} {
     rect metal1 $x1 $lo $x2 $hi
     rect $diffusion [expr {$x1 + 0.1}] [expr {$lo + 0.1}] [expr {$x2 - 0.1}] [expr {$hi - 0.1}]
     rect $contact   [expr {$x1 + 0.2}] [expr {$lo + 0.2}] [expr {$x2 - 0.2}] [expr {$hi - 0.2}]
-    stack 1 4 $x1 $lo [expr {$x1 + 0.6}] $hi
-    lappend ::rail_stubs [list $net $x1 [expr {$x1 + 0.6}] $lo]
+    if {$way eq "up"} {
+        stack 1 4 $x1 $lo [expr {$x1 + 0.6}] $hi
+        return [list $net $x1 [expr {$x1 + 0.6}] $lo 4]
+    }
+    stack 1 2 $x1 $lo [expr {$x1 + 0.6}] $hi
+    return [list $net $x1 [expr {$x1 + 0.6}] $hi 2]
 }
 
-# Rows top down, each under its bus. The bus heights follow from the nets.
-proc row_nets {kind row} {
+# Tracks of one bus, packed: a net's track runs from its leftmost to its
+# rightmost stub (from its join column where it has one), and nets whose
+# spans do not meet share a track. Returns net -> {lo hi} and the height.
+proc pack_bus {stubs y_top} {
+    set span [dict create]
+    foreach stub $stubs {
+        lassign $stub net x1 x2
+        if {[info exists ::join_x($net)]} {
+            set x1 [lindex $::join_x($net) 0]
+        }
+        if {[dict exists $span $net]} {
+            lassign [dict get $span $net] a b
+            set x1 [expr {min($a, $x1)}]
+            set x2 [expr {max($b, $x2)}]
+        }
+        dict set span $net [list $x1 $x2]
+    }
+    set order [lsort -real -index 1 [lmap net [dict keys $span] {list $net [lindex [dict get $span $net] 0]}]]
+    set ends {}
+    set tracks [dict create]
+    foreach item $order {
+        set net [lindex $item 0]
+        lassign [dict get $span $net] x1 x2
+        set index -1
+        for {set k 0} {$k < [llength $ends]} {incr k} {
+            if {[lindex $ends $k] + 1.0 < $x1} {
+                set index $k
+                break
+            }
+        }
+        if {$index < 0} {
+            set index [llength $ends]
+            lappend ends $x2
+        } else {
+            lset ends $index $x2
+        }
+        set hi [expr {$y_top - $index * $::lane_pitch}]
+        dict set tracks $net [list [expr {$hi - 0.5}] $hi [expr {$x1 - 0.25}] [expr {$x2 + 0.25}]]
+    }
+    return [list $tracks [expr {[llength $ends] * $::lane_pitch}]]
+}
+
+# Draw the tracks and end the stubs from below on them
+proc draw_bus {tracks stubs} {
+    dict for {net track} $tracks {
+        lassign $track lo hi x1 x2
+        rect metal3 $x1 $lo $x2 $hi
+        if {[info exists ::join_x($net)]} {
+            lassign $::join_x($net) j1 j2
+            vias 3 4 $j1 $lo $j2 $hi
+            lappend ::join_y($net) $lo $hi
+        }
+    }
+    foreach stub $stubs {
+        lassign $stub net x1 x2 from layer
+        lassign [dict get $tracks $net] lo hi
+        if {$from > $hi} {
+            rect metal$layer $x1 $lo $x2 $from
+        } else {
+            rect metal$layer $x1 $from $x2 $hi
+        }
+        if {$layer == 2} {
+            vias 2 3 $x1 $lo $x2 $hi
+        } else {
+            vias 3 4 $x1 $lo $x2 $hi
+        }
+    }
+}
+
+load lld_dac
+units microns
+
+#===============================================================================
+# Periphery rows, placed from the bottom up
+#===============================================================================
+# Rows from the bottom: the PMOS of the turnaround in one well, the logic
+# PMOS in a vdd well and a switch_level well, the NMOS, the resistors. Each
+# row has a bus of Metal3 tracks above it. Join columns on Metal4 left of
+# the rows carry the nets of several buses, the ports, and vdd and vss up to
+# the hv row.
+proc row_nets {rows} {
     set nets {}
-    set width [expr {$kind eq "res" ? 6 : 7}]
-    for {set i 0} {$i < [llength $row]} {incr i $width} {
-        set fields [lrange $row $i [expr {$i + $width - 1}]]
-        foreach net [expr {$kind eq "res" ? [lrange $fields 4 5] : [lrange $fields 4 6]}] {
-            if {$net ni $nets} { lappend nets $net }
+    foreach row $rows {
+        foreach {name kind w l nf a g b} $row {
+            foreach net [list $a $g $b] {
+                if {$net ni $nets} { lappend nets $net }
+            }
         }
     }
     return $nets
 }
-set trunk_nets {vdd vss pmos_gate replica_top en base_gate bit0_gate bit1_gate bit2_gate bit3_gate bit4_gate cascode_gate mirror_gate}
-set bus_nets(1) [lsort -unique [concat $trunk_nets [row_nets res $res_row]]]
-set bus_nets(2) [lsort -unique [concat {vss vdd} [row_nets fet $nmos_row] [row_nets fet $hv_level] [row_nets fet $pmos_logic]]]
-set bus_nets(3) [lsort -unique [concat {vdd} [row_nets fet $pmos_row]]]
-
-# Rows start right of the left trunks, which end on the top bus.
-set row_left [expr {-$trunk_edge + 0.5}]
-set low_left [expr {$periphery_x + 0.5}]
-set y -1.0
-
-# resistor row
-set bus_top(1) $y
-set y [expr {$y - [llength $bus_nets(1)] * $lane_pitch - 1.0}]
-set stubs {}
-set x $row_left
-set row_bottom [expr {$y - 96.0 - 2.0}]
-foreach {name w seg count a b} $res_row {
-    lassign [periphery_res $name $w $seg $count $a $b $x $row_bottom] found x
-    set stubs [concat $stubs $found]
+set res_nets {}
+foreach {name w length a b} $resistors {
+    lappend res_nets $a $b
 }
-set row_end(1) $x
-set bus_stubs(1) $stubs
-set y [expr {$row_bottom - 2.0}]
-
-# NMOS row, its substrate rail below
-set bus_top(2) $y
-set y [expr {$y - [llength $bus_nets(2)] * $lane_pitch - 1.0}]
-set row_bottom [expr {$y - 6.45 - 1.5}]
-set stubs {}
-set x [expr {$low_left + 2.0}]
-foreach {kind w l nf a g b} [concat $nmos_row $hv_level] {
-    if {$kind eq "sg13_hv_nmos"} {
-        set x [expr {$x + 2.0}]
-    }
-    lassign [periphery_fet $kind $w $l $nf $a $g $b $x $row_bottom] found x
-    set stubs [concat $stubs $found]
+set array_down {}
+foreach key [array names lane] {
+    lassign [split $key ,] cx net
+    if {[lane_down $cx $net] && $net ni $array_down} { lappend array_down $net }
 }
-set rail [list [expr {$row_bottom - 2.2}] [expr {$row_bottom - 1.4}]]
-tie_rail psd psc vss $low_left $x $rail
-set island [expr {$x + 3.0}]
-set x [expr {$island + 2.0}]
-foreach {kind w l nf a g b} $pmos_logic {
-    lassign [periphery_fet $kind $w $l $nf $a $g $b $x $row_bottom] found x
-    set stubs [concat $stubs $found]
-}
-rect nwell [expr {$island - 0.4}] [expr {[lindex $rail 0] - 0.4}] [expr {$x + 0.4}] [expr {$row_bottom + 4.0}]
-tie_rail nsd nsc vdd $island $x $rail
-set row_end(2) $x
-set bus_stubs(2) [concat $stubs $rail_stubs]
-set rail_stubs {}
-set y [expr {[lindex $rail 0] - 2.0}]
-
-# PMOS row in one nwell, its tie rail below
-set bus_top(3) $y
-set y [expr {$y - [llength $bus_nets(3)] * $lane_pitch - 1.0}]
-set row_bottom [expr {$y - 25.0 - 3.0}]
-set stubs {}
-set x [expr {$low_left + 2.0}]
-foreach {kind w l nf a g b} $pmos_row {
-    lassign [periphery_fet $kind $w $l $nf $a $g $b $x $row_bottom] found x
-    set stubs [concat $stubs $found]
-}
-set row_end(3) $x
-set rail [list [expr {$row_bottom - 2.2}] [expr {$row_bottom - 1.4}]]
-
-# A second tie rail above the row keeps every P+ within 20 um of a tie.
-set top_rail [list [expr {$row_bottom + 26.6}] [expr {$row_bottom + 27.4}]]
-rect nwell [expr {$low_left - 0.4}] [expr {[lindex $rail 0] - 0.4}] [expr {$x + 0.4}] [expr {[lindex $top_rail 1] + 0.4}]
-tie_rail nsd nsc vdd $low_left $x $top_rail
-tie_rail nsd nsc vdd $low_left $x $rail
-set bus_stubs(3) [concat $stubs $rail_stubs]
-set periphery_bottom [expr {[lindex $rail 0] - 1.0}]
-
-# buses and the columns that join them
-set track_right [lindex $trunk_x(vss,right) 1]
-foreach bus {1 2 3} {
-    set track_right [expr {max($track_right, $row_end($bus))}]
-}
-set columns {}
-foreach bus {1 2 3} {
-    foreach net $bus_nets($bus) {
+set bus_nets(pmos)  [concat [row_nets [list $pmos_row]] vdd]
+set bus_nets(logic) [concat [row_nets [list $nmos_row $logic_vdd $logic_switch]] vdd vss switch_level]
+set bus_nets(res)   [concat $res_nets $array_down]
+foreach bus {pmos logic res} {
+    foreach net [lsort -unique $bus_nets($bus)] {
         lappend seen($net) $bus
     }
 }
-set column 0
+set join_nets {}
 foreach net [lsort [array names seen]] {
     if {[llength $seen($net)] > 1 || $net in {vdd vss vbd en code0 code1 code2 code3 code4}} {
-        set x2 [expr {$periphery_x - 0.5 - $column * 1.0}]
-        set join_x($net) [list [expr {$x2 - 0.5}] $x2]
-        incr column
+        lappend join_nets $net
     }
 }
-set track_left [expr {$periphery_x - 1.0 - $column * 1.0}]
-foreach bus {1 2 3} {
-    set y $bus_top($bus)
-    set index 0
-    foreach net $bus_nets($bus) {
-        set hi [expr {$y - $index * $lane_pitch}]
-        set lo [expr {$hi - 0.5}]
-        set track($bus,$net) [list $lo $hi]
-        rect metal3 $track_left $lo $track_right $hi
-        if {[info exists join_x($net)]} {
-            vias 3 4 {*}[lindex $join_x($net) 0] $lo [lindex $join_x($net) 1] $hi
-            lappend join_y($net) $lo $hi
+set left_edge [expr {[unit_x -3] - 2.0 - [llength $join_nets] * 1.0}]
+set column 0
+foreach net $join_nets {
+    set x1 [expr {$left_edge + 0.5 + $column * 1.0}]
+    set join_x($net) [list $x1 [expr {$x1 + 0.5}]]
+    incr column
+}
+set row_left [expr {$left_edge + [llength $join_nets] * 1.0 + 1.0}]
+
+# Transistors of one row from x, their lower diffusion edges at y. Returns
+# the stubs, the right edge and the tallest finger.
+proc fet_row {devices x y {way up}} {
+    set stubs {}
+    set tallest 0.0
+    foreach {name kind w l nf a g b} $devices {
+        if {$kind eq "sg13_hv_nmos"} {
+            set x [expr {$x + 2.0}]
         }
-        incr index
+        lassign [periphery_fet $kind $w $l $nf $a $g $b $x $y $way] found x
+        set stubs [concat $stubs $found]
+        set tallest [expr {max($tallest, $w)}]
     }
-    foreach stub $bus_stubs($bus) {
-        lassign $stub net x1 x2 from
-        lassign $track($bus,$net) lo hi
-        rect metal4 $x1 $from $x2 $hi
-        vias 3 4 $x1 $lo $x2 $hi
+    return [list $stubs $x $tallest]
+}
+
+# Bus above a row from y: returns the tracks and the next free y
+proc row_bus {stubs y} {
+    lassign [pack_bus $stubs [expr {$y + 1000.0}]] tracks height
+    lassign [pack_bus $stubs [expr {$y + $height}]] tracks height
+    draw_bus $tracks $stubs
+    return [list $tracks [expr {$y + $height + 1.0}]]
+}
+
+# turnaround PMOS in one well, tie rails below and above
+set y 0.0
+set row_bottom [expr {$y + 2.2}]
+lassign [fet_row $pmos_row [expr {$row_left + 1.2}] $row_bottom] stubs x tallest
+set row_right(pmos) $x
+set top_rail [expr {$row_bottom + $tallest + 1.6}]
+lappend stubs [tie_rail nsd nsc vdd $row_left $x $y [expr {$y + 0.8}]]
+lappend stubs [tie_rail nsd nsc vdd $row_left $x $top_rail [expr {$top_rail + 0.8}]]
+rect nwell [expr {$row_left - 0.4}] [expr {$y - 0.4}] [expr {$x + 0.4}] [expr {$top_rail + 1.2}]
+lassign [row_bus $stubs [expr {$top_rail + 2.0}]] tracks y
+puts "row pmos top $top_rail bus to $y"
+
+# NMOS with a substrate rail below, and above their bus the logic PMOS in
+# a vdd well and a switch_level well, whose stubs fall to the same bus
+set rail_lo $y
+set row_bottom [expr {$y + 2.2}]
+lassign [fet_row $nmos_row [expr {$row_left + 1.2}] $row_bottom] stubs x tallest
+set row_right(nmos) $x
+lappend stubs [tie_rail psd psc vss $row_left $x $rail_lo [expr {$rail_lo + 0.8}]]
+set bus_bottom [expr {$row_bottom + $tallest + 1.6}]
+set rail_lo 0.0
+foreach pass {size draw} {
+    set x $row_left
+    set logic_stubs {}
+    foreach {row net} [list $logic_vdd vdd $logic_switch switch_level] {
+        set island $x
+        if {$pass eq "draw"} {
+            lassign [fet_row $row [expr {$island + 1.2}] [expr {$rail_lo + 1.6}] down] found x tallest_p
+            set logic_stubs [concat $logic_stubs $found]
+            lappend logic_stubs [tie_rail nsd nsc $net $island $x $rail_lo [expr {$rail_lo + 0.8}] down]
+            rect nwell [expr {$island - 0.4}] [expr {$rail_lo - 0.4}] [expr {$x + 0.4}] [expr {$rail_lo + 1.6 + $tallest_p + 0.6}]
+        } else {
+            # the stubs where periphery_fet puts them, to size the bus
+            set x [expr {$x + 1.2}]
+            foreach {name kind w l nf a g b} $row {
+                set first [expr {$x + 1.2}]
+                set last [expr {$first + $nf * ($l + 0.38)}]
+                lappend logic_stubs [list $g [expr {$first - 0.95}] [expr {$first - 0.45}]]
+                lappend logic_stubs [list $a [expr {$last + 0.5}] [expr {$last + 1.0}]]
+                lappend logic_stubs [list $b [expr {$last + 1.6}] [expr {$last + 2.1}]]
+                set x [expr {$last + 2.7}]
+                set tallest_p $w
+            }
+            lappend logic_stubs [list $net $island [expr {$island + 0.6}]]
+        }
+        set x [expr {$x + 2.0}]
     }
+    if {$pass eq "size"} {
+        lassign [pack_bus [concat $stubs $logic_stubs] 1000.0] tracks height
+        set rail_lo [expr {$bus_bottom + $height + 1.2}]
+    }
+}
+set row_right(logic) $x
+lassign [pack_bus [concat $stubs $logic_stubs] [expr {$bus_bottom + $height}]] tracks drawn
+if {$drawn > $height} {
+    error "logic bus needs $drawn um, $height reserved"
+}
+draw_bus $tracks [concat $stubs $logic_stubs]
+set y [expr {$rail_lo + 1.6 + $tallest_p + 1.6}]
+puts "row logic from $bus_bottom to $y"
+
+# resistors
+set stubs {}
+set x $row_left
+foreach {name w length a b} $resistors {
+    lassign [periphery_res $w $length $a $b $x $y] found x
+    set stubs [concat $stubs $found]
+}
+set row_right(res) $x
+set y [expr {$y + $res_segment + 2.5}]
+
+# first bus: the resistors from below, the column lanes from above
+set above {}
+foreach key [array names lane] {
+    lassign [split $key ,] cx net
+    if {[lane_down $cx $net]} {
+        lappend above [list $net {*}$lane($key) 0 0]
+    }
+}
+lassign [pack_bus [concat $stubs $above] [expr {$y + 1000.0}]] tracks height
+lassign [pack_bus [concat $stubs $above] [expr {$y + $height}]] tracks height
+draw_bus $tracks $stubs
+foreach item $above {
+    lassign $item net x1 x2
+    lassign [dict get $tracks $net] lo hi
+    vias 3 4 $x1 $lo $x2 $hi
+}
+set bus1 $tracks
+set y [expr {$y + $height + 1.0}]
+
+#===============================================================================
+# Unit array
+#===============================================================================
+set array_bottom $y
+set row_pitch [expr {$unit_base + [lindex $unit_cascode 0] + 0.22 + 1.3 + 0.3}]
+for {set cy -5} {$cy <= 5} {incr cy} {
+    set row_y [expr {$array_bottom + ($cy + 5) * $row_pitch}]
+
+    # vss band with its substrate ties, lifted to Metal5 beside each cascode
+    set x1 [unit_x -3]
+    set x2 [unit_x 4]
+    stack 1 3 $x1 $row_y $x2 [expr {$row_y + $band_top}]
+    rect psd $x1 [expr {$row_y + 0.4}] $x2 [expr {$row_y + 1.6}]
+    rect psc [expr {$x1 + 0.2}] [expr {$row_y + 0.55}] [expr {$x2 - 0.2}] [expr {$row_y + 1.45}]
+    for {set cx -3} {$cx <= 3} {incr cx} {
+        set ux [unit_x $cx]
+        stack 3 5 [expr {$ux + 0.2}] [expr {$row_y + 0.1}] [expr {$ux + 8.2}] [expr {$row_y + 1.9}]
+    }
+
+    for {set cx -3} {$cx <= 3} {incr cx} {
+        set group $slot($cx,$cy)
+        if {$group eq "dummy"} {
+            draw_unit $cx $row_y dummy
+            continue
+        }
+        set taps [draw_unit $cx $row_y [expr {$group eq "replica" ? "replica" : "active"}]]
+        foreach {terminal net} [unit_nets $group] {
+            lassign $lane($cx,$net) x1 x2
+            lassign [dict get $taps $terminal] lo hi
+            vias 3 4 $x1 $lo $x2 $hi
+            lappend lane_y($cx,$net) $lo $hi
+        }
+    }
+}
+set array_top [expr {$array_bottom + 11 * $row_pitch}]
+
+#===============================================================================
+# Channel above the array and hv row
+#===============================================================================
+# The middles and hv_source meet on Metal3 tracks above the array.
+set channel_nets {hv_source}
+foreach key [array names lane] {
+    lassign [split $key ,] cx net
+    if {[string match *_middle $net] && $net ni $channel_nets} {
+        lappend channel_nets $net
+    }
+}
+set y [expr {$array_top + 0.5}]
+foreach net $channel_nets {
+    set xs {}
+    foreach key [array names lane $net] {}
+    for {set cx -2} {$cx <= 2} {incr cx} {
+        if {[info exists lane($cx,$net)]} {
+            lappend xs {*}$lane($cx,$net)
+            vias 3 4 {*}[lindex $lane($cx,$net) 0] $y {*}[lindex $lane($cx,$net) 1] [expr {$y + 0.5}]
+            lappend lane_y($cx,$net) $y [expr {$y + 0.5}]
+        }
+    }
+    set xs [lsort -real $xs]
+    rect metal3 [lindex $xs 0] $y [lindex $xs end] [expr {$y + 0.5}]
+    set y [expr {$y + $lane_pitch}]
+}
+
+# hv devices in one row, each in halves mirrored about the vertical axis:
+# the replica's on the axis, the main cascode outside it. Sources fall to a
+# lane below the row, drains rise to a lane above, and the gates take vdd
+# lines on Metal3 at their bars.
+set hv_gap 3.0
+set hv_rail_lo [expr {$y + 0.3}]
+set source_lo [expr {$hv_rail_lo + 1.2}]
+set source_hi [expr {$source_lo + 0.9}]
+set hv_base [expr {$source_hi + 0.5}]
+proc hv_half {spec} {
+    lassign $spec w l nf
+    return [expr {$nf / 2 * ($l + 0.38) + 0.3}]
+}
+set offset 0.0
+set hv_parts {}
+foreach {spec source drain} [list $hv_replica replica_hv replica_top $hv_main hv_source isink] {
+    lassign $spec w l nf
+    set half [hv_half $spec]
+    foreach side {-1 1} {
+        set x [expr {$side * ($offset + $hv_gap / 2.0 + $half / 2.0)}]
+        set dev [fet sg13_hv_nmos $w $l [expr {$nf / 2}] $x $hv_base]
+        lappend hv_parts [list $dev $source $drain]
+    }
+    set offset [expr {$offset + $half + $hv_gap}]
+}
+set hv_x [expr {$offset + 1.0}]
+
+set gate_lines {}
+foreach part $hv_parts {
+    lassign $part dev source drain
+    set bar [dict get $dev bar]
+    set first [first_strip $dev]
+    set last [last_strip $dev]
+    strip_lane $dev 1 $source_lo $source_hi [expr {$first - 0.1}] [expr {$last + 0.1}]
+    set source_span($source,[expr {$first < 0}]) [list [expr {$first - 0.1}] [expr {$last + 0.1}]]
+    gate_pad $dev 3
+    lappend gate_lines $bar
+    set dlo [expr {$bar + 0.55}]
+    set dhi [expr {$bar + 1.45}]
+    strip_lane $dev 0 $dlo $dhi
+    lappend hv_drain($drain) [list [expr {$first - 0.1}] $dlo [expr {$last + 0.1}] $dhi]
+}
+set hv_top [expr {[dict get [lindex [lindex $hv_parts end] 0] bar] + 3.0}]
+
+# vdd lines across the row at each bar height, to the vdd join column
+lassign $join_x(vdd) j1 j2
+foreach bar [lsort -unique -real $gate_lines] {
+    rect metal3 $j1 [expr {$bar - 0.25}] $hv_x [expr {$bar + 0.25}]
+    vias 3 4 $j1 [expr {$bar - 0.25}] $j2 [expr {$bar + 0.25}]
+    lappend join_y(vdd) [expr {$bar - 0.25}] [expr {$bar + 0.25}]
+}
+
+# source lanes meet the column lanes
+foreach key [array names source_span] {
+    lassign [split $key ,] net side
+    lassign $source_span($key) s1 s2
+    for {set cx -2} {$cx <= 2} {incr cx} {
+        if {![info exists lane($cx,$net)]} { continue }
+        lassign $lane($cx,$net) x1 x2
+        if {$x1 > $s1 && $x2 < $s2} {
+            vias 3 4 $x1 $source_lo $x2 $source_hi
+            lappend lane_y($cx,$net) $source_lo $source_hi
+        }
+    }
+}
+
+# the replica's drain falls down column 0
+foreach box $hv_drain(replica_top) {
+    lassign $box d1 dlo d2 dhi
+    lassign $lane(0,replica_top) x1 x2
+    if {$x1 > $d1 && $x2 < $d2} {
+        vias 3 4 $x1 $dlo $x2 $dhi
+        lappend lane_y(0,replica_top) $dlo $dhi
+    }
+}
+lassign $hv_drain(replica_top) left right
+rect metal3 [lindex $left 0] [lindex $left 1] [lindex $right 2] [lindex $left 3]
+rect metal3 [lindex $source_span(replica_hv,1) 0] $source_lo [lindex $source_span(replica_hv,0) 1] $source_hi
+
+# isink: drain lanes lifted to Metal5, which rises over the row in strips
+# of 20 um under the TopMetal1 straps of the bypass
+foreach box $hv_drain(isink) {
+    lassign $box d1 dlo d2 dhi
+    stack 3 5 $d1 $dlo $d2 $dhi
+}
+
+# substrate rails below and above the row, to the vss join column
+lassign $join_x(vss) j1 j2
+foreach lo [list $hv_rail_lo [expr {$hv_top - 1.2}]] {
+    set hi [expr {$lo + 0.8}]
+    rect metal1 $j1 $lo $hv_x $hi
+    rect psd [expr {-$hv_x + 0.2}] [expr {$lo + 0.1}] [expr {$hv_x - 0.2}] [expr {$hi - 0.1}]
+    rect psc [expr {-$hv_x + 0.3}] [expr {$lo + 0.2}] [expr {$hv_x - 0.3}] [expr {$hi - 0.2}]
+    stack 1 4 $j1 $lo $j2 $hi
+    lappend join_y(vss) $lo $hi
+}
+
+#===============================================================================
+# Lanes and join columns
+#===============================================================================
+foreach key [array names lane] {
+    lassign [split $key ,] cx net
+    lassign $lane($key) x1 x2
+    set ys $lane_y($key)
+    if {[lane_down $cx $net]} {
+        lappend ys {*}[lrange [dict get $bus1 $net] 0 1]
+    }
+    set ys [lsort -real $ys]
+    rect metal4 $x1 [lindex $ys 0] $x2 [lindex $ys end]
 }
 foreach net [array names join_x] {
     lassign $join_x($net) x1 x2
@@ -751,153 +921,82 @@ foreach net [array names join_x] {
 }
 
 #===============================================================================
-# vss sheet, isink plate and capacitors
+# vss sheet and capacitors
 #===============================================================================
-# Metal5 over the array is the vss sheet: strips of 28 um at a 30 um pitch
-# from the left margin, where vss is labelled, to bridges over the right
-# trunks. Worst source drop against the replica at code 31, at 0.103 ohm/sq
-# and 20 ohm a via cut, with the strips fed at both ends:
-#  - along a strip (0.0037 ohm/um): a row sinks at most 5 units, 21.6 um
-#    apart, so the outer unit sits 21.6 x (0.10 + 0.29 mA) x 0.0037 = 0.03
-#    mV from the centre of its row. The path from the outer units to the
-#    feeds (0.13 mV at most) is common to a row, and rows of 0.87 to 0.97 mA
-#    differ there by 0.01 mV.
-#  - band to sheet: a unit lifts its 193.5 uA through about 126 Via3 and 126
-#    Via4 cuts (0.32 ohm), 0.06 mV, and the replica its 93.75 uA through the
-#    same cuts, 0.03 mV, so they differ by 0.03 mV.
-# Worst unit against the replica: 0.07 mV. The plates of the MIMs join the
-# strips over rows 0 to 8, which spreads the row current and lowers it.
-set sheet_x1 [expr {$periphery_x + 0.5}]
-set sheet_x2 94.2
-#
-# Plain Metal5 and TopMetal1 wider than 30 um need slits, though not over a
-# MIM, so the sheet and the isink plate are strips of 28 um.
-set strip_pitch 30.0
-lassign $trunk_x(vss,left) l1 l2
-lassign $trunk_x(vss,right) r1 r2
-set mim_pitch 32.0
-set decap_x [expr {-$array_x - 12.0}]
-set decap_y [expr {9.5 * $mim_pitch}]
-for {set lo -0.5} {$lo < $array_top - 2.0} {set lo [expr {$lo + $strip_pitch}]} {
-    set hi [expr {min($lo + 28.0, $array_top)}]
-
-    # the strips beside the turnaround decoupling start right of its plate
-    if {$hi > $decap_y - 11.5 && $lo < $decap_y + 11.5} {
-        rect metal5 [expr {-$array_x - 0.8}] $lo $sheet_x2 $hi
-    } else {
-        rect metal5 $sheet_x1 $lo $sheet_x2 $hi
-        vias 4 5 $l1 [expr {$lo + 1.0}] $l2 [expr {$hi - 1.0}]
-    }
-
-    # bridge over the right trunks, below the soft start islands
-    set bridge [list [expr {$lo + 2.0}] [expr {$lo + 10.0}]]
-    rect metal5 $sheet_x2 [lindex $bridge 0] $r2 [lindex $bridge 1]
-    vias 4 5 $r1 [lindex $bridge 0] $r2 [lindex $bridge 1]
-    lappend trunk_y(vss,right) {*}$bridge
+# Metal5 over the array is the vss sheet: a strip over every two rows, split
+# in the middle of a row, from the vss join column to the right edge, labelled at both ends so that
+# the top level feeds them from both sides. The bypass plates lie on it.
+set right_edge [expr {max($hv_x, [unit_x 4], $row_right(pmos), $row_right(logic), $row_right(nmos), $row_right(res)) + 1.0}]
+lassign $join_x(vss) j1 j2
+set strips {}
+for {set row 0} {$row < 11} {incr row 2} {
+    set lo [expr {max($array_bottom, $array_bottom + ($row - 0.5) * $row_pitch + 1.0)}]
+    set hi [expr {min($array_top, $array_bottom + ($row + 1.5) * $row_pitch - 1.0)}]
+    rect metal5 [expr {$j1 - 0.5}] $lo $right_edge $hi
+    vias 4 5 $j1 [expr {$lo + 0.5}] $j2 [expr {$hi - 0.5}]
+    lappend join_y(vss) [expr {$lo + 0.5}] [expr {$hi - 0.5}]
+    lappend strips [list $lo $hi]
 }
-set hv_strips {}
-for {set lo [expr {$hv_bottom + 0.5}]} {$lo < $hv_top - 2.0} {set lo [expr {$lo + $strip_pitch}]} {
-    set hi [expr {min($lo + 28.0, $hv_top)}]
-    rect metal5 [expr {-$hv_x}] $lo $hv_x $hi
-    lappend hv_strips [list $lo $hi]
-}
+lassign $join_x(vss) x1 x2
+set ys [lsort -real $join_y(vss)]
+rect metal4 $x1 [lindex $ys 0] $x2 [lindex $ys end]
 
-# MIM grid over the array: soft starts in rows 0 to 5, columns 2 to 5, one
-# row each; the bypass fills the rest of rows 0 to 8
-set grid_x -98.0
-set bypass_cell [magic::gencell_makecell sg13g2::cap_cmim w 30 l 30]
-set soft_cell   [magic::gencell_makecell sg13g2::cap_cmim w 26 l 26]
-set bypass 0
-for {set row 0} {$row < 9} {incr row} {
-    set yc [expr {($row + 0.5) * $mim_pitch}]
-    for {set col 0} {$col < 6} {incr col} {
+# bypass plates over the array, their upper plates joined on TopMetal1 and
+# carried up to the isink plates of the hv row
+set bypass_cell [magic::gencell_makecell sg13g2::cap_cmim w $bypass_side l $bypass_side]
+set mim_pitch [expr {$bypass_side + 2.0}]
+set columns [expr {int(([unit_x 4] - [unit_x -3]) / $mim_pitch)}]
+set grid_x [expr {-$columns * $mim_pitch / 2.0}]
+set placed 0
+for {set row 0} {$placed < $bypass_count} {incr row} {
+    for {set col 0} {$col < $columns && $placed < $bypass_count} {incr col} {
         set xc [expr {$grid_x + ($col + 0.5) * $mim_pitch}]
-        if {$row < 6 && $col >= 2} {
-            place $soft_cell $xc $yc
-        } elseif {$bypass < 30} {
-            place $bypass_cell $xc $yc
-            incr bypass
+        set yc [expr {$array_top - ($row + 0.5) * $mim_pitch}]
+        place $bypass_cell $xc $yc
+        incr placed
+    }
+}
+set plate_bottom [expr {$array_top - $row * $mim_pitch}]
+rect metal6 [expr {$grid_x + 1.0}] [expr {$plate_bottom + 1.0}] [expr {-$grid_x - 1.0}] [expr {$array_top - 1.0}]
+for {set col 0} {$col < $columns} {incr col} {
+    set xc [expr {$grid_x + ($col + 0.5) * $mim_pitch}]
+    rect metal6 [expr {$xc - 10.0}] [expr {$array_top - 2.0}] [expr {$xc + 10.0}] $hv_top
+    foreach box $hv_drain(isink) {
+        lassign $box d1 dlo d2 dhi
+        if {$d1 < $xc - 10.0 && $d2 > $xc + 10.0} {
+            rect metal5 [expr {$xc - 10.0}] $hv_base [expr {$xc + 10.0}] $hv_top
+            vias 5 6 [expr {$xc - 10.0}] $hv_base [expr {$xc + 10.0}] $hv_top
         }
     }
 }
-
-# soft start plates joined on TopMetal1 and out to the trunk of their gate
-foreach tag $tags row {0 1 2 3 4 5} {
-    set yc [expr {($row + 0.5) * $mim_pitch}]
-    lassign $trunk_x(${tag}_gate,right) t1 t2
-    rect metal6 [expr {$grid_x + 2 * $mim_pitch + 3.0}] [expr {$yc - 13.0}] [expr {$grid_x + 6 * $mim_pitch - 3.0}] [expr {$yc + 13.0}]
-    rect metal6 [expr {$grid_x + 6 * $mim_pitch - 4.0}] [expr {$yc - 1.5}] [expr {$t2 + 0.7}] [expr {$yc + 1.5}]
-    rect metal5 [expr {$t1 - 0.7}] [expr {$yc - 1.5}] [expr {$t2 + 0.7}] [expr {$yc + 1.5}]
-    vias 5 6 [expr {$t1 - 0.7}] [expr {$yc - 1.5}] [expr {$t2 + 0.7}] [expr {$yc + 1.5}]
-    vias 4 5 $t1 [expr {$yc - 1.5}] $t2 [expr {$yc + 1.5}]
-}
-
-# bypass plates on one TopMetal1 sheet, which takes isink from the hv plate
-rect metal6 [expr {$grid_x + 1.0}] 1.0 [expr {$grid_x + 2 * $mim_pitch - 1.0}] [expr {6 * $mim_pitch - 1.0}]
-rect metal6 [expr {$grid_x + 1.0}] [expr {6 * $mim_pitch + 1.0}] [expr {$grid_x + 6 * $mim_pitch - 1.0}] [expr {9 * $mim_pitch - 1.0}]
-rect metal6 [expr {$grid_x + 1.0}] [expr {6 * $mim_pitch - 1.0}] [expr {$grid_x + 2 * $mim_pitch - 1.0}] [expr {6 * $mim_pitch + 1.0}]
-for {set col 1} {$col < 6} {incr col} {
-    set xc [expr {$grid_x + ($col + 0.5) * $mim_pitch}]
-    rect metal6 [expr {$xc - 10.0}] [expr {9 * $mim_pitch - 1.0}] [expr {$xc + 10.0}] $hv_top
-    foreach strip $hv_strips {
-        lassign $strip lo hi
-        vias 5 6 [expr {$xc - 9.0}] [expr {$lo + 0.5}] [expr {$xc + 9.0}] [expr {$hi - 0.5}]
-    }
-}
-# turnaround decoupling left of the array: its lower plate (pmos_gate) and
-# its upper plate (vdd) reach their trunks on Metal5 and TopMetal1
-place [magic::gencell_makecell sg13g2::cap_cmim w 20 l 20] $decap_x $decap_y
-rect metal6 [expr {$decap_x - 9.5}] [expr {$decap_y - 9.5}] [expr {$decap_x + 9.5}] [expr {$decap_y + 9.5}]
-lassign $trunk_x(pmos_gate,left) t1 t2
-rect metal5 [expr {$t1 - 0.7}] [expr {$decap_y - 1.5}] [expr {$decap_x - 10.0}] [expr {$decap_y + 1.5}]
-vias 4 5 $t1 [expr {$decap_y - 1.5}] $t2 [expr {$decap_y + 1.5}]
-lappend trunk_y(pmos_gate,left) [expr {$decap_y - 1.5}] [expr {$decap_y + 1.5}]
-lassign $trunk_x(vdd,left) t1 t2
-set lo [expr {$decap_y + 5.5}]
-set hi [expr {$decap_y + 8.5}]
-rect metal5 [expr {$t1 - 0.7}] $lo [expr {$t2 + 0.7}] $hi
-vias 4 5 $t1 $lo $t2 $hi
-vias 5 6 [expr {$t1 - 0.7}] $lo [expr {$t2 + 0.7}] $hi
-rect metal6 [expr {$t1 - 0.7}] $lo $decap_x $hi
-lappend trunk_y(vdd,left) $lo $hi
-
 port_label isink metal6 -5.0 [expr {$hv_top - 4.0}] 5.0 [expr {$hv_top - 1.0}] 3
 
-#===============================================================================
-# Trunks
-#===============================================================================
-# Each trunk runs from its lowest to its highest tap. Those that reach the
-# periphery end on the top bus.
-foreach key [array names channel] {
-    lassign [split $key ,] cy net
-    set side [expr {$net in $drain_nets ? "left" : "right"}]
-    lappend trunk_y($net,$side) {*}$channel($key)
+# decouplings over the join columns: the lower plate reaches its column on
+# Metal5, the upper plate a Metal5 island on TopMetal1 over its own column
+set y [expr {$array_bottom - 40.0}]
+foreach {name side top bottom} $decaps {
+    set cell [magic::gencell_makecell sg13g2::cap_cmim w $side l $side]
+    set xc [expr {$left_edge + $side / 2.0 + 0.5}]
+    set yc [expr {$y - $side / 2.0}]
+    place $cell $xc $yc
+    lassign $join_x($bottom) x1 x2
+    rect metal5 [expr {min($x1 - 0.7, $xc)}] [expr {$yc - 1.5}] [expr {max($x2 + 0.7, $xc)}] [expr {$yc + 1.5}]
+    vias 4 5 $x1 [expr {$yc - 1.5}] $x2 [expr {$yc + 1.5}]
+    lappend join_y($bottom) [expr {$yc - 1.5}] [expr {$yc + 1.5}]
+    lassign $join_x($top) x1 x2
+    set lo [expr {$yc + $side / 2.0 + 1.5}]
+    set hi [expr {$lo + 3.0}]
+    rect metal5 [expr {$x1 - 0.7}] $lo [expr {$x2 + 0.7}] $hi
+    vias 4 5 $x1 $lo $x2 $hi
+    vias 5 6 [expr {$x1 - 0.7}] $lo [expr {$x2 + 0.7}] $hi
+    rect metal6 [expr {$xc - $side / 2.0 + 0.5}] [expr {$yc - $side / 2.0 + 0.5}] [expr {$xc + $side / 2.0 - 0.5}] $hi
+    rect metal6 [expr {min($x1 - 0.7, $xc)}] $lo [expr {max($x2 + 0.7, $xc)}] $hi
+    lappend join_y($top) $lo $hi
+    set y [expr {$y - $side - 6.0}]
 }
-foreach net [array names hv_lane] {
-    lappend trunk_y($net,left) {*}$hv_lane($net)
-}
-foreach side {left right} {
-    lappend trunk_y(replica_top,$side) {*}$replica_tap($side)
-}
-foreach tap $vdd_taps {
-    lappend trunk_y(vdd,left) {*}$tap
-}
-foreach rail $hv_rails {
-    lappend trunk_y(vss,left) {*}$rail
-}
-foreach bar $bias_bars {
-    lassign $bar net lo hi
-    lappend trunk_y($net,right) $lo $hi
-}
-foreach key [array names trunk_y] {
-    lassign [split $key ,] net side
-    lassign $trunk_x($net,$side) x1 x2
-    if {[info exists track(1,$net)]} {
-        lassign $track(1,$net) lo hi
-        lappend trunk_y($key) $lo $hi
-        vias 3 4 $x1 $lo $x2 $hi
-    }
-    set ys [lsort -real $trunk_y($key)]
+foreach net [array names join_x] {
+    lassign $join_x($net) x1 x2
+    set ys [lsort -real $join_y($net)]
     rect metal4 $x1 [lindex $ys 0] $x2 [lindex $ys end]
 }
 
@@ -907,9 +1006,9 @@ foreach key [array names trunk_y] {
 set index 1
 foreach net {vdd vss isink vbd en code4 code3 code2 code1 code0} {
     if {$net eq "vss"} {
-        port_label vss metal5 $sheet_x1 0.0 [expr {$sheet_x1 + 3.0}] 27.0 $index
-        lassign $trunk_x(vss,right) t1 t2
-        box values [on_grid $t1] 1.5 [on_grid $t2] 9.5
+        lassign [lindex $strips 0] lo hi
+        port_label vss metal5 [expr {$j1 - 0.5}] $lo [expr {$j1 + 2.5}] $hi $index
+        box values [on_grid [expr {$right_edge - 3.0}]] [on_grid $lo] [on_grid $right_edge] [on_grid $hi]
         label vss c metal5
     } elseif {$net ne "isink"} {
         lassign $join_x($net) x1 x2
@@ -923,7 +1022,7 @@ foreach net {vdd vss isink vbd en code4 code3 code2 code1 code0} {
 # Output
 #-------------------------------------------------------------------------------
 select top cell
-puts "lld_dac bbox [box values]"
+puts "lld_dac bbox [box values] array $array_bottom $array_top hv $hv_base $hv_top"
 file mkdir build/layout
 gds write build/layout/lld_dac.gds
 quit -noprompt
