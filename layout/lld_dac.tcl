@@ -6,102 +6,108 @@
 # Sizes
 #-------------------------------------------------------------------------------
 # Transistors as finger width, length and fingers. LVS compares totals, so
-# the hv cascode takes the finger width that fits the array.
+# the replica keeps the unit's finger count, and the hv cascode and the
+# turnaround take the finger widths that fit the floorplan.
 set unit_cascode    {7.75 1.0 12}
 set unit_mirror     {7.75 1.0 4}
-set replica_cascode {3.72 1.0 12}
-set replica_mirror  {3.72 1.0 4}
+set replica_cascode {3.75 1.0 12}
+set replica_mirror  {3.75 1.0 4}
 set hv_main         {50.0 0.6 164}
 set hv_replica      {12.1 0.6 8}
 
-# Periphery transistors: name, kind, finger width, length, fingers, nets of
-# the even strips, the gate and the odd strips
+# Periphery transistors by row: name, kind, finger width, length, fingers,
+# nets of the even strips, the gate and the odd strips
 set pmos_row {
-    Mpmos_diode            sg13_lv_pmos  33.335  4     12  pmos_drain       pmos_gate        vdd
-    Mpmos_diode_cascode    sg13_lv_pmos  33.335  1     12  pmos_gate        vbd              pmos_drain
-    Mpmos_copy             sg13_lv_pmos  33.335  4     12  copy_drain       pmos_gate        vdd
-    Mpmos_copy_cascode     sg13_lv_pmos  33.335  1     12  replica_top      vbd              copy_drain
-    Mswitch_copy           sg13_lv_pmos  25      4     2   switch_drain     pmos_gate        vdd
-    Mswitch_cascode        sg13_lv_pmos  25      1     2   switch_level     vbd              switch_drain
-    Mlevel_shift           sg13_lv_pmos  5       1     4   cascode_gate     level_hv         replica_top
+    Mpmos_diode            sg13_lv_pmos  33.33  4     12  pmos_drain        pmos_gate     vdd
+    Mpmos_copy             sg13_lv_pmos  33.33  4     12  copy_drain        pmos_gate     vdd
+    Mswitch_copy           sg13_lv_pmos  33.33  4     3   switch_copy_drain pmos_gate     vdd
+}
+set cascode_row {
+    Mpmos_diode_cascode    sg13_lv_pmos  33.33  1     12  pmos_gate         vbd           pmos_drain
+    Mpmos_copy_cascode     sg13_lv_pmos  33.33  1     12  replica_top       vbd           copy_drain
+    Mswitch_copy_cascode   sg13_lv_pmos  33.33  1     3   switch_level      vbd           switch_copy_drain
+    Mlevel_shift           sg13_lv_pmos  5      1     4   cascode_gate      level_hv      replica_top
+}
+set sink_row {
+    Msink_cascode          sg13_lv_nmos  3      1     1   mirror_gate       cascode_gate  sink_middle
+    Msink_mirror           sg13_lv_nmos  1      1     1   sink_middle       mirror_gate   vss
+    Mswitch_diode          sg13_lv_nmos  4      1     1   switch_diode      switch_diode  vss
+    Mlevel_switch          sg13_lv_nmos  5      0.13  2   level_switch      en            vss
+    Mlevel_hv              sg13_hv_nmos  6.45   0.6   1   vdd               vdd           level_hv
 }
 set nmos_row {
-    Msink_cascode          sg13_lv_nmos  3       1     1   mirror_gate      cascode_gate     sink_middle
-    Msink_mirror           sg13_lv_nmos  2       2     1   sink_middle      mirror_gate      sink_switch
-    Msink_switch           sg13_lv_nmos  1.29    0.13  1   sink_switch      en               vss
-    Mswitch_diode          sg13_lv_nmos  5       1     1   switch_bottom    switch_bottom    vss
-    Mlevel_switch          sg13_lv_nmos  5       0.13  2   level_switch     en               vss
-    Men_inv_2              sg13_lv_nmos  2       0.13  1   en_inverted      en               vss
-    Mbit0_nand_3           sg13_lv_nmos  2       0.13  1   bit0_low         en               bit0_nand_stack
-    Mbit0_nand_4           sg13_lv_nmos  2       0.13  1   bit0_nand_stack  code0            vss
-    Mbit1_nand_3           sg13_lv_nmos  2       0.13  1   bit1_low         en               bit1_nand_stack
-    Mbit1_nand_4           sg13_lv_nmos  2       0.13  1   bit1_nand_stack  code1            vss
-    Mseg4_nand_3           sg13_lv_nmos  2       0.13  1   seg4_low         en               seg4_nand_stack
-    Mseg4_nand_4           sg13_lv_nmos  2       0.13  1   seg4_nand_stack  code4            vss
-    Mupper_nand_3          sg13_lv_nmos  2       0.13  1   upper_low        code4            upper_nand_stack
-    Mupper_nand_4          sg13_lv_nmos  2       0.13  1   upper_nand_stack code3            vss
-    Mlower_nand_3          sg13_lv_nmos  2       0.13  1   lower_low        code3            lower_nand_stack
-    Mlower_nand_4          sg13_lv_nmos  2       0.13  1   lower_nand_stack code2            vss
-    Mbase_gate_drive_2     sg13_lv_nmos  1       0.13  1   base_drive       en_inverted      vss
-    Mbit0_gate_drive_2     sg13_lv_nmos  1       0.13  1   bit0_drive       bit0_low         vss
-    Mbit1_gate_drive_2     sg13_lv_nmos  1       0.13  1   bit1_drive       bit1_low         vss
-    Mseg4_gate_drive_2     sg13_lv_nmos  1       0.13  1   seg4_drive       seg4_low         vss
-    Mseg6_gate_drive_3     sg13_lv_nmos  1       0.13  1   seg6_drive       en_inverted      vss
-    Mseg6_gate_drive_4     sg13_lv_nmos  1       0.13  1   seg6_drive       upper_low        vss
-    Mseg7_gate_drive_4     sg13_lv_nmos  1       0.13  1   seg7_drive       en_inverted      vss
-    Mseg7_gate_drive_5     sg13_lv_nmos  1       0.13  1   seg7_drive       upper_low        vss
-    Mseg7_gate_drive_6     sg13_lv_nmos  1       0.13  1   seg7_drive       lower_low        vss
-    Mseg1_gate_drive_1     sg13_lv_nmos  1       0.13  1   seg1_drive       en_inverted      seg1_gate_drive_stack
-    Mseg1_gate_drive_2     sg13_lv_nmos  1       0.13  1   seg1_gate_drive_stack lower_low   vss
-    Mseg1_gate_drive_3     sg13_lv_nmos  1       0.13  1   seg1_drive       seg4_low         vss
-    Mseg2_gate_drive_1     sg13_lv_nmos  1       0.13  1   seg2_drive       seg4_low         seg2_gate_drive_stack
-    Mseg2_gate_drive_2     sg13_lv_nmos  1       0.13  1   seg2_gate_drive_stack en_inverted vss
-    Mseg2_gate_drive_3     sg13_lv_nmos  1       0.13  1   seg2_gate_drive_stack upper_low   vss
-    Mseg3_gate_drive_4     sg13_lv_nmos  1       0.13  1   seg3_drive       seg4_low         seg3_gate_drive_stack1
-    Mseg3_gate_drive_5     sg13_lv_nmos  1       0.13  1   seg3_gate_drive_stack1 upper_low  seg3_gate_drive_stack2
-    Mseg3_gate_drive_6     sg13_lv_nmos  1       0.13  1   seg3_gate_drive_stack2 lower_low  vss
-    Mseg5_gate_drive_1     sg13_lv_nmos  1       0.13  1   seg5_drive       upper_low        seg5_gate_drive_stack
-    Mseg5_gate_drive_2     sg13_lv_nmos  1       0.13  1   seg5_gate_drive_stack lower_low   vss
-    Mseg5_gate_drive_3     sg13_lv_nmos  1       0.13  1   seg5_drive       en_inverted      vss
-    Mlevel_hv              sg13_hv_nmos  6.45    0.6   1   vdd              vdd              level_hv
+    Mnc4_n_code            sg13_lv_nmos  0.15   0.13  1   nc4               code4         nc4_stack
+    Mnc4_n_en              sg13_lv_nmos  0.15   0.13  1   nc4_stack         en            vss
+    Mnc3_n_code            sg13_lv_nmos  0.15   0.13  1   nc3               code3         nc3_stack
+    Mnc3_n_en              sg13_lv_nmos  0.15   0.13  1   nc3_stack         en            vss
+    Mnc2_n_code            sg13_lv_nmos  0.15   0.13  1   nc2               code2         nc2_stack
+    Mnc2_n_en              sg13_lv_nmos  0.15   0.13  1   nc2_stack         en            vss
+    Mnc1_n_code            sg13_lv_nmos  0.15   0.13  1   nc1               code1         nc1_stack
+    Mnc1_n_en              sg13_lv_nmos  0.15   0.13  1   nc1_stack         en            vss
+    Mnc0_n_code            sg13_lv_nmos  0.15   0.13  1   nc0               code0         nc0_stack
+    Mnc0_n_en              sg13_lv_nmos  0.15   0.13  1   nc0_stack         en            vss
+    Men_b_n                sg13_lv_nmos  0.15   0.13  1   en_b              en            vss
+    Mdrive_n_base          sg13_lv_nmos  0.15   0.13  1   base_drive        en_b          vss
+    Mdrive_n_bit0          sg13_lv_nmos  0.15   20    1   bit0_drive        nc0           vss
+    Mdrive_n_bit1          sg13_lv_nmos  0.15   20    1   bit1_drive        nc1           vss
+    Mdrive_n_seg4          sg13_lv_nmos  0.15   20    1   seg4_drive        nc4           vss
 }
-# logic PMOS in the vdd well and in the switch_level well
 set logic_vdd {
-    Mtie                   sg13_lv_pmos  2       0.13  1   hv_source        en               vdd
-    Men_inv_1              sg13_lv_pmos  2       0.13  1   en_inverted      en               vdd
-    Mbit0_nand_1           sg13_lv_pmos  2       0.13  1   bit0_low         en               vdd
-    Mbit0_nand_2           sg13_lv_pmos  2       0.13  1   bit0_low         code0            vdd
-    Mbit1_nand_1           sg13_lv_pmos  2       0.13  1   bit1_low         en               vdd
-    Mbit1_nand_2           sg13_lv_pmos  2       0.13  1   bit1_low         code1            vdd
-    Mseg4_nand_1           sg13_lv_pmos  2       0.13  1   seg4_low         en               vdd
-    Mseg4_nand_2           sg13_lv_pmos  2       0.13  1   seg4_low         code4            vdd
-    Mupper_nand_1          sg13_lv_pmos  2       0.13  1   upper_low        code4            vdd
-    Mupper_nand_2          sg13_lv_pmos  2       0.13  1   upper_low        code3            vdd
-    Mlower_nand_1          sg13_lv_pmos  2       0.13  1   lower_low        code3            vdd
-    Mlower_nand_2          sg13_lv_pmos  2       0.13  1   lower_low        code2            vdd
+    Mtie                   sg13_lv_pmos  1      0.13  1   hv_source         en            vdd
+    Mnc4_p_code            sg13_lv_pmos  0.15   0.13  1   nc4               code4         vdd
+    Mnc4_p_en              sg13_lv_pmos  0.15   0.13  1   nc4               en            vdd
+    Mnc3_p_code            sg13_lv_pmos  0.15   0.13  1   nc3               code3         vdd
+    Mnc3_p_en              sg13_lv_pmos  0.15   0.13  1   nc3               en            vdd
+    Mnc2_p_code            sg13_lv_pmos  0.15   0.13  1   nc2               code2         vdd
+    Mnc2_p_en              sg13_lv_pmos  0.15   0.13  1   nc2               en            vdd
+    Mnc1_p_code            sg13_lv_pmos  0.15   0.13  1   nc1               code1         vdd
+    Mnc1_p_en              sg13_lv_pmos  0.15   0.13  1   nc1               en            vdd
+    Mnc0_p_code            sg13_lv_pmos  0.15   0.13  1   nc0               code0         vdd
+    Mnc0_p_en              sg13_lv_pmos  0.15   0.13  1   nc0               en            vdd
+    Men_b_p                sg13_lv_pmos  0.15   0.13  1   en_b              en            vdd
 }
 set logic_switch {
-    Mbase_gate_drive_1     sg13_lv_pmos  2       0.13  1   base_drive       en_inverted      switch_level
-    Mbit0_gate_drive_1     sg13_lv_pmos  2       0.13  1   bit0_drive       bit0_low         switch_level
-    Mbit1_gate_drive_1     sg13_lv_pmos  2       0.13  1   bit1_drive       bit1_low         switch_level
-    Mseg4_gate_drive_1     sg13_lv_pmos  2       0.13  1   seg4_drive       seg4_low         switch_level
-    Mseg6_gate_drive_1     sg13_lv_pmos  2       0.13  1   seg6_gate_drive_stack en_inverted switch_level
-    Mseg6_gate_drive_2     sg13_lv_pmos  2       0.13  1   seg6_drive       upper_low        seg6_gate_drive_stack
-    Mseg7_gate_drive_1     sg13_lv_pmos  2       0.13  1   seg7_gate_drive_stack1 en_inverted switch_level
-    Mseg7_gate_drive_2     sg13_lv_pmos  2       0.13  1   seg7_gate_drive_stack2 upper_low  seg7_gate_drive_stack1
-    Mseg7_gate_drive_3     sg13_lv_pmos  2       0.13  1   seg7_drive       lower_low        seg7_gate_drive_stack2
-    Mseg1_gate_drive_4     sg13_lv_pmos  2       0.13  1   seg1_gate_drive_stackp en_inverted switch_level
-    Mseg1_gate_drive_5     sg13_lv_pmos  2       0.13  1   seg1_gate_drive_stackp lower_low  switch_level
-    Mseg1_gate_drive_6     sg13_lv_pmos  2       0.13  1   seg1_drive       seg4_low         seg1_gate_drive_stackp
-    Mseg2_gate_drive_4     sg13_lv_pmos  2       0.13  1   seg2_gate_drive_stackp en_inverted switch_level
-    Mseg2_gate_drive_5     sg13_lv_pmos  2       0.13  1   seg2_drive       upper_low        seg2_gate_drive_stackp
-    Mseg2_gate_drive_6     sg13_lv_pmos  2       0.13  1   seg2_drive       seg4_low         switch_level
-    Mseg3_gate_drive_1     sg13_lv_pmos  2       0.13  1   seg3_drive       seg4_low         switch_level
-    Mseg3_gate_drive_2     sg13_lv_pmos  2       0.13  1   seg3_drive       upper_low        switch_level
-    Mseg3_gate_drive_3     sg13_lv_pmos  2       0.13  1   seg3_drive       lower_low        switch_level
-    Mseg5_gate_drive_4     sg13_lv_pmos  2       0.13  1   seg5_gate_drive_stackp upper_low  switch_level
-    Mseg5_gate_drive_5     sg13_lv_pmos  2       0.13  1   seg5_gate_drive_stackp lower_low  switch_level
-    Mseg5_gate_drive_6     sg13_lv_pmos  2       0.13  1   seg5_drive       en_inverted      seg5_gate_drive_stackp
+    Mdrive_p_base          sg13_lv_pmos  6      0.13  1   base_drive        en_b          switch_level
+    Mdrive_p_bit0          sg13_lv_pmos  6      0.13  1   bit0_drive        nc0           switch_level
+    Mdrive_p_bit1          sg13_lv_pmos  6      0.13  1   bit1_drive        nc1           switch_level
+    Mdrive_p_seg4          sg13_lv_pmos  6      0.13  1   seg4_drive        nc4           switch_level
+    Mdrive_p_seg1_nc4      sg13_lv_pmos  6      0.13  1   seg1_drive        nc4           switch_level
+    Mdrive_p_seg1_nc3      sg13_lv_pmos  6      0.13  1   seg1_drive        nc3           switch_level
+    Mdrive_p_seg1_nc2      sg13_lv_pmos  6      0.13  1   seg1_drive        nc2           switch_level
+    Mdrive_p_seg2_nc4      sg13_lv_pmos  6      0.13  1   seg2_drive        nc4           switch_level
+    Mdrive_p_seg2_nc3      sg13_lv_pmos  6      0.13  1   seg2_drive        nc3           switch_level
+    Mdrive_p_seg3_nc4      sg13_lv_pmos  6      0.13  1   seg3_drive        nc4           switch_level
+    Mdrive_p_seg3_nc3      sg13_lv_pmos  6      0.13  2   seg3_pstack       nc3           switch_level
+    Mdrive_p_seg3_nc2      sg13_lv_pmos  6      0.13  2   seg3_drive        nc2           seg3_pstack
+    Mdrive_p_seg5_nc4      sg13_lv_pmos  6      0.13  2   seg5_pstack       nc4           switch_level
+    Mdrive_p_seg5_nc3      sg13_lv_pmos  6      0.13  2   seg5_drive        nc3           seg5_pstack
+    Mdrive_p_seg5_nc2      sg13_lv_pmos  6      0.13  2   seg5_drive        nc2           seg5_pstack
+    Mdrive_p_seg6_nc4      sg13_lv_pmos  6      0.13  2   seg6_pstack       nc4           switch_level
+    Mdrive_p_seg6_nc3      sg13_lv_pmos  6      0.13  2   seg6_drive        nc3           seg6_pstack
+    Mdrive_p_seg7_nc4      sg13_lv_pmos  6      0.13  3   seg7_pstack1      nc4           switch_level
+    Mdrive_p_seg7_nc3      sg13_lv_pmos  6      0.13  3   seg7_pstack2      nc3           seg7_pstack1
+    Mdrive_p_seg7_nc2      sg13_lv_pmos  6      0.13  3   seg7_drive        nc2           seg7_pstack2
+}
+# long pull-downs of the drive gates, in a row below their bus and one above
+set long_up {
+    Mdrive_n_seg1_nc4      sg13_lv_nmos  0.15   6.667 1   seg1_drive        nc4           seg1_stack1
+    Mdrive_n_seg1_nc3      sg13_lv_nmos  0.15   6.667 1   seg1_stack1       nc3           seg1_stack2
+    Mdrive_n_seg1_nc2      sg13_lv_nmos  0.15   6.667 1   seg1_stack2       nc2           vss
+    Mdrive_n_seg2_nc4      sg13_lv_nmos  0.15   10    1   seg2_drive        nc4           seg2_stack
+    Mdrive_n_seg2_nc3      sg13_lv_nmos  0.15   10    1   seg2_stack        nc3           vss
+    Mdrive_n_seg7_nc4      sg13_lv_nmos  0.15   20    1   seg7_drive        nc4           vss
+    Mdrive_n_seg7_nc3      sg13_lv_nmos  0.15   20    1   seg7_drive        nc3           vss
+    Mdrive_n_seg7_nc2      sg13_lv_nmos  0.15   20    1   seg7_drive        nc2           vss
+}
+set long_down {
+    Mdrive_n_seg3_nc4      sg13_lv_nmos  0.15   10    1   seg3_drive        nc4           seg3_stack
+    Mdrive_n_seg3_nc3      sg13_lv_nmos  0.15   10    1   seg3_stack        nc3           vss
+    Mdrive_n_seg3_nc2      sg13_lv_nmos  0.15   10    1   seg3_stack        nc2           vss
+    Mdrive_n_seg5_nc4      sg13_lv_nmos  0.15   20    1   seg5_drive        nc4           vss
+    Mdrive_n_seg5_nc3      sg13_lv_nmos  0.15   10    1   seg5_drive        nc3           seg5_stack
+    Mdrive_n_seg5_nc2      sg13_lv_nmos  0.15   10    1   seg5_stack        nc2           vss
+    Mdrive_n_seg6_nc4      sg13_lv_nmos  0.15   20    1   seg6_drive        nc4           vss
+    Mdrive_n_seg6_nc3      sg13_lv_nmos  0.15   20    1   seg6_drive        nc3           vss
 }
 
 # Resistors: name, width, length, nets. Each is cut into segments of at most
@@ -110,27 +116,30 @@ set resistors {
     Rpmos                  1     3       pmos_gate        vbd
     Rchain_bottom          1     27.6    cascode_gate     mirror_gate
     Rlevel                 1     128     level_hv         level_switch
-    Rswitch                1     27.6    switch_level     switch_bottom
-    Rsoft_base             0.5   320     base_drive       base_gate
-    Rsoft_seg1             0.5   320     seg1_drive       seg1_gate
-    Rsoft_seg2             0.5   320     seg2_drive       seg2_gate
-    Rsoft_seg3             0.5   320     seg3_drive       seg3_gate
-    Rsoft_seg4             0.5   320     seg4_drive       seg4_gate
-    Rsoft_seg5             0.5   320     seg5_drive       seg5_gate
-    Rsoft_seg6             0.5   320     seg6_drive       seg6_gate
-    Rsoft_seg7             0.5   320     seg7_drive       seg7_gate
-    Rsoft_bit0             0.5   320     bit0_drive       bit0_gate
-    Rsoft_bit1             0.5   320     bit1_drive       bit1_gate
+    Rswitch                1     7       switch_level     switch_diode
+    Rsoft_base             0.5   160     base_drive       base_gate
+    Rsoft_seg1             0.5   400     seg1_drive       seg1_gate
+    Rsoft_seg2             0.5   400     seg2_drive       seg2_gate
+    Rsoft_seg3             0.5   400     seg3_drive       seg3_gate
+    Rsoft_seg4             0.5   400     seg4_drive       seg4_gate
+    Rsoft_seg5             0.5   400     seg5_drive       seg5_gate
+    Rsoft_seg6             0.5   400     seg6_drive       seg6_gate
+    Rsoft_seg7             0.5   400     seg7_drive       seg7_gate
+    Rsoft_bit0             0.5   400     bit0_drive       bit0_gate
+    Rsoft_bit1             0.5   400     bit1_drive       bit1_gate
 }
-set res_segment 40.0
+set res_segment 50.0
+set res_space   1.0
 
 # MIMs: plate side and count. The bypass lies over the array on the vss
-# sheet; the two decouplings lie over the join columns.
+# sheet, the others over the join columns with name, side, count and nets.
 set bypass_side   30.0
 set bypass_count  15
 set decaps {
-    Cpmos_gate             20    vdd              pmos_gate
-    Cswitch                20    switch_level     vss
+    Cpmos_gate             20    1    vdd              pmos_gate
+    Cswitch                20    4    switch_level     vss
+    Csoft_bit0             22    1    bit0_gate        vss
+    Csoft_bit1             18    1    bit1_gate        vss
 }
 
 #-------------------------------------------------------------------------------
@@ -210,19 +219,50 @@ proc port_label {name layer x1 y1 x2 y2 index} {
 # diffusion edge. Geometry comes back as a dict.
 proc fet {kind w l nf x base} {
     set key $kind/$w/$l/$nf
+    set long_narrow [expr {$w < 0.3 && $l >= 0.3}]
     if {![info exists ::fetcell($key)]} {
         set ::fetcell($key) [magic::gencell_makecell sg13g2::$kind w $w l $l nf $nf \
-            guard 0 botc 0 viagate 0 conn_gates 1]
+            guard 0 botc 0 topc [expr {!$long_narrow}] viagate 0 conn_gates 1]
     }
     set y [expr {$base + $w / 2.0 + 0.095}]
     place $::fetcell($key) $x $y
     set pitch [expr {$l + 0.38}]
+    set bottom $base
+    set top [expr {$base + $w}]
+    set bar [expr {$base + $w + 0.22}]
+
+    # Under 0.3 um the generator draws a dogbone: contact pads wider than the
+    # channel, set further apart, and a gate contact of its own height. The
+    # pads' Metal1 is under the minimum area, so it is lengthened downward.
+    if {$w < 0.3} {
+        set pitch [expr {$l + 0.44}]
+        if {$l < 0.3} {
+            lassign {-0.28 0.01 -0.24 -0.03 0.235} m2lo m2hi m1lo m1hi gate
+        } else {
+            lassign {-0.245 0.045 -0.205 0.005 0.205} m2lo m2hi m1lo m1hi gate
+        }
+        set bottom [expr {$y + $m2lo}]
+        set top [expr {$y + $m2hi}]
+        set bar [expr {$y + $gate}]
+
+        # A long gate gets its contact drawn here, in the middle and clear of
+        # the pads, which the generator's own contact would crowd.
+        if {$long_narrow} {
+            set bar [expr {$y + 0.38}]
+            rect poly [expr {$x - 0.5}] [expr {$y - 0.025}] [expr {$x + 0.5}] [expr {$bar + 0.15}]
+            rect polycont [expr {$x - 0.08}] [expr {$bar - 0.08}] [expr {$x + 0.08}] [expr {$bar + 0.08}]
+        }
+        for {set k 0} {$k <= $nf} {incr k} {
+            set sx [expr {$x + ($k - $nf / 2.0) * $pitch}]
+            rect metal1 [expr {$sx - 0.15}] [expr {$y + $m1lo - 0.2}] [expr {$sx + 0.15}] [expr {$y + $m1hi}]
+        }
+    }
     set strips {}
     for {set k 0} {$k <= $nf} {incr k} {
         lappend strips [expr {$x + ($k - $nf / 2.0) * $pitch}]
     }
-    return [dict create strips $strips bottom $base top [expr {$base + $w}] \
-        bar [expr {$base + $w + 0.22}] x $x]
+    return [dict create strips $strips bottom $bottom top $top bar $bar x $x \
+        centre_gate [expr {$w < 0.3 && $l >= 0.3}]]
 }
 
 proc first_strip {dev} { return [lindex [dict get $dev strips] 0] }
@@ -262,14 +302,19 @@ proc strip_band {dev parity y} {
 # metal top. Returns its x range.
 proc gate_pad {dev top {side left}} {
     set bar [dict get $dev bar]
-    if {$side eq "left"} {
+    if {[dict get $dev centre_gate]} {
+        set sx [dict get $dev x]
+        set edge $sx
+    } elseif {$side eq "left"} {
         set edge [first_strip $dev]
         set sx [expr {$edge - 0.7}]
     } else {
         set edge [last_strip $dev]
         set sx [expr {$edge + 0.7}]
     }
-    rect metal1 $sx [expr {$bar - 0.08}] $edge [expr {$bar + 0.08}]
+    if {$edge != $sx} {
+        rect metal1 $sx [expr {$bar - 0.08}] $edge [expr {$bar + 0.08}]
+    }
     stack 1 $top [expr {$sx - 0.25}] [expr {$bar - 0.25}] [expr {$sx + 0.25}] [expr {$bar + 0.25}]
     return [list [expr {$sx - 0.25}] [expr {$sx + 0.25}]]
 }
@@ -378,7 +423,7 @@ foreach {group want} [concat $group_units {replica 1}] {
 # Nets of a unit by terminal. Middles of one-unit groups stay in the unit.
 proc unit_nets {group} {
     if {$group eq "replica"} {
-        return {drain replica_hv gate cascode_gate mirror_gate mirror_gate}
+        return {drain replica_hv gate switch_level mirror_gate mirror_gate}
     }
     set nets [list drain hv_source gate ${group}_gate mirror_gate mirror_gate]
     if {[dict get $::group_units $group] > 1} {
@@ -426,7 +471,7 @@ proc lane_up {cx net} {
 # to the bus below. Returns the stubs as {net x1 x2 y layer} and the right
 # edge.
 proc periphery_fet {kind w l nf a g b x y {way up}} {
-    set pitch [expr {$l + 0.38}]
+    set pitch [expr {$l + ($w < 0.3 ? 0.44 : 0.38)}]
     set first [expr {$x + 1.2}]
     set xc [expr {$first + $nf * $pitch / 2.0}]
     set dev [fet $kind $w $l $nf $xc $y]
@@ -434,7 +479,7 @@ proc periphery_fet {kind w l nf a g b x y {way up}} {
     set bar [dict get $dev bar]
     set bottom [dict get $dev bottom]
 
-    set alo [expr {$bar + 0.35}]
+    set alo [expr {$bar + ([dict get $dev centre_gate] ? 0.5 : 0.35)}]
     set blo [expr {$bottom - 0.85}]
     strip_lane $dev 0 $alo [expr {$alo + 0.5}] {} [expr {$last + 1.0}]
     strip_lane $dev 1 $blo [expr {$blo + 0.5}] {} [expr {$last + 2.1}]
@@ -464,7 +509,7 @@ proc periphery_res {w length a b x y} {
     if {![info exists ::rescell($key)]} {
         set ::rescell($key) [magic::gencell_makecell sg13g2::rppd w $w l $seg bar 0 guard 0]
     }
-    set pitch [expr {$w + 1.5}]
+    set pitch [expr {$w + $::res_space}]
     set half [expr {$w / 2.0 - 0.07}]
     set yc [expr {$y + $seg / 2.0 + 0.5}]
     set top [expr {$yc + $seg / 2.0 + 0.24}]
@@ -604,28 +649,37 @@ foreach key [array names lane] {
     lassign [split $key ,] cx net
     if {[lane_down $cx $net] && $net ni $array_down} { lappend array_down $net }
 }
-set bus_nets(pmos)  [concat [row_nets [list $pmos_row]] vdd]
+set bus_nets(pmos)  [concat [row_nets [list $pmos_row $cascode_row $sink_row]] vdd vss]
 set bus_nets(logic) [concat [row_nets [list $nmos_row $logic_vdd $logic_switch]] vdd vss switch_level]
+set bus_nets(long)  [concat [row_nets [list $long_up $long_down]] vss]
 set bus_nets(res)   [concat $res_nets $array_down]
-foreach bus {pmos logic res} {
+foreach bus {pmos logic long res} {
     foreach net [lsort -unique $bus_nets($bus)] {
         lappend seen($net) $bus
     }
 }
-set join_nets {}
+set forced {vdd vss vbd en code0 code1 code2 code3 code4}
+foreach {name side count top bottom} $decaps {
+    lappend forced $top $bottom
+}
+set join_nets {vdd vss}
 foreach net [lsort [array names seen]] {
-    if {[llength $seen($net)] > 1 || $net in {vdd vss vbd en code0 code1 code2 code3 code4}} {
+    if {$net in $join_nets} { continue }
+    if {[llength $seen($net)] > 1 || $net in $forced} {
         lappend join_nets $net
     }
 }
-set left_edge [expr {[unit_x -3] - 2.0 - [llength $join_nets] * 1.0}]
+set left_edge [expr {[unit_x -3] - 2.5}]
 set column 0
 foreach net $join_nets {
-    set x1 [expr {$left_edge + 0.5 + $column * 1.0}]
+    set x1 [expr {$left_edge + 0.5 + $column * 0.9 + ($column > 1 ? 2.0 : 0.0)}]
     set join_x($net) [list $x1 [expr {$x1 + 0.5}]]
     incr column
 }
-set row_left [expr {$left_edge + [llength $join_nets] * 1.0 + 1.0}]
+set row_left [expr {$left_edge + [llength $join_nets] * 0.9 + 3.0}]
+if {$row_left > [lindex [lane_x -2 0] 0] - 1.0} {
+    error "[llength $join_nets] join columns reach the column lanes"
+}
 
 # Transistors of one row from x, their lower diffusion edges at y. Returns
 # the stubs, the right edge and the tallest finger.
@@ -651,7 +705,72 @@ proc row_bus {stubs y} {
     return [list $tracks [expr {$y + $height + 1.0}]]
 }
 
-# turnaround PMOS in one well, tie rails below and above
+# A row whose stubs fall to the bus below it, in segments of one well (or
+# the substrate) each with its tie rail below. With draw 0 only the stubs
+# are found, where periphery_fet would put them, to size the bus first.
+proc down_row {segments x rail_lo draw} {
+    set stubs {}
+    set tallest 0.0
+    foreach {devices net} $segments {
+        set island $x
+        if {$draw} {
+            lassign [fet_row $devices [expr {$island + 1.2}] [expr {$rail_lo + 1.6}] down] found x high
+            set stubs [concat $stubs $found]
+            set tallest [expr {max($tallest, $high)}]
+            if {$net eq "vss"} {
+                lappend stubs [tie_rail psd psc $net $island $x $rail_lo [expr {$rail_lo + 0.8}] down]
+            } else {
+                lappend stubs [tie_rail nsd nsc $net $island $x $rail_lo [expr {$rail_lo + 0.8}] down]
+                # a second rail above keeps every P+ within 20 um of a tie
+                set top [expr {$rail_lo + 1.6 + $high + 1.2}]
+                if {$high > 18.0} {
+                    rect metal1 $island $rail_lo [expr {$island + 0.6}] [expr {$top + 0.8}]
+                    tie_rail nsd nsc $net $island $x $top [expr {$top + 0.8}] down
+                }
+                rect nwell [expr {$island - 0.4}] [expr {$rail_lo - 0.4}] [expr {$x + 0.4}] [expr {$top + 1.2}]
+            }
+        } else {
+            set x [expr {$x + 1.2}]
+            foreach {name kind w l nf a g b} $devices {
+                if {$kind eq "sg13_hv_nmos"} {
+                    set x [expr {$x + 2.0}]
+                }
+                set first [expr {$x + 1.2}]
+                set last [expr {$first + $nf * ($l + ($w < 0.3 ? 0.44 : 0.38))}]
+                if {$w < 0.3 && $l >= 0.3} {
+                    set centre [expr {($first + $last) / 2.0}]
+                    lappend stubs [list $g [expr {$centre - 0.25}] [expr {$centre + 0.25}]]
+                } else {
+                    lappend stubs [list $g [expr {$first - 0.95}] [expr {$first - 0.45}]]
+                }
+                lappend stubs [list $a [expr {$last + 0.5}] [expr {$last + 1.0}]]
+                lappend stubs [list $b [expr {$last + 1.6}] [expr {$last + 2.1}]]
+                set x [expr {$last + 2.7}]
+                set tallest [expr {max($tallest, $w)}]
+            }
+            lappend stubs [list $net $island [expr {$island + 0.6}]]
+        }
+        set x [expr {$x + 2.0}]
+    }
+    return [list $stubs $x $tallest]
+}
+
+# An up row below, its bus, and a down row above the bus. Returns the top.
+proc row_pair {up_stubs bus_bottom segments} {
+    lassign [down_row $segments $::row_left 0.0 0] guess
+    lassign [pack_bus [concat $up_stubs $guess] 1000.0] tracks height
+    set rail_lo [expr {$bus_bottom + $height + 1.2}]
+    lassign [down_row $segments $::row_left $rail_lo 1] stubs right tallest
+    lassign [pack_bus [concat $up_stubs $stubs] [expr {$bus_bottom + $height}]] tracks drawn
+    if {$drawn > $height} {
+        error "bus needs $drawn um, $height reserved"
+    }
+    draw_bus $tracks [concat $up_stubs $stubs]
+    return [list [expr {$rail_lo + 1.6 + $tallest + 3.0}] $right]
+}
+
+# turnaround PMOS of length 4 in one well with tie rails below and above,
+# their cascodes and the sink NMOS above their bus
 set y 0.0
 set row_bottom [expr {$y + 2.2}]
 lassign [fet_row $pmos_row [expr {$row_left + 1.2}] $row_bottom] stubs x tallest
@@ -660,57 +779,24 @@ set top_rail [expr {$row_bottom + $tallest + 1.6}]
 lappend stubs [tie_rail nsd nsc vdd $row_left $x $y [expr {$y + 0.8}]]
 lappend stubs [tie_rail nsd nsc vdd $row_left $x $top_rail [expr {$top_rail + 0.8}]]
 rect nwell [expr {$row_left - 0.4}] [expr {$y - 0.4}] [expr {$x + 0.4}] [expr {$top_rail + 1.2}]
-lassign [row_bus $stubs [expr {$top_rail + 2.0}]] tracks y
-puts "row pmos top $top_rail bus to $y"
+lassign [row_pair $stubs [expr {$top_rail + 2.0}] [list $cascode_row vdd $sink_row vss]] y row_right(cascode)
 
-# NMOS with a substrate rail below, and above their bus the logic PMOS in
-# a vdd well and a switch_level well, whose stubs fall to the same bus
+# logic NMOS with a substrate rail below, the logic PMOS above their bus
 set rail_lo $y
 set row_bottom [expr {$y + 2.2}]
 lassign [fet_row $nmos_row [expr {$row_left + 1.2}] $row_bottom] stubs x tallest
 set row_right(nmos) $x
 lappend stubs [tie_rail psd psc vss $row_left $x $rail_lo [expr {$rail_lo + 0.8}]]
-set bus_bottom [expr {$row_bottom + $tallest + 1.6}]
-set rail_lo 0.0
-foreach pass {size draw} {
-    set x $row_left
-    set logic_stubs {}
-    foreach {row net} [list $logic_vdd vdd $logic_switch switch_level] {
-        set island $x
-        if {$pass eq "draw"} {
-            lassign [fet_row $row [expr {$island + 1.2}] [expr {$rail_lo + 1.6}] down] found x tallest_p
-            set logic_stubs [concat $logic_stubs $found]
-            lappend logic_stubs [tie_rail nsd nsc $net $island $x $rail_lo [expr {$rail_lo + 0.8}] down]
-            rect nwell [expr {$island - 0.4}] [expr {$rail_lo - 0.4}] [expr {$x + 0.4}] [expr {$rail_lo + 1.6 + $tallest_p + 0.6}]
-        } else {
-            # the stubs where periphery_fet puts them, to size the bus
-            set x [expr {$x + 1.2}]
-            foreach {name kind w l nf a g b} $row {
-                set first [expr {$x + 1.2}]
-                set last [expr {$first + $nf * ($l + 0.38)}]
-                lappend logic_stubs [list $g [expr {$first - 0.95}] [expr {$first - 0.45}]]
-                lappend logic_stubs [list $a [expr {$last + 0.5}] [expr {$last + 1.0}]]
-                lappend logic_stubs [list $b [expr {$last + 1.6}] [expr {$last + 2.1}]]
-                set x [expr {$last + 2.7}]
-                set tallest_p $w
-            }
-            lappend logic_stubs [list $net $island [expr {$island + 0.6}]]
-        }
-        set x [expr {$x + 2.0}]
-    }
-    if {$pass eq "size"} {
-        lassign [pack_bus [concat $stubs $logic_stubs] 1000.0] tracks height
-        set rail_lo [expr {$bus_bottom + $height + 1.2}]
-    }
-}
-set row_right(logic) $x
-lassign [pack_bus [concat $stubs $logic_stubs] [expr {$bus_bottom + $height}]] tracks drawn
-if {$drawn > $height} {
-    error "logic bus needs $drawn um, $height reserved"
-}
-draw_bus $tracks [concat $stubs $logic_stubs]
-set y [expr {$rail_lo + 1.6 + $tallest_p + 1.6}]
-puts "row logic from $bus_bottom to $y"
+lassign [row_pair $stubs [expr {$row_bottom + $tallest + 1.6}] [list $logic_vdd vdd $logic_switch switch_level]] y row_right(logic)
+
+# long pull-downs below and above their bus
+set rail_lo $y
+set row_bottom [expr {$y + 2.2}]
+lassign [fet_row $long_up [expr {$row_left + 1.2}] $row_bottom] stubs x tallest
+set row_right(long) $x
+lappend stubs [tie_rail psd psc vss $row_left $x $rail_lo [expr {$rail_lo + 0.8}]]
+lassign [row_pair $stubs [expr {$row_bottom + $tallest + 1.6}] [list $long_down vss]] y row_right(long_down)
+puts "rows to $y, left $row_left, right [array get row_right], [llength $join_nets] joins"
 
 # resistors
 set stubs {}
@@ -926,7 +1012,10 @@ foreach net [array names join_x] {
 # Metal5 over the array is the vss sheet: a strip over every two rows, split
 # in the middle of a row, from the vss join column to the right edge, labelled at both ends so that
 # the top level feeds them from both sides. The bypass plates lie on it.
-set right_edge [expr {max($hv_x, [unit_x 4], $row_right(pmos), $row_right(logic), $row_right(nmos), $row_right(res)) + 1.0}]
+set right_edge [expr {max($hv_x, [unit_x 4]) + 1.0}]
+foreach {row right} [array get row_right] {
+    set right_edge [expr {max($right_edge, $right + 1.0)}]
+}
 lassign $join_x(vss) j1 j2
 set strips {}
 for {set row 0} {$row < 11} {incr row 2} {
@@ -973,8 +1062,13 @@ port_label isink metal6 -5.0 [expr {$hv_top - 4.0}] 5.0 [expr {$hv_top - 1.0}] 3
 
 # decouplings over the join columns: the lower plate reaches its column on
 # Metal5, the upper plate a Metal5 island on TopMetal1 over its own column
-set y [expr {$array_bottom - 40.0}]
-foreach {name side top bottom} $decaps {
+set y [expr {$array_bottom - 6.0}]
+set plates {}
+foreach {name side count top bottom} $decaps {
+    lappend plates {*}[lrepeat $count [list $side $top $bottom]]
+}
+foreach plate $plates {
+    lassign $plate side top bottom
     set cell [magic::gencell_makecell sg13g2::cap_cmim w $side l $side]
     set xc [expr {$left_edge + $side / 2.0 + 0.5}]
     set yc [expr {$y - $side / 2.0}]
@@ -993,6 +1087,9 @@ foreach {name side top bottom} $decaps {
     rect metal6 [expr {min($x1 - 0.7, $xc)}] $lo [expr {max($x2 + 0.7, $xc)}] $hi
     lappend join_y($top) $lo $hi
     set y [expr {$y - $side - 6.0}]
+}
+if {$y < -6.0} {
+    error "decouplings reach [expr {$y + 6.0}] um, below the periphery"
 }
 foreach net [array names join_x] {
     lassign $join_x($net) x1 x2
