@@ -436,7 +436,6 @@ proc unit_nets {group} {
 # drains rise to the channel above the array, every other net falls to the
 # first bus. hv_source also falls in column 0 for the tie, and replica_top
 # runs down column 0 from the replica's hv device.
-set up_nets {hv_source replica_hv}
 for {set cx -2} {$cx <= 2} {incr cx} {
     set nets [expr {$cx == 0 ? {replica_hv replica_top} : {}}]
     for {set cy -4} {$cy <= 4} {incr cy} {
@@ -457,9 +456,6 @@ for {set cx -2} {$cx <= 2} {incr cx} {
 proc lane_down {cx net} {
     return [expr {![string match *_middle $net] && $net ni {hv_source replica_hv} ||
                   ($cx == 0 && $net eq "hv_source")}]
-}
-proc lane_up {cx net} {
-    return [expr {[string match *_middle $net] || $net in {hv_source replica_hv replica_top}}]
 }
 
 #-------------------------------------------------------------------------------
@@ -697,14 +693,6 @@ proc fet_row {devices x y {way up}} {
     return [list $stubs $x $tallest]
 }
 
-# Bus above a row from y: returns the tracks and the next free y
-proc row_bus {stubs y} {
-    lassign [pack_bus $stubs [expr {$y + 1000.0}]] tracks height
-    lassign [pack_bus $stubs [expr {$y + $height}]] tracks height
-    draw_bus $tracks $stubs
-    return [list $tracks [expr {$y + $height + 1.0}]]
-}
-
 # A row whose stubs fall to the bus below it, in segments of one well (or
 # the substrate) each with its tie rail below. With draw 0 only the stubs
 # are found, where periphery_fet would put them, to size the bus first.
@@ -796,7 +784,6 @@ lassign [fet_row $long_up [expr {$row_left + 1.2}] $row_bottom] stubs x tallest
 set row_right(long) $x
 lappend stubs [tie_rail psd psc vss $row_left $x $rail_lo [expr {$rail_lo + 0.8}]]
 lassign [row_pair $stubs [expr {$row_bottom + $tallest + 1.6}] [list $long_down vss]] y row_right(long_down)
-puts "rows to $y, left $row_left, right [array get row_right], [llength $join_nets] joins"
 
 # resistors
 set stubs {}
@@ -877,7 +864,6 @@ foreach key [array names lane] {
 set y [expr {$array_top + 0.5}]
 foreach net $channel_nets {
     set xs {}
-    foreach key [array names lane $net] {}
     for {set cx -2} {$cx <= 2} {incr cx} {
         if {[info exists lane($cx,$net)]} {
             lappend xs {*}$lane($cx,$net)
@@ -1010,8 +996,19 @@ foreach net [array names join_x] {
 # vss sheet and capacitors
 #===============================================================================
 # Metal5 over the array is the vss sheet: a strip over every two rows, split
-# in the middle of a row, from the vss join column to the right edge, labelled at both ends so that
-# the top level feeds them from both sides. The bypass plates lie on it.
+# in the middle of a row, from the vss join column to the right edge and
+# labelled at both ends, so that the top level feeds it from both sides. The
+# bypass plates lie on it.
+#
+# Source drop at code 31, at the kit's worst sheet values and 20 ohm a cut,
+# solved as a ladder of each strip pair of rows:
+#   Metal5 strip   24.2 um high, 0.103 ohm/sq        0.0043 ohm/um
+#   band           Metal1 to Metal3 stacked, 2 um    0.019 ohm/um
+#   lift           48 Via3 and 48 Via4 a unit        0.83 ohm
+#   mirror sources three Metal2 strips to the band   0.31 ohm
+# With 193.5 uA a unit and 93.6 uA in the replica, the unit sources sit
+# 0.21 to 0.37 mV above the feeds and the replica's 0.28 mV, so the worst
+# unit differs from the replica by 0.09 mV.
 set right_edge [expr {max($hv_x, [unit_x 4]) + 1.0}]
 foreach {row right} [array get row_right] {
     set right_edge [expr {max($right_edge, $right + 1.0)}]
