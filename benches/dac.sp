@@ -22,7 +22,6 @@ bcode0 code0 0 v = {vdd} * (floor(v(code) + 0.5)        - 2 * floor((v(code) + 0
 set wr_vecnames
 set wr_singlescale
 set numdgt=10
-option klu itl2=200
 save vsink#branch
 dc vcode 0 31 1
 let isink_ma = -i(vsink) * 1e3
