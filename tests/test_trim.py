@@ -140,43 +140,15 @@ def test_ngspice_failure_fails(message):
         trim.parse_log(log_text(POINTS, CURRENTS), message, POINTS)
 
 
-RECOVERED = ("Note: Starting dynamic gmin stepping\n"
-             "Warning: singular matrix:  check node xdut.xdac.bit4_hv\n\n"
-             "Note: Dynamic gmin stepping completed\n")
-
-
-def test_singular_step_of_completed_gmin_stepping_passes():
-    assert trim.parse_log(log_text(POINTS, CURRENTS), RECOVERED, POINTS) == (CURRENTS, DRAINS)
-
-
-def test_singular_step_before_completed_source_stepping_passes():
-    fallback = RECOVERED.replace("Note: Dynamic gmin stepping completed\n",
-                                 "Warning: Dynamic gmin stepping failed\nNote: Starting true gmin stepping\n"
-                                 "Warning: True gmin stepping failed\nNote: Starting source stepping\n"
-                                 "Note: Source stepping completed\n")
-    assert trim.parse_log(log_text(POINTS, CURRENTS), fallback, POINTS) == (CURRENTS, DRAINS)
-
-
-def test_singular_direct_attempt_before_completed_gmin_stepping_passes():
-    direct = "Warning: singular matrix:  check node xdut.xdac.net_24_58_n87_3\n\n" + RECOVERED
-    assert trim.parse_log(log_text(POINTS, CURRENTS), direct, POINTS) == (CURRENTS, DRAINS)
-
-
-def test_singular_pair_of_completed_gmin_stepping_passes():
-    pair = RECOVERED.replace("check node xdut.xdac.bit4_hv", "check nodes xdut.xdac.xbit4_0_a and xdut.xdac.xbit4_1_a")
-    assert trim.parse_log(log_text(POINTS, CURRENTS), pair, POINTS) == (CURRENTS, DRAINS)
-
-
+# Every node of the DAC conducts to a rail, so a singular matrix is a fault
+# of the circuit even where gmin stepping goes on to complete.
 @pytest.mark.parametrize("messages", [
-    RECOVERED.replace("Note: Dynamic gmin stepping completed\n", ""),
-    RECOVERED.replace("Note: Dynamic gmin stepping completed", "Warning: Dynamic gmin stepping failed"),
-    RECOVERED.replace("Note: Dynamic gmin stepping completed", "Note: Starting source stepping"),
-    "Warning: singular matrix:  check node xdut.xdac.bit4_hv\nNote: other\n" + RECOVERED,
-    "Warning: singular matrix:  check nodes xdut.xdac.xbit4_0_a and xdut.xdac.xbit4_1_a\nNote: other\n" + RECOVERED,
-    RECOVERED + "Warning: singular matrix:  check node xdut.xdac.bit3_hv\n",
-    RECOVERED.replace("Warning: singular", "Error: singular"),
+    "Note: Starting dynamic gmin stepping\nWarning: singular matrix:  check node xdut.xdac.hv_source\n\n"
+    "Note: Dynamic gmin stepping completed\n",
+    "Warning: singular matrix:  check nodes xdut.xdac.seg1_middle and xdut.xdac.seg2_middle\n"
+    "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n",
 ])
-def test_singular_outside_completed_gmin_stepping_fails(messages):
+def test_singular_matrix_fails_even_when_stepping_completes(messages):
     with pytest.raises(MeasureError, match="singular"):
         trim.parse_log(log_text(POINTS, CURRENTS), messages, POINTS)
 

@@ -12,7 +12,7 @@ from pathlib import Path
 from typing import NamedTuple
 
 from settings import Settings, print_figures
-from trim import FAILURES, TEMPERATURE, recovered_messages, run_ngspice
+from trim import FAILURES, TEMPERATURE, run_ngspice
 
 REFERENCE_A   = 100e-6
 NOMINAL_TEMP  = 27.0
@@ -106,7 +106,7 @@ def deck(header, netlist, title, points):
 
 def check_log(text, messages, points):
     """Refuses a log with an error, or whose ops ran at other temperatures than points."""
-    for line in text.splitlines() + recovered_messages(messages):
+    for line in text.splitlines() + messages.splitlines():
         if FAILURES.search(line):
             raise MeasureError(f"ngspice: {line.strip()}")
     found = [float(match[1]) for match in map(TEMPERATURE.match, text.splitlines()) if match]

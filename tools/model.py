@@ -15,7 +15,7 @@ from scipy import linalg, optimize
 from bandwidth import at_frequency, gm_response, table_rout
 from settings import Settings, print_figures
 from thd import MeasureError, read_wrdata
-from trim import FAILURE_TEXT, recovered_messages, run_ngspice
+from trim import FAILURE_TEXT, run_ngspice
 
 CODE          = 21
 LOW_CODE      = 0
@@ -409,7 +409,7 @@ class Bench:
             (self.folder / output).unlink(missing_ok=True)
         log, messages = run_ngspice(self.folder, name, f"* model bench, {name} {self.title}\n" + text, MeasureError)
         text = log.read_text()
-        for line in text.splitlines() + recovered_messages(messages.read_text()):
+        for line in text.splitlines() + messages.read_text().splitlines():
             if FAILURES.search(line):
                 raise MeasureError(f"ngspice: {line.strip()} (see {log})")
         for output in outputs:

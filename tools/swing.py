@@ -11,7 +11,7 @@ from pathlib import Path
 import model
 from settings import Settings, print_figures
 from thd import TRAN_HEADER, MeasureError, measure, read_wrdata
-from trim import FAILURES, recovered_messages, run_ngspice
+from trim import FAILURES, run_ngspice
 
 TARGET_PCT  = 3.0
 FREQ_HZ     = 100e6
@@ -159,7 +159,7 @@ class Bench(model.Bench):
                            header=self.header, netlist=self.netlist, top=self.top, models=self.models,
                            harness=self.harness, analysis=self.analysis)
         log, messages = run_ngspice(self.folder, name, text, MeasureError)
-        for line in log.read_text().splitlines() + recovered_messages(messages.read_text()):
+        for line in log.read_text().splitlines() + messages.read_text().splitlines():
             if FAILURES.search(line):
                 raise MeasureError(f"ngspice: {line.strip()} (see {log})")
         if not data.is_file():

@@ -42,9 +42,6 @@ FAILURE_TEXT = (
     r"undefined parameter|unable to open|could not find|not a valid|no such command|unknown subckt|"
     r"too (few|many) parameters")
 FAILURES = re.compile(FAILURE_TEXT, re.IGNORECASE)
-GMIN_START = re.compile(r"starting dynamic gmin stepping", re.IGNORECASE)
-GMIN_DONE = re.compile(r"(dynamic gmin|true gmin|source) stepping completed", re.IGNORECASE)
-SINGULAR = re.compile(r"^\s*warning: singular matrix:\s+check nodes? \S+(\s+and\s+\S+)?\s*$", re.IGNORECASE)
 VALUE = re.compile(r"^\s*([a-z][a-z0-9]*)_(\d{3})\s*=\s*(\S+)\s*$")
 LOOKS_LIKE_VALUE = re.compile(r"^\s*[a-z][a-z0-9]*_\d+\s*=")
 TEMPERATURE = re.compile(r"^Doing analysis at TEMP = (-?\d+\.\d+) and TNOM")
@@ -127,13 +124,13 @@ def circuit(header, netlist, top, models, vcm):
 
 
 def control(points):
-    # The legs of the bits that are off leave nodes held by leakage alone, and
-    # an operating point from scratch can fail there or warn of a singular
-    # matrix. 1 nS to ground from every node settles them; it moves a few nA
-    # against the 2 to 8 mA that the bench reads. noopiter goes straight to
-    # gmin stepping, because the first plain Newton step from zero met a
-    # singular matrix at outp in one typical sample.
-    lines = [".control", "set numdgt=10", "option rshunt=1e9", "option noopiter"]
+    # Each op starts from zero, where every device is off and a plain Newton
+    # step meets a singular matrix, so noopiter goes straight to gmin stepping.
+    # The configuration selects KLU for the transients of the whole IP, and
+    # its pivoting reported singular steps inside the gmin stepping of these
+    # ops at internal nodes of the models, so the ops run on ngspice's own
+    # sparse solver, which took them as fast.
+    lines = [".control", "set numdgt=10", "option noopiter", "option sparse"]
     for index, point in enumerate(points):
         tag = f"{index:03d}"
         lines += [f"option temp={point.temp}",
@@ -156,43 +153,13 @@ def control(points):
 # ngspice log
 #-------------------------------------------------------------------------------
 
-def recovered_messages(messages):
-    """Lines of stderr, less singular-matrix warnings of an op that gmin stepping completed.
-
-    ngspice first tries Newton directly, and a singular matrix there is
-    printed just before it starts dynamic gmin stepping. Gmin stepping
-    retries a step that meets a singular matrix, and an op whose stepping
-    completes has converged, also where ngspice falls back to true gmin or
-    source stepping after it. Warnings of a stepping that never completes,
-    or followed by anything but the start of one, stay in, so they still
-    fail the run.
-    """
-    kept, held, stepping = [], [], False
-    for line in messages.splitlines():
-        if GMIN_START.search(line):
-            if stepping:
-                kept += held
-                held = []
-            stepping = True
-        elif GMIN_DONE.search(line):
-            held, stepping = [], False
-        elif SINGULAR.match(line):
-            held.append(line)
-            continue
-        elif line.strip() and not stepping:
-            kept += held
-            held = []
-        kept.append(line)
-    return kept + held
-
-
 def parse_log(text, messages, points):
     """Junction currents and replica hv drain-source voltages of points, in order.
 
     Every op must converge at its own temperature, supply, rail and code, and
     print each value exactly once, or the whole run is refused.
     """
-    for line in text.splitlines() + recovered_messages(messages):
+    for line in text.splitlines() + messages.splitlines():
         if FAILURES.search(line):
             raise MeasureError(f"ngspice: {line.strip()}")
 
