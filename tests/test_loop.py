@@ -242,3 +242,37 @@ def test_break_not_found_refused(netlist, reason):
 def test_unset_folder_refused():
     with pytest.raises(MeasureError, match="SIGNOFF_DIR"):
         loop.measure({})
+
+
+#-------------------------------------------------------------------------------
+# Codes
+#-------------------------------------------------------------------------------
+
+def figures(margin):
+    return {"phase_margin_deg": margin, "ugf_mhz": margin / 10, "dc_gain_db": 23.0}
+
+
+@pytest.mark.parametrize("margins, worst", [({0: 88.0, 21: 95.0, 31: 97.0}, 0),
+                                            ({0: 97.0, 21: 95.0, 31: 88.0}, 31),
+                                            ({0: 95.0, 21: 44.0, 31: 96.0}, 21)])
+def test_worst_code_either_order(margins, worst):
+    result = loop.worst_code({code: figures(margin) for code, margin in margins.items()})
+    assert result["worst_code"] == worst
+    assert result["phase_margin_deg"] == margins[worst]
+    assert result["ugf_mhz"] == margins[worst] / 10
+    assert result["phase_margin_code21_deg"] == margins[21]
+
+
+def test_no_code_refused():
+    with pytest.raises(MeasureError):
+        loop.worst_code({})
+
+
+def test_deck_runs_both_injections_at_each_code():
+    text = loop.deck("header.spice", "cells.spice", "models.spice", 1.2, 3.3)
+    for code in loop.CODES:
+        assert f"wrdata voltage_code{code:02d}.data" in text and f"wrdata current_code{code:02d}.data" in text
+    # code 21 is 10101
+    block = text.split("wrdata current_code00.data")[1].split("wrdata voltage_code21.data")[0]
+    assert [f"alter v.xcode{bit}.vcode dc={level}" in block
+            for bit, level in zip(range(4, -1, -1), ("1.2", "0", "1.2", "0", "1.2"))] == [True] * 5

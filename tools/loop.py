@@ -14,7 +14,7 @@ import numpy as np
 from settings import Settings, print_figures
 from trim import FAILURE_TEXT, run_ngspice
 
-CODE                = 21
+CODES               = (0, 21, 31)
 BREAK_CELL          = "lld_dac"
 BREAK_NODE          = "replica_top"
 BREAK_SIDE          = "replica_break"
@@ -149,10 +149,10 @@ def insert_break(text):
 # Deck and ngspice output
 #-------------------------------------------------------------------------------
 
-def deck(header, netlist, models, vdd, vanode):
+def deck(header, netlist, models, vdd, vanode, codes=CODES):
     sweep = f"ac dec {PER_DECADE} {START_HZ:g} {STOP_HZ:g}"
     vectors = " ".join(VECTORS)
-    return "\n".join([
+    lines = [
         f".include {header}",
         f".include {netlist}",
         f".include {models}",
@@ -161,7 +161,7 @@ def deck(header, netlist, models, vdd, vanode):
         "xdac    vdd 0 isink vbd vdd code4 code3 code2 code1 code0 lld_dac",
         "xref    vdd iref reference",
         f"xsupply vdd 0 supply value={vdd}",
-        *[f"xcode{bit}  code{bit} 0 code_pin level={vdd if CODE >> bit & 1 else 0}" for bit in range(4, -1, -1)],
+        *[f"xcode{bit}  code{bit} 0 code_pin level=0" for bit in range(4, -1, -1)],
         "",
         "* The core's output loads stand in for the core, so the VCSEL load holds",
         "* isink where the IP holds it.",
@@ -177,15 +177,24 @@ def deck(header, netlist, models, vdd, vanode):
         "set numdgt=10",
         "set wr_vecnames",
         "option noopiter",
-        sweep,
-        f"wrdata voltage.data {vectors}",
-        "alter @v.xdac.vloop[acmag]=0",
-        "alter @i.xdac.iloop[acmag]=1",
-        sweep,
-        f"wrdata current.data {vectors}",
-        ".endc",
-        ".end",
-    ]) + "\n"
+    ]
+
+    # The groups that are on load the loop, so each code gets both runs.
+    for code in codes:
+        lines += [f"alter v.xcode{bit}.vcode dc={vdd if code >> bit & 1 else 0}" for bit in range(4, -1, -1)]
+        lines += ["alter @v.xdac.vloop[acmag]=1",
+                  "alter @i.xdac.iloop[acmag]=0",
+                  sweep,
+                  f"wrdata {data_name('voltage', code)} {vectors}",
+                  "alter @v.xdac.vloop[acmag]=0",
+                  "alter @i.xdac.iloop[acmag]=1",
+                  sweep,
+                  f"wrdata {data_name('current', code)} {vectors}"]
+    return "\n".join(lines + [".endc", ".end"]) + "\n"
+
+
+def data_name(run, code):
+    return f"{run}_code{code:02d}.data"
 
 
 def read_run(text, name, vectors=VECTORS):
@@ -250,8 +259,9 @@ def measure(environment):
 
     broken = folder / "cells_loop.spice"
     broken.write_text(insert_break(netlist.read_text()))
-    for name in RUNS:
-        (folder / f"{name}.data").unlink(missing_ok=True)
+    for code in CODES:
+        for name in RUNS:
+            (folder / data_name(name, code)).unlink(missing_ok=True)
 
     title = " ".join(f"{name}={environment.get('SIGNOFF_' + name.upper(), '')}"
                      for name in ("corner", "process", "seed"))
@@ -262,13 +272,27 @@ def measure(environment):
         if FAILURES.search(line):
             raise MeasureError(f"ngspice: {line.strip()} (see {log})")
 
-    texts = []
-    for name in RUNS:
-        data = folder / f"{name}.data"
-        if not data.is_file():
-            raise MeasureError(f"{data}: no such file")
-        texts.append(data.read_text())
-    return loop_figures(*loop_gain(*texts))
+    per_code = {}
+    for code in CODES:
+        texts = []
+        for name in RUNS:
+            data = folder / data_name(name, code)
+            if not data.is_file():
+                raise MeasureError(f"{data}: no such file")
+            texts.append(data.read_text())
+        per_code[code] = loop_figures(*loop_gain(*texts))
+    return worst_code(per_code)
+
+
+def worst_code(per_code):
+    """Figures of the code with the lowest phase margin, then every code's margin."""
+    if not per_code:
+        raise MeasureError("no code was run")
+    worst = min(per_code, key=lambda code: per_code[code]["phase_margin_deg"])
+    figures = dict(per_code[worst]) | {"worst_code": worst}
+    for code, each in sorted(per_code.items()):
+        figures[f"phase_margin_code{code:02d}_deg"] = each["phase_margin_deg"]
+    return figures
 
 
 def main():
