@@ -73,6 +73,15 @@ vcode     s      vss    dc {level} pwl(0 {at > 0 ? 0 : level} {max(at, 1e-12)} {
 rcode     s      pin    1k
 .ends code_pin
 
+* The pin holds level0 and steps to level1 to level5 at t1 to t5, each with a
+* 1 ns edge, so one transient can walk a code through a sequence.
+.subckt code_pin_steps pin vss level0=0 level1=0 level2=0 level3=0 level4=0 level5=0 t1=1 t2=2 t3=3 t4=4 t5=5
+vcode     s      vss    dc {level0} pwl(0 {level0} {t1} {level0} {t1 + 1e-9} {level1} {t2} {level1}
++                                    {t2 + 1e-9} {level2} {t3} {level2} {t3 + 1e-9} {level3} {t4} {level3}
++                                    {t4 + 1e-9} {level4} {t5} {level4} {t5 + 1e-9} {level5})
+rcode     s      pin    1k
+.ends code_pin_steps
+
 * The pin follows the supply ramp, and with off > 0 it falls at off and rises
 * again at on, each with a 10 ns edge.
 .subckt enable_pin pin vss level=1.2 ramp=0 start=0 off=0 on=0
