@@ -26,7 +26,7 @@ module dalvcsel_model(inp, inn, outp, outn, isink, vdd, vss, code4, code3, code2
     parameter real fp2  = 3e9      from (0:inf);    // Hz
     parameter real rd2  = 25.0     from (0:inf);    // ohm
     parameter real iq   = 6e-3     from [0:inf);    // A
-    parameter real i0   = 2e-3     from [0:inf);    // A
+    parameter real i0   = 1.935e-3 from [0:inf);    // A
     parameter real ilsb = 193.5e-6 from [0:inf);    // A
     parameter real vk   = 0.1      from (0:inf);    // V
 
