@@ -49,5 +49,5 @@ N 40 -80 20 -80 {lab=mirror_gate}
 C {lab_pin.sym} 20 -80 0 0 {name=l7 sig_type=std_logic lab=mirror_gate}
 N 80 -80 160 -80 {lab=vss}
 C {lab_pin.sym} 160 -80 0 1 {name=l8 sig_type=std_logic lab=vss}
-T {4 fingers of 7.75u/1u, 31 um2, four times
-the Pelgrom need, W/L of the 2 um mirror} 240 -110 0 0 0.25 0.25 {}
+T {4 fingers of 7.75u/1u, 31 um2, over four times
+the Pelgrom need of 3 um2, W/L of the 2 um mirror} 240 -110 0 0 0.25 0.25 {}
