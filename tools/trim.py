@@ -129,7 +129,7 @@ def control(points):
     # The configuration selects KLU for the transients of the whole IP, and
     # its pivoting reported singular steps inside the gmin stepping of these
     # ops at internal nodes of the models, so the ops run on ngspice's own
-    # sparse solver, which took them as fast.
+    # sparse solver, which took them faster on the schematic.
     lines = [".control", "set numdgt=10", "option noopiter", "option sparse"]
     for index, point in enumerate(points):
         tag = f"{index:03d}"
