@@ -28,10 +28,10 @@ solver does not. rshunt also moved every code current by 0.02 % at 0.1 nS and
 0.16 % at 1 nS, so it was dropped.
 
 Fix. The trim deck keeps noopiter and selects `option sparse` for its ops,
-with no rshunt. All 27 runs at typical, slow_cold and fast_hot (8 samples
-and the nominal one each) gave figures with no warning. Both sessions of the
+with no rshunt. All 27 runs at typical, slow_cold and fast_hot (8 samples and
+the nominal one each) gave figures with no warning. Both sessions of the
 nominal run at typical took 31 s, where KLU had taken 42 s for the search
-session alone. bias_trimmed read 0.91 to
-2.45 %, code 0 1.96 to 2.08 mA, code 31 7.98 to 8.34 mA, steps 0.190 to
-0.207 mA (`signoff sim signoff/dalvcsel.toml trim --corner
-typical,slow_cold,fast_hot --schematic -j 2`, commit 0906771).
+session alone. bias_trimmed read 0.91 to 2.45 %, code 0 1.96 to 2.08 mA, code
+31 7.98 to 8.34 mA, steps 0.190 to 0.207 mA (`signoff sim
+signoff/dalvcsel.toml trim --corner typical,slow_cold,fast_hot --schematic -j
+2`, commit 0906771).
