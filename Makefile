@@ -4,7 +4,7 @@
 CELLS    := lld_core lld_bias lld_dac
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
 CONFIGS  := $(wildcard signoff/*.toml)
-BENCHES  := ac thd trim loop power function offset model enable
+BENCHES  := ac thd trim loop power function offset model enable glitch codes
 PYTHON   ?= python3
 PACKAGES := build/python.stamp
 XSCHEM   := xschem -n -s -q -x --rcfile xschem/xschemrc
@@ -39,6 +39,8 @@ $(PACKAGES): requirements.txt
 netlists: $(NETLISTS)
 
 # xschem stops without a .xschem folder in HOME, which CI starts empty.
+build/netlists/lld_dac.spice: xschem/lld_dac_unit.sch xschem/lld_dac_unit.sym
+
 build/netlists/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 	@mkdir -p $(@D) $(HOME)/.xschem
 	$(XSCHEM) -o $(@D) $<
@@ -71,7 +73,7 @@ build/pex/%.spice: build/layout/%.gds build/netlists/%.spice signoff/%.toml tool
 
 # picture size in pixels, width and height, to suit each cell's aspect
 PICTURE_lld_core := 300 800
-PICTURE_lld_dac  := 300 800
+PICTURE_lld_dac  := 350 800
 PICTURE_lld_bias := 1000 500
 
 layout-png: $(LAYOUT) $(PACKAGES)

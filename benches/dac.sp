@@ -22,6 +22,13 @@ bcode0 code0 0 v = {vdd} * (floor(v(code) + 0.5)        - 2 * floor((v(code) + 0
 set wr_vecnames
 set wr_singlescale
 set numdgt=10
+* 1 pS from every node to ground. The soft-start rppd of each group is drawn
+* in ten segments, and the resistor model pinches a segment to no conductance
+* when a Newton step overshoots a head of a chain that carries no current, so
+* the sweep read those heads as singular and fell back to a transient
+* operating point in 3 of 8 samples at slow_cold. The shunt moves no code
+* current by more than 1 nA.
+option rshunt=1e12
 save vsink#branch
 dc vcode 0 31 1
 let isink_ma = -i(vsink) * 1e3

@@ -22,8 +22,7 @@ set wr_singlescale
 set wr_vecnames
 save vdd outp outn isink v.xload.xlaser.vjunction#branch
 + xdut.vbn xdut.xcore.o1p xdut.xcore.o1n xdut.xcore.s2p xdut.xcore.s2n xdut.xcore.t2
-+ xdut.xdac.replica_top xdut.xdac.replica_hv xdut.xdac.base_hv
-+ xdut.xdac.bit0_hv xdut.xdac.bit1_hv xdut.xdac.bit2_hv xdut.xdac.bit3_hv xdut.xdac.bit4_hv
++ xdut.xdac.replica_top xdut.xdac.replica_hv xdut.xdac.hv_source
 + xdut.xdac.level_hv
 run
 
@@ -36,14 +35,9 @@ let s2n = v(xdut.xcore.s2n)
 let t2 = v(xdut.xcore.t2)
 let replica_top = v(xdut.xdac.replica_top)
 let replica_hv = v(xdut.xdac.replica_hv)
-let base_hv = v(xdut.xdac.base_hv)
-let bit0_hv = v(xdut.xdac.bit0_hv)
-let bit1_hv = v(xdut.xdac.bit1_hv)
-let bit2_hv = v(xdut.xdac.bit2_hv)
-let bit3_hv = v(xdut.xdac.bit3_hv)
-let bit4_hv = v(xdut.xdac.bit4_hv)
+let hv_source = v(xdut.xdac.hv_source)
 let level_hv = v(xdut.xdac.level_hv)
 wrdata sequencing.data ijunc vdd outp outn isink vbn o1p o1n s2p s2n t2
-+ replica_top replica_hv base_hv bit0_hv bit1_hv bit2_hv bit3_hv bit4_hv level_hv
++ replica_top replica_hv hv_source level_hv
 .endc
 .end

@@ -5,13 +5,14 @@
 #-------------------------------------------------------------------------------
 # Sizes
 #-------------------------------------------------------------------------------
-# Transistors as finger width, length and fingers. LVS compares totals, so
-# the replica keeps the unit's finger count, and the hv cascode and the
-# turnaround take the finger widths that fit the floorplan.
+# Transistors as finger width, length and fingers. LVS compares totals only.
+# The replica keeps the schematic's finger width, because 3.75 um fingers
+# raised every unit current by 12 % through the narrow-width effect. The hv
+# cascode and the turnaround take the finger widths that fit the floorplan.
 set unit_cascode    {7.75 1.0 12}
 set unit_mirror     {7.75 1.0 4}
-set replica_cascode {3.75 1.0 12}
-set replica_mirror  {3.75 1.0 4}
+set replica_cascode {7.5 1.0 6}
+set replica_mirror  {7.5 1.0 2}
 set hv_main         {50.0 0.6 164}
 set hv_replica      {12.1 0.6 8}
 
@@ -48,9 +49,9 @@ set nmos_row {
     Mnc0_n_en              sg13_lv_nmos  0.15   0.13  1   nc0_stack         en            vss
     Men_b_n                sg13_lv_nmos  0.15   0.13  1   en_b              en            vss
     Mdrive_n_base          sg13_lv_nmos  0.15   0.13  1   base_drive        en_b          vss
-    Mdrive_n_bit0          sg13_lv_nmos  0.15   20    1   bit0_drive        nc0           vss
-    Mdrive_n_bit1          sg13_lv_nmos  0.15   20    1   bit1_drive        nc1           vss
-    Mdrive_n_seg4          sg13_lv_nmos  0.15   20    1   seg4_drive        nc4           vss
+    Mdrive_n_bit0          sg13_lv_nmos  0.15   28    1   bit0_drive        nc0           vss
+    Mdrive_n_bit1          sg13_lv_nmos  0.15   28    1   bit1_drive        nc1           vss
+    Mdrive_n_seg4          sg13_lv_nmos  0.15   28    1   seg4_drive        nc4           vss
 }
 set logic_vdd {
     Mtie                   sg13_lv_pmos  1      0.13  1   hv_source         en            vdd
@@ -90,24 +91,24 @@ set logic_switch {
 }
 # long pull-downs of the drive gates, in a row below their bus and one above
 set long_up {
-    Mdrive_n_seg1_nc4      sg13_lv_nmos  0.15   6.667 1   seg1_drive        nc4           seg1_stack1
-    Mdrive_n_seg1_nc3      sg13_lv_nmos  0.15   6.667 1   seg1_stack1       nc3           seg1_stack2
-    Mdrive_n_seg1_nc2      sg13_lv_nmos  0.15   6.667 1   seg1_stack2       nc2           vss
-    Mdrive_n_seg2_nc4      sg13_lv_nmos  0.15   10    1   seg2_drive        nc4           seg2_stack
-    Mdrive_n_seg2_nc3      sg13_lv_nmos  0.15   10    1   seg2_stack        nc3           vss
-    Mdrive_n_seg7_nc4      sg13_lv_nmos  0.15   20    1   seg7_drive        nc4           vss
-    Mdrive_n_seg7_nc3      sg13_lv_nmos  0.15   20    1   seg7_drive        nc3           vss
-    Mdrive_n_seg7_nc2      sg13_lv_nmos  0.15   20    1   seg7_drive        nc2           vss
+    Mdrive_n_seg1_nc4      sg13_lv_nmos  0.15   9.33  1   seg1_drive        nc4           seg1_stack1
+    Mdrive_n_seg1_nc3      sg13_lv_nmos  0.15   9.33  1   seg1_stack1       nc3           seg1_stack2
+    Mdrive_n_seg1_nc2      sg13_lv_nmos  0.15   9.33  1   seg1_stack2       nc2           vss
+    Mdrive_n_seg2_nc4      sg13_lv_nmos  0.15   14    1   seg2_drive        nc4           seg2_stack
+    Mdrive_n_seg2_nc3      sg13_lv_nmos  0.15   14    1   seg2_stack        nc3           vss
+    Mdrive_n_seg7_nc4      sg13_lv_nmos  0.15   28    1   seg7_drive        nc4           vss
+    Mdrive_n_seg7_nc3      sg13_lv_nmos  0.15   28    1   seg7_drive        nc3           vss
+    Mdrive_n_seg7_nc2      sg13_lv_nmos  0.15   28    1   seg7_drive        nc2           vss
 }
 set long_down {
-    Mdrive_n_seg3_nc4      sg13_lv_nmos  0.15   10    1   seg3_drive        nc4           seg3_stack
-    Mdrive_n_seg3_nc3      sg13_lv_nmos  0.15   10    1   seg3_stack        nc3           vss
-    Mdrive_n_seg3_nc2      sg13_lv_nmos  0.15   10    1   seg3_stack        nc2           vss
-    Mdrive_n_seg5_nc4      sg13_lv_nmos  0.15   20    1   seg5_drive        nc4           vss
-    Mdrive_n_seg5_nc3      sg13_lv_nmos  0.15   10    1   seg5_drive        nc3           seg5_stack
-    Mdrive_n_seg5_nc2      sg13_lv_nmos  0.15   10    1   seg5_stack        nc2           vss
-    Mdrive_n_seg6_nc4      sg13_lv_nmos  0.15   20    1   seg6_drive        nc4           vss
-    Mdrive_n_seg6_nc3      sg13_lv_nmos  0.15   20    1   seg6_drive        nc3           vss
+    Mdrive_n_seg3_nc4      sg13_lv_nmos  0.15   14    1   seg3_drive        nc4           seg3_stack
+    Mdrive_n_seg3_nc3      sg13_lv_nmos  0.15   14    1   seg3_stack        nc3           vss
+    Mdrive_n_seg3_nc2      sg13_lv_nmos  0.15   14    1   seg3_stack        nc2           vss
+    Mdrive_n_seg5_nc4      sg13_lv_nmos  0.15   28    1   seg5_drive        nc4           vss
+    Mdrive_n_seg5_nc3      sg13_lv_nmos  0.15   14    1   seg5_drive        nc3           seg5_stack
+    Mdrive_n_seg5_nc2      sg13_lv_nmos  0.15   14    1   seg5_stack        nc2           vss
+    Mdrive_n_seg6_nc4      sg13_lv_nmos  0.15   28    1   seg6_drive        nc4           vss
+    Mdrive_n_seg6_nc3      sg13_lv_nmos  0.15   28    1   seg6_drive        nc3           vss
 }
 
 # Resistors: name, width, length, nets. Each is cut into segments of at most
@@ -117,24 +118,24 @@ set resistors {
     Rchain_bottom          1     27.6    cascode_gate     mirror_gate
     Rlevel                 1     128     level_hv         level_switch
     Rswitch                1     7       switch_level     switch_diode
-    Rsoft_base             0.5   160     base_drive       base_gate
-    Rsoft_seg1             0.5   400     seg1_drive       seg1_gate
-    Rsoft_seg2             0.5   400     seg2_drive       seg2_gate
-    Rsoft_seg3             0.5   400     seg3_drive       seg3_gate
-    Rsoft_seg4             0.5   400     seg4_drive       seg4_gate
-    Rsoft_seg5             0.5   400     seg5_drive       seg5_gate
-    Rsoft_seg6             0.5   400     seg6_drive       seg6_gate
-    Rsoft_seg7             0.5   400     seg7_drive       seg7_gate
-    Rsoft_bit0             0.5   400     bit0_drive       bit0_gate
-    Rsoft_bit1             0.5   400     bit1_drive       bit1_gate
+    Rsoft_base             0.5   224     base_drive       base_gate
+    Rsoft_seg1             0.5   560     seg1_drive       seg1_gate
+    Rsoft_seg2             0.5   560     seg2_drive       seg2_gate
+    Rsoft_seg3             0.5   560     seg3_drive       seg3_gate
+    Rsoft_seg4             0.5   560     seg4_drive       seg4_gate
+    Rsoft_seg5             0.5   560     seg5_drive       seg5_gate
+    Rsoft_seg6             0.5   560     seg6_drive       seg6_gate
+    Rsoft_seg7             0.5   560     seg7_drive       seg7_gate
+    Rsoft_bit0             0.5   560     bit0_drive       bit0_gate
+    Rsoft_bit1             0.5   560     bit1_drive       bit1_gate
 }
-set res_segment 50.0
+set res_segment 56.0
 set res_space   1.0
 
 # MIMs: plate side and count. The bypass lies over the array on the vss
 # sheet, the others over the join columns with name, side, count and nets.
 set bypass_side   30.0
-set bypass_count  15
+set bypass_count  12
 set decaps {
     Cpmos_gate             20    1    vdd              pmos_gate
     Cswitch                20    4    switch_level     vss
@@ -1042,8 +1043,16 @@ for {set row 0} {$placed < $bypass_count} {incr row} {
         incr placed
     }
 }
-set plate_bottom [expr {$array_top - $row * $mim_pitch}]
+# TopMetal1 wider than 30 um needs slits where no plate lies under it, so
+# the sheet of a part-filled last row ends over its last plate.
+set full_rows [expr {$bypass_count / $columns}]
+set last_row [expr {$bypass_count % $columns}]
+set plate_bottom [expr {$array_top - $full_rows * $mim_pitch}]
 rect metal6 [expr {$grid_x + 1.0}] [expr {$plate_bottom + 1.0}] [expr {-$grid_x - 1.0}] [expr {$array_top - 1.0}]
+if {$last_row} {
+    rect metal6 [expr {$grid_x + 1.0}] [expr {$plate_bottom - $mim_pitch + 1.0}] \
+                [expr {$grid_x + $last_row * $mim_pitch - 1.0}] [expr {$plate_bottom + 1.0}]
+}
 for {set col 0} {$col < $columns} {incr col} {
     set xc [expr {$grid_x + ($col + 0.5) * $mim_pitch}]
     rect metal6 [expr {$xc - 10.0}] [expr {$array_top - 2.0}] [expr {$xc + 10.0}] $hv_top

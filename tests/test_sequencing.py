@@ -21,13 +21,8 @@ XMT2 t2 vbn vss vss sg13_lv_nmos w=2400u l=1u ng=480 m=1
 .subckt lld_dac vdd vss isink vbd en code4 code3 code2 code1 code0
 XMreplica_hv replica_top vdd replica_hv vss sg13_hv_nmos w=72.6u l=0.45u ng=8 m=1
 XMlevel_hv vdd vdd level_hv vss sg13_hv_nmos w=6.45u l=0.6u ng=1 m=1
-XMhv_base isink vdd base_hv vss sg13_hv_nmos w=1550u l=0.45u ng=155 m=1
-XMhv_bit0 isink vdd bit0_hv vss sg13_hv_nmos w=150u l=0.45u ng=15 m=1
-XMhv_bit1 isink vdd bit1_hv vss sg13_hv_nmos w=300u l=0.45u ng=30 m=1
-XMhv_bit2 isink vdd bit2_hv vss sg13_hv_nmos w=600u l=0.45u ng=60 m=1
-XMhv_bit3 isink vdd bit3_hv vss sg13_hv_nmos w=1200u l=0.45u ng=120 m=1
-XMhv_bit4 isink
-+ vdd bit4_hv vss sg13_hv_nmos w=2400u l=0.45u ng=240 m=1
+XMhv isink
++ vdd hv_source vss sg13_hv_nmos w=8200u l=0.6u ng=820 m=1
 .ends
 """
 
@@ -45,7 +40,7 @@ def power_up(settled=True):
     columns["o1p"] = np.full_like(time, 0.9)
     columns["s2p"] = np.full_like(time, 0.2)
     columns["isink"] = np.full_like(time, 2.0)
-    columns["bit3_hv"] = 0.3 - 3.0 * np.exp(-((time - 40e-6) / 1e-6) ** 2)
+    columns["hv_source"] = 0.3 - 3.0 * np.exp(-((time - 40e-6) / 1e-6) ** 2)
     return columns
 
 
@@ -57,8 +52,8 @@ def test_peaks_known_answer():
     assert found["vds_m2p_v"] == pytest.approx(1.3, abs=1e-3)
     assert found["vgd_m2p_v"] == pytest.approx(0.6, abs=1e-3)
     # a source swung below ground still counts by magnitude
-    assert found["vds_mhv_bit3_v"] == pytest.approx(4.7, abs=1e-3)
-    assert found["vgd_mhv_bit3_v"] == pytest.approx(0.8, abs=1e-3)
+    assert found["vds_mhv_v"] == pytest.approx(4.7, abs=1e-3)
+    assert found["vgd_mhv_v"] == pytest.approx(0.8, abs=1e-3)
     assert found["vds_mt2_v"] == 0
 
 
@@ -96,8 +91,8 @@ def test_netlist_check(tmp_path):
     cells.write_text(CELLS)
     sequencing.check_devices(cells)
 
-    cells.write_text(CELLS.replace("XMhv_bit2 isink vdd bit2_hv", "XMhv_bit2 isink vdd bit2_top"))
-    with pytest.raises(sequencing.MeasureError, match="Mhv_bit2"):
+    cells.write_text(CELLS.replace("+ vdd hv_source vss", "+ vdd hv_top vss"))
+    with pytest.raises(sequencing.MeasureError, match="Mhv "):
         sequencing.check_devices(cells)
 
     extra = CELLS.replace(".ends\n.subckt lld_dac",

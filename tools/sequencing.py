@@ -25,12 +25,7 @@ DEVICES = [
     ("MT2",         "lld_core", "lv", "t2",          "vbn", "vss"),
     ("Mreplica_hv", "lld_dac",  "hv", "replica_top", "vdd", "replica_hv"),
     ("Mlevel_hv",   "lld_dac",  "hv", "vdd",         "vdd", "level_hv"),
-    ("Mhv_base",    "lld_dac",  "hv", "isink",       "vdd", "base_hv"),
-    ("Mhv_bit0",    "lld_dac",  "hv", "isink",       "vdd", "bit0_hv"),
-    ("Mhv_bit1",    "lld_dac",  "hv", "isink",       "vdd", "bit1_hv"),
-    ("Mhv_bit2",    "lld_dac",  "hv", "isink",       "vdd", "bit2_hv"),
-    ("Mhv_bit3",    "lld_dac",  "hv", "isink",       "vdd", "bit3_hv"),
-    ("Mhv_bit4",    "lld_dac",  "hv", "isink",       "vdd", "bit4_hv"),
+    ("Mhv",         "lld_dac",  "hv", "isink",       "vdd", "hv_source"),
 ]
 
 MODELS = {"lv": "sg13_lv_nmos", "hv": "sg13_hv_nmos"}
@@ -47,13 +42,10 @@ NETS = {
     "lld_core": {"outp": "outp", "outn": "outn", "o1p": "o1p", "o1n": "o1n", "s2p": "s2p",
                  "s2n": "s2n", "t2": "t2", "vbn": "vbn", "vss": None},
     "lld_dac":  {"vdd": "vdd", "isink": "isink", "replica_top": "replica_top",
-                 "replica_hv": "replica_hv", "base_hv": "base_hv", "bit0_hv": "bit0_hv",
-                 "bit1_hv": "bit1_hv", "bit2_hv": "bit2_hv", "bit3_hv": "bit3_hv",
-                 "bit4_hv": "bit4_hv", "level_hv": "level_hv"},
+                 "replica_hv": "replica_hv", "hv_source": "hv_source", "level_hv": "level_hv"},
 }
 HEADER = ["time", "ijunc", "vdd", "outp", "outn", "isink", "vbn", "o1p", "o1n", "s2p", "s2n",
-          "t2", "replica_top", "replica_hv", "base_hv", "bit0_hv", "bit1_hv", "bit2_hv",
-          "bit3_hv", "bit4_hv", "level_hv"]
+          "t2", "replica_top", "replica_hv", "hv_source", "level_hv"]
 
 SETTLED_WINDOW_S = 2e-6
 SETTLED_SPREAD   = 0.01
