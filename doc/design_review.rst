@@ -319,7 +319,8 @@ not built yet.
        at its lv cascode gates, every unit drain shares one hv cascode held
        by the base (and by a PMOS tie while en is low), and an off group's
        mirror keeps its middle node at vss. No script excuses a singular
-       matrix.
+       matrix. The dac bench still adds 1 pS from every node to ground for
+       the segmented soft-start rppd of the drawing, which stays open.
      - dac_dnl at every corner and sample of lld_dac.toml; trim rows
    * - W2
      - CI ran 73 minutes against an aim of 30, because the extracted DAC's
@@ -357,7 +358,8 @@ not built yet.
        base by 11 to 13 %.
      - erodes margin
      - The drive gates run from their own switching level, with its own
-       bias leg and decoupling.
+       bias leg and decoupling, and the replica's cascode gate sits on the
+       same level, so the units copy the replica whatever the level is.
      - dac_glitch_lsb; dac_loop
    * - X3
      - Stacked tails copy a 1 um reference by only 53 to 73 % over the

@@ -65,7 +65,9 @@ FAILURES = re.compile(FAILURE_TEXT, re.IGNORECASE)
 # The transistor decks run on ngspice's own sparse solver, because with KLU
 # the operating point of the input sweep failed on the extracted DAC at
 # typical. They are operating points and short sweeps, so speed is no matter.
-SOLVER = ".option sparse"
+# noopiter starts each from gmin stepping, because the plain Newton step from
+# zero met a singular matrix at a soft-start chain of the drawn DAC.
+SOLVER = ".option sparse noopiter"
 PRINTED = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*(\S+)\s*$", re.IGNORECASE)
 
 
@@ -317,10 +319,17 @@ def sweep_deck(header, netlist, top, models, harness):
         "wrdata sweep.data vd vout", ".endc", ".end"]) + "\n"
 
 
+# The sweep of isink walks the drawn DAC's soft-start rppd chains, whose
+# heads carry no current and read as singular when the resistor model
+# pinches a segment, as in the dac bench. 1 pS from every node to ground
+# holds them and moves the sink current by picoamps.
+SINK_SHUNT = ".option rshunt=1e12"
+
+
 def sink_deck(header, netlist, models):
     """Bias tree and DAC alone, with a voltage source on isink, at the nominal code."""
     return "\n".join([
-        f".include {header}", SOLVER, f".include {netlist}", f".include {models}", "",
+        f".include {header}", SOLVER, SINK_SHUNT, f".include {netlist}", f".include {models}", "",
         "xbias   vdd 0 iref vbn vbd vdd lld_bias",
         "xdac    vdd 0 isink vbd vdd code4 code3 code2 code1 code0 lld_dac",
         "xref    vdd iref reference",

@@ -6,9 +6,12 @@ turned into VCSEL modulation current by two resistively degenerated NMOS
 differential pairs on sg13_lv at 1.2 V. Stage 1 (rppd loads) sets the gain,
 and stage 2 (rsil loads with an rppd segment in series) sets a differential
 output resistance near 50 ohm. The VCSEL is AC-coupled to outp and outn. Its
-bias comes from a 5-bit binary-weighted current sink (pin isink) built from
-41 identical leg cells of 193.5 uA under sg13_hv cascodes, trimmed by a static
-code to 6 mA, and a cascoded NMOS mirror tree sets every current of the IP
+bias comes from a 5-bit current sink (pin isink) built from 41 units of one
+cell, an lv mirror of 193.5 uA under its lv cascode, on one shared sg13_hv
+cascode. The units form ten switched groups (a base of 10, seven segments of
+4 decoded from the three upper code bits, and bits 0 and 1), each switched at
+its cascode gates through a soft start, and a static code trims the sink to
+6 mA, and a cascoded NMOS mirror tree sets every current of the IP
 from a 100 uA reference. Pin en powers the whole IP down to microamps and
 brings it back without overshoot.
 
@@ -36,13 +39,14 @@ script with the kit's device generators.
 |---|---|---|---|
 | lld_core | xschem/lld_core.sch, layout/lld_core.tcl | both pairs, RD1, RS1, RD2, RS2, both tails | 119.5 x 344.2 um, doc/core_layout.md |
 | lld_bias | xschem/lld_bias.sch, layout/lld_bias.tcl | cascoded reference for iref giving vbn through an enable RC, a 100 uA copy sunk from the DAC (vbd), the power-down switch, decoupling | 106.2 x 51.35 um, doc/bias_layout.md |
-| lld_dac | xschem/lld_dac.sch, xschem/lld_dac_leg.sch, layout/lld_dac.tcl | PMOS turnaround, replica leg with its level shift, base of 10 leg cells and five bits of 2^k leg cells, hv cascodes, code gates with en, soft starts, isink bypass | 242.8 x 667.8 um, doc/dac_layout.md |
+| lld_dac | xschem/lld_dac.sch, xschem/lld_dac_unit.sch, layout/lld_dac.tcl | PMOS turnaround, replica unit with its level shift, switching-level leg, 41 units in ten groups (base, seven segments, bits 0 and 1), one shared hv cascode with its power-down tie, code gates and thermometer decoder, drive gates with soft starts, isink bypass | DAC_SIZE, doc/dac_layout.md |
 | dalvcsel | spice/dalvcsel.spice | the three leaves and the estimated loads of the wires between them | not assembled |
 
 The core places both pairs in ABBA over BAAB rows with end dummies, the tails
 on the axis and the resistors in interleaved halves. The DAC places its 41
 units and the replica in one 7 by 11 array with the replica at the centre,
-every bit and the base symmetric about both axes, and a ring of dummy units.
+the base, every segment and bit 1 symmetric about both axes, bit 0 beside
+the replica on the axis, and a ring of dummy units.
 The bias tree interdigitates its reference and copy devices with dummies.
 The three pictures below are drawn by `make layout-png` (core and DAC left to
 right, then the bias tree).
@@ -145,26 +149,29 @@ target of 0.2 mV (doc/dac_layout.md, section 4).
 ### 2.3 Power-down
 
 With en low the tails are switched off through an RC of about 2 us on vbn,
-every DAC leg follows its soft start (0.67 us) to zero, and the 100 uA that
-the host keeps forcing into iref flows to vss through the power-down switch
-of lld_bias. The table below lists every path from vdd to vss with en low,
-with its current at typical, late in the 2 ms off time of the enable bench.
-The three block currents were taken from 0 V sources in the vdd branch of
-each block, in a copy of the enable bench with all three blocks extracted
-(`signoff sim` of that copy at typical, commit 1ab48a4, not part of CI).
+every group of the DAC follows its soft start to zero, a PMOS tie holds the
+shared hv source at vdd, and the 100 uA that the host keeps forcing into
+iref flows to vss through the power-down switch of lld_bias. The table below
+lists every path from vdd to vss with en low, with its current late in the
+2 ms off time of the enable bench. The core and lld_bias currents were taken
+from 0 V sources in the vdd branch of each block, in a copy of the enable
+bench with all three blocks extracted (`signoff sim` of that copy at
+typical, commit 1ab48a4, with the earlier DAC). The DAC's two paths were
+taken the same way on its schematic (commit 0906771, typical and fast_hot).
+Neither copy is part of CI.
 
-| Path | State with en low | Current at typical |
-|---|---|---|
-| iref through Rshift and the power-down switch | on, the host's reference | 100 uA, excluded from pd_current |
-| core: RD1, stage 1 and tail 1; RD2, stage 2 and tail 2 | tails off, vbn at 8 mV | 1.38 uA |
-| lld_bias: enable inverter, reference cascode, copy for the DAC | inverter static, copy off | 0.3 nA |
-| lld_dac: PMOS turnaround, replica and sink legs, level-shift leg, code gates | switches open, gates static | 14 nA |
-| returned through the coupling capacitors | the cathode capacitor still charging | 0.28 uA, added back |
-| pd_current | | 1.67 uA |
+| Path | State with en low | Current at typical | Current at fast_hot |
+|---|---|---|---|
+| iref through Rshift and the power-down switch | on, the host's reference | 100 uA, excluded from pd_current | |
+| core: RD1, stage 1 and tail 1; RD2, stage 2 and tail 2 | tails off, vbn at 8 mV | 1.38 uA | about 54 uA |
+| lld_bias: enable inverter, reference cascode, copy for the DAC | inverter static, copy off | 0.3 nA | |
+| lld_dac: PMOS tie through the off lv cascodes and mirrors | tie on, every cascode gate at vss | 0.49 uA | 16.2 uA |
+| lld_dac: switching-level leg | turnaround off | 1.6 nA | 52 nA |
+| returned through the coupling capacitors | the cathode capacitor still charging | 0.28 uA, added back | |
 
-At fast_hot the core's off tails leak 54 uA, so pd_current is 54.9 uA there
-against 0.005 to 5.1 uA at the other corners. The bound of 10 uA holds at
-typical only.
+pd_current at typical is given in 2.1. At fast_hot the core's off tails and
+the tie leak far more, so the bound of 10 uA holds at typical only, and the
+stretch row pd_current_corners stays open (signoff/pending).
 
 ### 2.4 Extracted netlists
 
@@ -189,20 +196,20 @@ named in 2.1.
 
 | Fault | Slip | Configuration | Caught by |
 |---|---|---|---|
-| reversed_code_pins | the code pins wired in reverse order at the top level | dalvcsel | dac_step_min, -5.85 mA at fast_hot |
-| drive_inverters_on_code | every drive inverter of the code buffers gated by its code net instead of the NAND output, in the DAC's schematic and layout script | dalvcsel, DAC rebuilt and extracted | dac_code0, 6.25 mA at fast_hot |
-| stage2_load_length_slip | RD2 entered 2.6 um long instead of 26 um, in the schematic and the layout alike, which moved the model's rd2 from 24.8 to 10.0 ohm (model bench at typical on a patched copy, outside CI, commit edc7773) | dalvcsel, core rebuilt and extracted | gm, 9.54 mS at slow_hot_low |
-| level_switch_on_vdd | the switch of the DAC's level-shift leg gated by vdd instead of en, in the schematic and layout script | dalvcsel, DAC rebuilt and extracted | pd_current, 12.59 uA at typical |
+| reversed_code_pins | the code pins wired in reverse order at the top level | dalvcsel | codes_step_min, FAULT_REV |
+| seg6_decoded_from_code2 | the drive gate of segment 6 takes nc2 in place of nc3, in the DAC's schematic and layout script, so the segment follows code4 and code2 | dalvcsel, DAC rebuilt and extracted | codes_step_min, FAULT_SEG6 |
+| stage2_load_length_slip | RD2 entered 2.6 um long instead of 26 um, in the schematic and the layout alike, which moved the model's rd2 from 24.8 to 10.0 ohm (model bench at typical on a patched copy, outside CI, commit edc7773) | dalvcsel, core rebuilt and extracted | gm, FAULT_RD2 |
+| level_switch_on_vdd | the switch of the DAC's level-shift leg gated by vdd instead of en, in the schematic and layout script | dalvcsel, DAC rebuilt and extracted | pd_current, FAULT_LEVEL |
 | stage1_drain_net_slip | o1p named twice in the stage 1 nets of the layout script | lld_core, layout rebuilt | LVS |
-| bit4_unit_on_bit3_gate | one unit of bit 4 wired to bit 3's switch gate in the DAC's layout script | lld_dac, layout rebuilt | LVS |
+| seg3_unit_on_seg1_gate | one unit of segment 3 wired to segment 1's cascode gate in the DAC's layout script | lld_dac, layout rebuilt | LVS |
 
 ### 2.6 Recorded runs
 
 Every recorded run below was made before the bias tree and the DAC were
 drawn, with lld_bias and lld_dac as schematics of their earlier design (a
-2.0 mA base leg and no enable), and each results file names its commit. None
-was run again on the drawn blocks in this work, so the crossings of the drawn
-bias tree and DAC, and of the enable bench, stand open in signoff/pending.
+2.0 mA base leg, no enable and binary bits), and each results file names its
+commit. None was run again on the DAC built from one unit cell, so these
+records stand open in signoff/pending (crossings_drawn_blocks).
 
 | Record | Figure | Result | Commit |
 |---|---|---|---|
@@ -269,7 +276,7 @@ The folders are listed below.
 
 | Folder | Contents |
 |---|---|
-| xschem/ | leaf schematics and symbols, the DAC's leg cell, project xschemrc |
+| xschem/ | leaf schematics and symbols, the DAC's unit cell, project xschemrc |
 | spice/ | hand-written top level |
 | layout/ | Magic scripts of the three blocks and the GDS fix-up for rppd |
 | model/ | Verilog-A model of the whole IP, described in doc/model.md |

@@ -11,9 +11,10 @@ The signal path is an open-loop cascade of two resistively degenerated NMOS
 differential pairs on sg13_lv at 1.2 V. Stage 1 has rppd loads and sets the
 gain. Stage 2 has rsil loads with a short rppd segment in series and sets a
 differential output resistance near 50 ohm. The VCSEL is AC-coupled to outp
-and outn. Its bias comes from a 5-bit binary-weighted current sink of 41
-identical 193.5 uA legs under sg13_hv cascodes, whose code is a static pin
-bus, and a cascoded NMOS mirror tree sets every current of the IP from a
+and outn. Its bias comes from a 5-bit current sink of 41 units of 193.5 uA
+under one sg13_hv cascode, whose code is a static pin bus. The three upper
+code bits are decoded into seven segments of 4 units, so a one-code step
+swaps at most 3 units against 4 and the bias moves monotonically, and a cascoded NMOS mirror tree sets every current of the IP from a
 100 uA reference. Pin en powers the IP down to a few microamps.
 
 Main figures, each at every corner of section 6:
@@ -51,7 +52,7 @@ section 6 comes from their extracted layouts (capacitance only).
 |---|---|---|
 | lld_core | both pairs, RD1, RS1, RD2 with its rppd segment, RS2, both tails | 119.5 x 344.2 um |
 | lld_bias | cascoded reference for iref giving vbn through an enable RC, a 100 uA copy for the DAC (vbd), power-down switch, decoupling | 106.2 x 51.35 um |
-| lld_dac | replica leg with its level shift, base of 10 leg cells, five bits of 2^k leg cells with hv cascodes, code gates with en, soft starts, isink bypass | 242.8 x 667.8 um |
+| lld_dac | replica unit with its level shift, switching-level leg, base of 10 units, seven 4-unit segments, bits of 1 and 2 units, one shared hv cascode, code gates and decoder, drive gates with soft starts, isink bypass | DAC_SIZE |
 
 ## 3 Pins
 
@@ -132,8 +133,8 @@ present one.
 Pin en is high for normal operation and may follow vdd at power-up. With en
 low the IP draws a few microamps from vdd beyond the 100 uA reference, which
 the host may keep forcing into iref. The tails of both pairs follow en
-through an RC of about 2 us, and every DAC leg, the base included, follows
-its soft start, so neither edge kicks the cathode inductor or the coupling
+through an RC of about 2 us, and every group of DAC units, the base
+included, follows its soft start, so neither edge kicks the cathode inductor or the coupling
 capacitors. The VCSEL current then falls below 0.1 mA within 10 us, most of
 which is the cathode coupling capacitor charging through the laser after the
 sink has stopped (about 7 us with the load of section 5.1). After en rises,
@@ -248,7 +249,7 @@ of Gm, which the extracted figures above do not include.
 ## 7 Trim procedure
 
 The bias is trimmed once, at 27 C with nominal supplies, and the code is then
-held for life. The untrimmed code is 21, which switches on 31 of the 41 legs
+held for life. The untrimmed code is 21, which switches on 31 of the 41 units
 (6.00 mA by design).
 
 1. Power up in the order of section 5.2, with vdd at 1.2 V, vanode at 3.3 V
@@ -260,7 +261,8 @@ held for life. The untrimmed code is 21, which switches on 31 of the 41 legs
 4. Store the code in the host and apply it at every power-up.
 
 The figures of this paragraph come from the earlier schematic of the DAC,
-with a 2.0 mA base leg, and were not run again on the drawn DAC. Codes 0 to
+with a 2.0 mA base leg, and were not run again on the DAC built from one
+unit cell. Codes 0 to
 31 reached an untrimmed error from -8 to +14 LSB at 6 mA. Over 100
 fixed-seed mismatch samples at typical, the procedure chose code 20 in 37
 samples and code 21 in 63. Over -40 to 85 C, vdd 1.08 to 1.32 V and vanode 3.0
@@ -288,7 +290,7 @@ model with the transistor points as markers.
 Bias current against code at typical, transistors and model. This curve
 comes from `make gm-record` at commit 3c74390, with the extracted core and
 the earlier schematic of the DAC (a 2.0 mA base leg), so its code 0 reads
-about 60 uA above the present DAC's (1.93 to 2.01 mA at typical in section 6).
+about 60 uA above the present DAC's (section 6).
 
 ![Bias current against code](bias_code.png)
 
