@@ -39,7 +39,7 @@ script with the kit's device generators.
 |---|---|---|---|
 | lld_core | xschem/lld_core.sch, layout/lld_core.tcl | both pairs, RD1, RS1, RD2, RS2, both tails | 119.5 x 344.2 um, doc/core_layout.md |
 | lld_bias | xschem/lld_bias.sch, layout/lld_bias.tcl | cascoded reference for iref giving vbn through an enable RC, a 100 uA copy sunk from the DAC (vbd), the power-down switch, decoupling | 106.2 x 51.35 um, doc/bias_layout.md |
-| lld_dac | xschem/lld_dac.sch, xschem/lld_dac_unit.sch, layout/lld_dac.tcl | PMOS turnaround, replica unit with its level shift, switching-level leg, 41 units in ten groups (base, seven segments, bits 0 and 1), one shared hv cascode with its power-down tie, code gates and thermometer decoder, drive gates with soft starts, isink bypass | DAC_SIZE, doc/dac_layout.md |
+| lld_dac | xschem/lld_dac.sch, xschem/lld_dac_unit.sch, layout/lld_dac.tcl | PMOS turnaround, replica unit with its level shift, switching-level leg, 41 units in ten groups (base, seven segments, bits 0 and 1), one shared hv cascode with its power-down tie, code gates and thermometer decoder, drive gates with soft starts, isink bypass | 225.8 x 438.6 um, doc/dac_layout.md |
 | dalvcsel | spice/dalvcsel.spice | the three leaves and the estimated loads of the wires between them | not assembled |
 
 The core places both pairs in ABBA over BAAB rows with end dummies, the tails
@@ -64,7 +64,10 @@ tables below give every row of the sign-off with its source and run.
 
 ### 2.1 Whole IP
 
-The figures below come from the `signoff run signoff/dalvcsel.toml` that `bash .ci/run` made in a fresh clone of commit 8995682 with an empty HOME, which ended SIGNOFF PASS for dalvcsel.toml, lld_bias.toml and lld_core.toml and SIGNOFF FAIL for lld_dac.toml (one run of the dac bench did not converge, section 2.2). Every bench of the whole IP simulates all three blocks from their
+The figures below come from the `signoff run signoff/dalvcsel.toml` that
+`bash .ci/run` made in a fresh clone of commit a18cb33 with an empty HOME
+(section 3 gives its verdicts and wall times). Every bench of the whole IP
+simulates all three blocks from their
 extracted layouts (capacitance only, parallel fingers merged, see 2.4), so
 signoff labels every row "configured netlists". Typical is tt, 1.2 V, 27 C.
 The worst value is taken over typical, slow_cold (ss, 1.08 V, -40 C, res and
@@ -75,37 +78,42 @@ samples ran 8 fixed-seed mismatch samples a corner.
 
 | Row | Figure | Limit | Typical | Worst (where) | Source |
 |---|---|---|---|---|---|
-| gm | ac.gm_ms, lowest of codes 0, 21, 31 | >= 15 mS | 25.49 | 18.66 (slow_hot_low) | extracted |
-| f3db | ac.f3db_mhz | >= 450 MHz | 661.7 | 604.8 (slow_cold) | extracted |
-| rout | ac.rout_ohm at -40, 27, 85 C | 35 to 70 ohm | 42.74 to 55.38 | 38.02 (fast_hot, -40 C), 61.93 (slow_cold, 85 C) | extracted |
-| thd | thd.thd_pct, 8 samples | <= 3 % | 0.94 to 1.05 | 1.78 (slow_cold) | extracted |
+| gm | ac.gm_ms, lowest of codes 0, 21, 31 | >= 15 mS | 25.52 | 18.71 (slow_hot_low) | extracted |
+| f3db | ac.f3db_mhz | >= 450 MHz | 661.9 | 605.1 (slow_cold) | extracted |
+| rout | ac.rout_ohm at -40, 27, 85 C | 35 to 70 ohm | 42.74 to 55.37 | 38.01 (fast_hot, -40 C), 61.93 (slow_cold, 85 C) | extracted |
+| thd | thd.thd_pct, 8 samples | <= 3 % | 0.93 to 1.06 | 1.76 (slow_cold) | extracted |
 | thd_typical (stretch) | thd.thd_pct, nominal | <= 1 % | 0.992 | | extracted |
-| bias_trimmed | trim.error_pct, 8 samples | <= 5 % | 0.57 to 1.87 | 2.12 (slow_cold) | extracted |
-| bias_untrimmed (reported) | trim.untrimmed_error_pct | none | 0.57 to 4.96 | 5.02 (fast_hot) | extracted |
-| power | power.core_mw | <= 22 mW | 19.49 | | extracted |
+| bias_trimmed | trim.error_pct, 8 samples | <= 5 % | 0.56 to 2.25 | 2.43 (slow_cold) | extracted |
+| bias_untrimmed (reported) | trim.untrimmed_error_pct | none | 0.56 to 5.62 | 5.81 (slow_cold) | extracted |
+| power | power.core_mw | <= 22 mW | 19.52 | | extracted |
 | function_typical, function | function.gm_ms | >= 15 mS | 28.88 | 21.35 (slow_hot_low) | extracted |
-| dac_loop | loop.phase_margin_deg | >= 45 deg | 91.2 | 87.5 (slow_cold) | extracted |
-| model_gm | model.gm_error_db | <= 0.5 dB | 0.012 | 0.013 (slow_cold) | model against extracted |
+| dac_loop | loop.phase_margin_deg, worst of codes 0, 21, 31 | >= 45 deg | 81.3 | 77.9 (slow_cold_high) | extracted |
+| model_gm | model.gm_error_db | <= 0.5 dB | 0.015 | 0.016 (slow_cold) | model against extracted |
 | model_im3 (stretch) | model.im3_dbc | <= -40 dBc | -43.2 | -38.3 (slow_cold), missed | model |
-| modulation_index (reported) | thd.mod_index | none | 0.281 | 0.210 to 0.344 | extracted |
-| offset (reported) | offset.offset_mv, 8 samples | none | -3.76 to 5.06 | | extracted |
+| modulation_index (reported) | thd.mod_index | none | 0.281 | 0.210 to 0.343 | extracted |
+| offset (reported) | offset.offset_mv, 8 samples | none | -3.69 to 5.11 | | extracted |
 
-The project adds rows of its own, with the same corners and samples.
+The project adds rows of its own, with the same corners and samples. The
+codes rows repeat the trim rows' bounds on a sweep of every code with no
+samples, which the planted faults of the code path aim at.
 
 | Row | Figure | Bound | Typical | Worst (where) | Source |
 |---|---|---|---|---|---|
-| dac_code0 | trim.i_code0_ma | 1.7 to 2.3 mA | 1.93 to 2.01 | 1.93 (slow_cold), 2.02 (fast_hot) | extracted |
-| dac_code31 | trim.i_code31_ma | 6.8 to 9.2 mA | 7.92 to 8.24 | 7.89 (slow_cold), 8.27 (fast_hot) | extracted |
-| dac_step_min | trim.step_min_ma | >= 0.12 mA | 0.189 to 0.199 | 0.187 (slow_cold) | extracted |
-| dac_step_max | trim.step_max_ma | <= 0.27 mA | 0.195 to 0.206 | 0.208 (slow_cold) | extracted |
-| thd_slow_hot_low | thd.thd_pct, 8 samples | <= 3 % | | 0.71 (slow_hot_low) | extracted |
+| dac_code0 | trim.i_code0_ma | 1.7 to 2.3 mA | 1.95 to 2.03 | 2.09 (fast_hot) | extracted |
+| dac_code31 | trim.i_code31_ma | 6.8 to 9.2 mA | 7.91 to 8.26 | 7.89 (slow_cold), 8.27 (fast_hot) | extracted |
+| dac_step_min | trim.step_min_ma | >= 0.12 mA | 0.189 to 0.199 | 0.188 (slow_cold) | extracted |
+| dac_step_max | trim.step_max_ma | <= 0.27 mA | 0.194 to 0.207 | 0.209 (slow_cold) | extracted |
+| codes_code0, codes_code31 | codes.i_code0_ma, codes.i_code31_ma | as dac_code0, dac_code31 | 1.99, 8.08 | 2.05, 8.12 (fast_hot) | extracted |
+| codes_step_min, codes_step_max | codes.step_min_ma, codes.step_max_ma | as dac_step_min, dac_step_max | 0.196, 0.198 | 0.192 (slow_cold), 0.199 (fast_hot) | extracted |
+| dac_glitch_lsb | glitch.glitch_lsb, code steps 15-16-15 and 23-24-23 | <= 2 LSB | 0.33 | 0.57 (fast_hot) | extracted |
+| thd_slow_hot_low | thd.thd_pct, 8 samples | <= 3 % | | 0.72 (slow_hot_low) | extracted |
 | power_settled | power.probe_avg_ua | <= 10 uA | 0.16 | | extracted |
-| replica_vds (reported) | trim.replica_vds_mv | none | 399 | 339 (fast_hot) | extracted |
-| pd_current | enable.pd_current_ua | <= 10 uA at typical | 1.67 | | extracted |
-| pd_current_corners (stretch) | enable.pd_current_ua | <= 10 uA | 1.67 | 54.9 (fast_hot), missed | extracted |
-| pd_off_time | enable.pd_off_time_us | <= 10 us | 8.85 | 9.07 (fast_hot) | extracted |
-| pd_on_peak | enable.pd_on_peak_pct | <= 110 % | 101.4 | 101.7 (fast_hot) | extracted |
-| pd_on_settle | enable.pd_on_settle_pct, 100 to 110 us after en rises | <= 2 % | 0.0002 | 0.0011 (slow_cold) | extracted |
+| replica_vds (reported) | trim.replica_vds_mv | none | 397 | 339 (fast_hot) | extracted |
+| pd_current | enable.pd_current_ua | <= 10 uA at typical | 2.19 | | extracted |
+| pd_current_corners (stretch) | enable.pd_current_ua | <= 10 uA | 2.19 | 71.2 (fast_hot), missed | extracted |
+| pd_off_time | enable.pd_off_time_us | <= 10 us | 7.62 | 7.96 (slow_hot_low) | extracted |
+| pd_on_peak | enable.pd_on_peak_pct | <= 110 % | 101.0 | 101.0 (typical) | extracted |
+| pd_on_settle | enable.pd_on_settle_pct, 100 to 110 us after en rises | <= 2 % | 0.0001 | 0.0002 (fast_hot) | extracted |
 
 The model takes its parameters at each corner from the transistors of that
 corner (doc/model.md), and its IM3 follows theirs, which is why the stretch
@@ -128,11 +136,11 @@ The table below gives the items of the three configurations of kind analog.
 |---|---|---|---|---|---|---|
 | lld_core.toml | no error | match | 41 131 um2 | 3 922 fF | core_gm >= 15 mS; core_f3db >= 450 MHz (project row) | 22.80 mS (fast_hot) to 34.35; 500.8 MHz (slow_cold) to 591.2, SIGNOFF PASS |
 | lld_bias.toml | no error | match | 5 453 um2 | 552 fF | bias_copy_drift <= 1 %, 8 samples | 0.20 to 0.961 % (fast_hot), SIGNOFF PASS; absolute copy error -2.57 to 2.51 % (reported) |
-| lld_dac.toml | no error | match | 162 159 um2 | 12 848 fF | dac_dnl <= 0.5 LSB, 8 samples | 23 of 24 runs gave a value; typical sample 3 did not converge at code 27, so the row failed and stands open in signoff/pending |
+| lld_dac.toml | no error | match | 99 033 um2 | 9 441 fF | dac_dnl <= 0.5 LSB, 8 samples | 0.011 to 0.048 LSB (slow_cold), every code of all 24 runs solved with no warning and no transient fallback, SIGNOFF PASS |
 
-In an earlier run of lld_dac.toml (commit 6e576e1, before the soft-start
-resistors were shortened) every one of the 24 runs converged, with dac_dnl
-from 0.004 to 0.029 LSB (doc/dac_layout.md, section 6).
+The DAC misses its area target of 50 000 um2 after three recorded attempts
+(doc/dac_layout.md), and its dac bench keeps a 1 pS shunt on every node for
+the segmented soft-start rppd of the drawing. Both stand in signoff/pending.
 
 Extraction gives capacitance only, so the straps of the blocks carry no
 resistance in any simulation. The core's layout script estimates each strap
@@ -143,8 +151,8 @@ three attempts have not brought under it (doc/core_layout.md, section 2).
 All source paths together cost an estimated 4.4 to 6.0 % of Gm, which the
 extracted figures do not include. With 6.0 % taken off, the lowest Gm of 2.1
 is 17.54 mS. The DAC's script estimates the worst drop between a unit's
-source and the replica's on its vss mesh at 0.07 mV at code 31, against a
-target of 0.2 mV (doc/dac_layout.md, section 4).
+source and the replica's on its vss mesh at 0.09 mV at code 31, against a
+target of 0.2 mV (doc/dac_layout.md).
 
 ### 2.3 Power-down
 
@@ -175,11 +183,16 @@ stretch row pd_current_corners stays open (signoff/pending).
 
 ### 2.4 Extracted netlists
 
-Magic writes one device a finger (976 devices in the core, about 2 500 in the
+Magic writes one device a finger (976 devices in the core, 1 536 in the
 DAC), which made the benches of the whole IP an order of magnitude slower.
-`make pex` writes Magic's extraction of each block again with the parallel
-fingers of each device merged and every capacitor kept, and the whole IP
-simulates those netlists. The kit's model gives a finger written as its own
+`make pex` writes Magic's extraction of each block again with every set of
+parallel MOS devices merged (the fingers of a device and the units of one
+DAC group alike), parallel MIM plates of the same two nets joined with their
+area and perimeter summed, and every wiring capacitor kept, and the whole IP
+simulates those netlists. The DAC then holds 100 MOS devices (the 99 of its
+schematic and one merged dummy) and 5 MIM plates. Joining the MIM plates
+moved no figure of the ac bench and no trim figure by more than the solver's
+tolerance at typical (note on the extraction merge). The kit's model gives a finger written as its own
 device the fringe capacitance of a whole device, so Magic's own netlist of the
 core carries more gate capacitance on o1 than the merged one. The bandwidth
 is therefore also held on Magic's netlist of the core alone, by the row
@@ -196,10 +209,10 @@ named in 2.1.
 
 | Fault | Slip | Configuration | Caught by |
 |---|---|---|---|
-| reversed_code_pins | the code pins wired in reverse order at the top level | dalvcsel | codes_step_min, FAULT_REV |
-| seg6_decoded_from_code2 | the drive gate of segment 6 takes nc2 in place of nc3, in the DAC's schematic and layout script, so the segment follows code4 and code2 | dalvcsel, DAC rebuilt and extracted | codes_step_min, FAULT_SEG6 |
-| stage2_load_length_slip | RD2 entered 2.6 um long instead of 26 um, in the schematic and the layout alike, which moved the model's rd2 from 24.8 to 10.0 ohm (model bench at typical on a patched copy, outside CI, commit edc7773) | dalvcsel, core rebuilt and extracted | gm, FAULT_RD2 |
-| level_switch_on_vdd | the switch of the DAC's level-shift leg gated by vdd instead of en, in the schematic and layout script | dalvcsel, DAC rebuilt and extracted | pd_current, FAULT_LEVEL |
+| reversed_code_pins | the code pins wired in reverse order at the top level | dalvcsel | codes_step_min, -5.70 mA at typical |
+| seg6_decoded_from_code2 | the drive gate of segment 6 takes nc2 in place of nc3, in the DAC's schematic and layout script, so the segment follows code4 and code2 | dalvcsel, DAC rebuilt and extracted | codes_step_min, -1.37 mA at typical |
+| stage2_load_length_slip | RD2 entered 2.6 um long instead of 26 um, in the schematic and the layout alike, which moved the model's rd2 from 24.8 to 10.0 ohm (model bench at typical on a patched copy, outside CI, commit edc7773) | dalvcsel, core rebuilt and extracted | gm, 9.57 mS at slow_hot_low |
+| level_switch_on_vdd | the switch of the DAC's level-shift leg gated by vdd instead of en, in the schematic and layout script | dalvcsel, DAC rebuilt and extracted | pd_current, 13.13 uA at typical |
 | stage1_drain_net_slip | o1p named twice in the stage 1 nets of the layout script | lld_core, layout rebuilt | LVS |
 | seg3_unit_on_seg1_gate | one unit of segment 3 wired to segment 1's cascode gate in the DAC's layout script | lld_dac, layout rebuilt | LVS |
 
@@ -259,7 +272,23 @@ the next record after one that fails.
 
 CI runs `bash .ci/run`, which installs the apt packages it needs, checks for
 the tools of the machine image (openvaf among them) and calls `make test`.
-`make test` ran for 4 370 s (73 minutes, from the clone's start to the end of lld_dac.toml, where it stopped with SIGNOFF FAIL) in a fresh clone on 8 cores with an empty HOME (the run named in 2.1). The spec check of dalvcsel.toml took 1 646 s and its planted faults 1 970 s, far over the 30 minutes that CI aims at, because the extracted DAC slows every transient of the whole IP (note on the whole-IP solver).
+`make test` ran for 1 391 s (23 minutes) in a fresh clone of commit a18cb33
+on 8 cores with an empty HOME, and all four configurations ended SIGNOFF PASS.
+The table below gives the wall time of each part, as .ci/run prints it.
+
+| Part | Wall time (s) |
+|---|---|
+| pytest (307 tests) | 9 |
+| build (netlists, layouts, extraction, model) | 24 |
+| dalvcsel.toml, spec rows | 1 022 |
+| dalvcsel.toml, planted faults | 76 |
+| lld_bias.toml | 7 |
+| lld_core.toml | 31 |
+| lld_dac.toml (dac_dnl 208 s) | 222 |
+| whole run | 1 391 |
+
+Most of the time goes into the thd and trim benches of the whole IP, which
+run 8 mismatch samples at several corners (note on the CI time).
 
 The project needs `signoff`, the sign-off command of the machine image, along
 with ngspice, xschem, Magic, openvaf and the IHP SG13G2 kit under $PDK_ROOT.

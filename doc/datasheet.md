@@ -52,7 +52,7 @@ section 6 comes from their extracted layouts (capacitance only).
 |---|---|---|
 | lld_core | both pairs, RD1, RS1, RD2 with its rppd segment, RS2, both tails | 119.5 x 344.2 um |
 | lld_bias | cascoded reference for iref giving vbn through an enable RC, a 100 uA copy for the DAC (vbd), power-down switch, decoupling | 106.2 x 51.35 um |
-| lld_dac | replica unit with its level shift, switching-level leg, base of 10 units, seven 4-unit segments, bits of 1 and 2 units, one shared hv cascode, code gates and decoder, drive gates with soft starts, isink bypass | DAC_SIZE |
+| lld_dac | replica unit with its level shift, switching-level leg, base of 10 units, seven 4-unit segments, bits of 1 and 2 units, one shared hv cascode, code gates and decoder, drive gates with soft starts, isink bypass | 225.8 x 438.6 um |
 
 ## 3 Pins
 
@@ -144,13 +144,14 @@ CI run named in section 6.
 
 | Parameter | Conditions | Min | Typ | Max | Limit | Source |
 |---|---|---|---|---|---|---|
-| vdd current with en low | less the 100 uA reference, late in a 2 ms off time | 0.005 (slow_cold) | 1.67 | 54.9 (fast_hot) | at most 10 uA at typical | extracted |
-| off time | en falling until the VCSEL current stays under 0.1 mA | 8.33 (slow_hot_low) | 8.85 | 9.07 (fast_hot) | at most 10 us | extracted |
-| peak after en rises | against the settled current before en fell | 100.9 (slow_hot_low) | 101.4 | 101.7 (fast_hot) | at most 110 % | extracted |
-| error 100 us after en rises | largest deviation over 100 to 110 us | 0.0001 (fast_hot) | 0.0002 | 0.0011 (slow_cold) | at most 2 % | extracted |
+| vdd current with en low | less the 100 uA reference, late in a 2 ms off time | 0.017 (slow_cold) | 2.19 | 71.2 (fast_hot) | at most 10 uA at typical | extracted |
+| off time | en falling until the VCSEL current stays under 0.1 mA | 7.55 (slow_cold_high) | 7.62 | 7.96 (slow_hot_low) | at most 10 us | extracted |
+| peak after en rises | against the settled current before en fell | 100.6 (slow_hot_low) | 101.0 | 101.0 (typical) | at most 110 % | extracted |
+| error 100 us after en rises | largest deviation over 100 to 110 us | 0 (slow_cold) | 0.0001 | 0.0002 (fast_hot) | at most 2 % | extracted |
 
 The power-down current is bound at typical only. At fast_hot the off tails
-of the core leak about 54 uA. Every path from vdd to vss in power-down is
+of the core leak about 54 uA and the DAC's power-down tie feeds about 16 uA
+through the off units. Every path from vdd to vss in power-down is
 listed with its current in the README, section 2.3.
 
 ### 5.4 Operating area
@@ -188,7 +189,7 @@ taken at 100 MHz. No other frequency was run for them.
 
 ## 6 Electrical characteristics
 
-The figures below come from the `signoff run signoff/dalvcsel.toml` that `bash .ci/run` made in a fresh clone of commit 8995682, which ended SIGNOFF PASS. The corners are typical (tt, 1.2 V, 27 C, vanode 3.3 V, vcm 0.80 V),
+The figures below come from the `signoff run signoff/dalvcsel.toml` that `bash .ci/run` made in a fresh clone of commit a18cb33, which ended SIGNOFF PASS. The corners are typical (tt, 1.2 V, 27 C, vanode 3.3 V, vcm 0.80 V),
 slow_cold (ss, 1.08 V, -40 C, res and cap wcs, 3.0 V, 0.75 V), fast_hot (ff,
 1.32 V, 85 C, res and cap bcs, 3.6 V, 0.85 V) and two of the project's own:
 slow_hot_low (ss, 1.08 V, 85 C, res and cap bcs, 3.0 V, 0.75 V) and
@@ -201,23 +202,24 @@ model.
 
 | Parameter | Conditions | Min | Typ | Max | Limit | Source |
 |---|---|---|---|---|---|---|
-| transconductance | 100 MHz, lowest of codes 0, 21 and 31 | 18.66 (slow_hot_low) | 25.49 | 31.79 (slow_cold) | at least 15 mS | extracted |
-| transconductance from power-up | 100 MHz, 100 mVpp, transient | 21.35 (slow_hot_low) | 28.88 | 35.36 (slow_cold) | at least 15 mS | extracted |
+| transconductance | 100 MHz, lowest of codes 0, 21 and 31 | 18.71 (slow_hot_low) | 25.52 | 31.86 (slow_cold) | at least 15 mS | extracted |
+| transconductance from power-up | 100 MHz, 100 mVpp, transient | 21.35 (slow_hot_low) | 28.88 | 35.37 (slow_cold) | at least 15 mS | extracted |
 | upper -3 dB frequency | of the transconductance | 605 (slow_cold) | 662 | 734 (slow_hot_low) | at least 450 MHz | extracted |
-| differential output resistance | 100 MHz, at -40, 27 and 85 C | 38.02 (fast_hot, -40 C) | 42.74 to 55.38 | 61.93 (slow_cold, 85 C) | 35 to 70 ohm | extracted |
-| THD of the VCSEL current | 8 samples a corner | 0.64 | 0.94 to 1.05 | 1.78 (slow_cold) | at most 3 % | extracted |
-| THD at slow_hot_low | 8 samples | 0.63 | | 0.71 | at most 3 % | extracted |
+| differential output resistance | 100 MHz, at -40, 27 and 85 C | 38.01 (fast_hot, -40 C) | 42.74 to 55.37 | 61.93 (slow_cold, 85 C) | 35 to 70 ohm | extracted |
+| THD of the VCSEL current | 8 samples a corner | 0.63 | 0.93 to 1.06 | 1.76 (slow_cold) | at most 3 % | extracted |
+| THD at slow_hot_low | 8 samples | 0.63 | | 0.72 | at most 3 % | extracted |
 | THD, nominal sample | typical | | 0.992 | | at most 1 % (stretch) | extracted |
-| modulation index m | 6 mA bias, m = dI / (IB - 1 mA) | 0.210 (slow_hot_low) | 0.281 | 0.344 (slow_cold) | reported | extracted |
-| untrimmed output offset | 8 samples, typical | -3.76 | | 5.06 | reported, mV | extracted |
-| bias current at code 0 | 8 samples a corner | 1.927 | 1.93 to 2.01 | 2.018 | 1.7 to 2.3 mA | extracted |
-| bias current at code 31 | 8 samples a corner | 7.888 | 7.92 to 8.24 | 8.266 | 6.8 to 9.2 mA | extracted |
-| bias step between adjacent codes | 8 samples a corner | 0.187 | 0.189 to 0.206 | 0.208 | 0.12 to 0.27 mA | extracted |
-| bias error after one trim | -40 to 85 C, both supply ranges, 8 samples a corner | | 0.57 to 1.87 | 2.12 (slow_cold) | at most 5 % | extracted |
-| bias error untrimmed | code 21, same sweep | | 0.57 to 4.96 | 5.02 (fast_hot) | reported, % | extracted |
-| core power | VCSEL current excluded, read settled | | 19.49 | | at most 22 mW at typical | extracted |
-| phase margin of the DAC bias loop | loop broken at the replica drain | 87.5 (slow_cold) | 91.2 | 97.2 (slow_hot_low) | at least 45 deg | extracted |
-| model transconductance error | 100 MHz, code 21, against the transistors | 0.011 | 0.012 | 0.013 (slow_cold) | at most 0.5 dB | model |
+| modulation index m | 6 mA bias, m = dI / (IB - 1 mA) | 0.210 (slow_hot_low) | 0.281 | 0.343 (slow_cold) | reported | extracted |
+| untrimmed output offset | 8 samples, typical | -3.69 | | 5.11 | reported, mV | extracted |
+| bias current at code 0 | 8 samples a corner | 1.947 | 1.95 to 2.03 | 2.087 | 1.7 to 2.3 mA | extracted |
+| bias current at code 31 | 8 samples a corner | 7.887 | 7.91 to 8.26 | 8.273 | 6.8 to 9.2 mA | extracted |
+| bias step between adjacent codes | 8 samples a corner | 0.188 | 0.189 to 0.207 | 0.209 | 0.12 to 0.27 mA | extracted |
+| VCSEL current outside the settled interval at a code step | steps 15-16-15 and 23-24-23, no RF input | 0.33 (typical) | 0.33 | 0.57 (fast_hot) | at most 2 LSB | extracted |
+| bias error after one trim | -40 to 85 C, both supply ranges, 8 samples a corner | | 0.56 to 2.25 | 2.43 (slow_cold) | at most 5 % | extracted |
+| bias error untrimmed | code 21, same sweep | | 0.56 to 5.62 | 5.81 (slow_cold) | reported, % | extracted |
+| core power | VCSEL current excluded, read settled | | 19.52 | | at most 22 mW at typical | extracted |
+| phase margin of the DAC bias loop | loop broken at the replica drain, worst of codes 0, 21 and 31 | 77.9 (slow_cold_high) | 81.3 | 85.8 (slow_hot_low) | at least 45 deg | extracted |
+| model transconductance error | 100 MHz, code 21, against the transistors | 0.014 | 0.015 | 0.016 (slow_cold) | at most 0.5 dB | model |
 | model output IM3 | 195 and 205 MHz, 50 mVpp each | -46.9 (fast_hot) | -43.2 | -38.3 (slow_cold) | at most -40 dBc (stretch) | model |
 
 The model IM3 misses its stretch figure at slow_cold (-38.3 dBc) and
@@ -235,9 +237,9 @@ to 34.35 mS (at least 15 mS) and its upper -3 dB frequency 501 to 591 MHz
 The bias tree is signed off alone too (`signoff run signoff/lld_bias.toml`,
 SIGNOFF PASS). Its copy current for the DAC drifts by 0.20 to 0.961 % from
 its value at 27 C and 1.2 V over -40 to 85 C and both supply ranges (at most
-1 %). The DAC alone (`signoff run signoff/lld_dac.toml`) passed DRC and LVS,
-but one of the 24 runs of its linearity bench did not converge, so its row
-is open. The runs that converged gave a DNL of at most 0.03 LSB.
+1 %). The DAC alone (`signoff run signoff/lld_dac.toml`, SIGNOFF PASS) passed
+DRC and LVS, and its linearity bench gave a DNL of 0.011 to 0.048 LSB over
+8 samples at each of three corners (at most 0.5 LSB).
 
 The extracted core carries no wire resistance, because extraction gives
 capacitance only. The layout estimates the strap resistance of every source
