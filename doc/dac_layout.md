@@ -3,8 +3,9 @@
 The DAC is drawn by layout/lld_dac.tcl, which places the kit's Magic
 generators (sg13_lv_nmos, sg13_lv_pmos, sg13_hv_nmos, rppd, cap_cmim) and
 draws every wire. `make layout` writes build/layout/lld_dac.gds and adds the
-EXTBlock that Magic leaves off rppd. The cell measures 188.7 um by 432.6 um
-(81 627 um2, the area figure of `signoff run signoff/lld_dac.toml`), which
+EXTBlock that Magic leaves off rppd. The cell measures 225.8 um by 438.6 um
+(99 033 um2, the area figure of `signoff run signoff/lld_dac.toml` in the CI
+run of commit a18cb33), which
 misses the target of 50 000 um2 (section 7). Every device size sits in one
 table at the top of the script, with the finger widths that the layout
 chose and the totals of the schematic.
@@ -22,7 +23,7 @@ periphery below it. The blocks are listed below from top to bottom.
 | channel | Metal3 tracks joining hv_source and the middles of the groups across the columns |
 | unit array | 7 columns by 11 rows of units at 25.6 um by 13.12 um, the replica in the centre, a ring of dummy units |
 | first bus | tracks of the cascode gates, mirror_gate, switch_level, replica_top and hv_source from the column lanes, and of the resistor ends |
-| resistor row | Rpmos, Rchain_bottom, Rlevel, Rswitch and the ten Rsoft in segments of up to 50 um at a 1.5 um pitch |
+| resistor row | Rpmos, Rchain_bottom, Rlevel, Rswitch and the ten Rsoft in segments of up to 56 um at a 1.5 um pitch |
 | long pull-downs | the long NMOS of the drive gates in a row below their bus and a row above it |
 | logic | the NAND and inverter NMOS with bits 0, 1 and seg4's pull-downs, their bus, and above it the logic PMOS in a vdd well and the drive PMOS in a switch_level well |
 | turnaround | Mpmos_diode, Mpmos_copy and Mswitch_copy (length 4 um) in one well, their bus, and above it the cascodes, Mlevel_shift and the sink NMOS with Mlevel_hv |
@@ -113,7 +114,7 @@ simulated figure includes this drop.
 
 ## 5 Capacitors
 
-The 15 bypass plates of 30 um lie over the upper three rows of the MIM grid
+The 12 bypass plates of 30 um lie over the upper rows of the MIM grid, the last row part-filled with its TopMetal1 sheet ending over its last plate
 of the array, on the vss sheet, their upper plates joined on TopMetal1 and
 carried up to the isink strips of the hv row by TopMetal1 straps of 20 um. The
 other MIMs (Cpmos_gate, the four plates of Cswitch, Csoft_bit0 and
@@ -132,12 +133,10 @@ at each corner, with 100 uA sunk from vbd, en at vdd and isink at 1.0 V.
 |---|---|
 | drc | pass, the kit's KLayout deck |
 | lvs | pass |
-| pex | pass, 9 192 fF of wiring |
-| lld_dac.area_um2 | 81 627 |
+| pex | pass, 9 441 fF of wiring |
+| lld_dac.area_um2 | 99 033 |
 | fault seg3_unit_on_seg1_gate | caught by LVS |
-| dac.dnl_lsb at typical | 0.009 to 0.018 |
-| dac.dnl_lsb at slow_cold | 0.023 to 0.034 |
-| dac.dnl_lsb at fast_hot | 0.009 to 0.016 |
+| dac.dnl_lsb over 8 samples at typical, slow_cold and fast_hot | 0.011 to 0.048 (slow_cold) |
 
 The limit of dac_dnl is 0.5 LSB. One sweep point of slow_cold sample 7
 converged only by ngspice's transient fallback, after gmin and source
@@ -159,7 +158,9 @@ Rsoft of 320 um). They are listed below.
 
 The schematic then added the long pull-downs of the drive gates (about
 290 um of gate length in 22 devices, two more rows), Rsoft of 400 um, and
-four more MIM plates, which gave the 81 627 um2 above. Attempt 1 is the area
+four more MIM plates, which gave 81 627 um2. The final sizes (Rsoft of
+560 um in segments of 56 um, pull-downs of 28 um) gave the 99 033 um2
+above. Attempt 1 is the area
 figure of a sign-off run (`--only drc,lvs`), and attempts 2 and 3 are the
 bounding box that the script prints, which is the same measure. The array
 and the hv row alone take 34 000 um2 (77 sites of 336 um2 and 8300 um of hv
