@@ -124,8 +124,9 @@ through a Metal5 island on TopMetal1.
 
 ## 6 Sign-off figures
 
-`signoff run signoff/lld_dac.toml -j 2` on the schematic of commit 3745387
-of the DAC's circuit gave the results listed below. The row dac_dnl runs the
+The `signoff run signoff/lld_dac.toml` of the CI run of commit a18cb33 gave
+the results listed below, with every code of all 24 runs solved with no
+warning and no transient fallback. The row dac_dnl runs the
 dac bench on Magic's extraction with one device a finger, 8 mismatch samples
 at each corner, with 100 uA sunk from vbd, en at vdd and isink at 1.0 V.
 
