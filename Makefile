@@ -17,7 +17,7 @@ MODEL    := build/model/dalvcsel.osdi
 export PDK      := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all netlists packages layout pex layout-png model typical test pytest signoff pending crossings sequencing \
+.PHONY: all netlists packages layout pex layout-png model typical test pytest latchup signoff pending crossings sequencing \
         records model-fit thd-record im3-record trim-record gm-record plots clean
 
 all: typical
@@ -106,11 +106,17 @@ TIMED = start=$$(date +%s); $(2); status=$$?; echo "== time $(1): $$(( $$(date +
 test:
 	@$(call TIMED,pytest,$(MAKE) --no-print-directory pytest)
 	@$(call TIMED,build,$(MAKE) --no-print-directory netlists $(PEX) $(MODEL))
+	@$(call TIMED,latchup,$(MAKE) --no-print-directory latchup)
 	@$(MAKE) --no-print-directory signoff
 	@$(MAKE) --no-print-directory pending
 
 pytest: $(PACKAGES)
 	$(PYTHON) -m pytest -q tests
+
+# The kit's deck flags only an N+ Activ shape that no grown tie reaches at
+# all; latchup.py holds every part of it to the 20 um of LU.b.
+latchup: $(LAYOUT) $(PACKAGES)
+	$(PYTHON) tools/latchup.py $(LAYOUT)
 
 # Every configuration runs even after one fails, so that each gets its time.
 signoff: netlists $(PEX) $(MODEL) $(PACKAGES)

@@ -8,12 +8,14 @@
 # Transistors as finger width, length and fingers. LVS compares totals only.
 # The replica keeps the schematic's finger width, because 3.75 um fingers
 # raised every unit current by 12 % through the narrow-width effect. The hv
-# cascode and the turnaround take the finger widths that fit the floorplan.
+# cascode and the turnaround take the finger widths that fit the floorplan;
+# Mhv's 144 fingers of 56.95 um (8200.8 um) leave room in the array's width
+# for the substrate ties between its parts.
 set unit_cascode    {7.75 1.0 12}
 set unit_mirror     {7.75 1.0 4}
 set replica_cascode {7.5 1.0 6}
 set replica_mirror  {7.5 1.0 2}
-set hv_main         {50.0 0.6 164}
+set hv_main         {56.95 0.6 144}
 set hv_replica      {12.1 0.6 8}
 
 # Periphery transistors by row: name, kind, finger width, length, fingers,
@@ -880,46 +882,65 @@ foreach net $channel_nets {
 # hv devices in one row, each in halves mirrored about the vertical axis:
 # the replica's on the axis, the main cascode outside it. Sources fall to a
 # lane below the row, drains rise to a lane above, and the gates take vdd
-# lines on Metal3 at their bars.
+# lines on Metal3 at their bars. A half of the main cascode is drawn as the
+# parts of hv_split, from the axis outward, with a substrate tie from rail
+# to rail in each gap between parts: the rails alone are 30 um from the
+# middle of its fingers, and no part of N+ Activ may lie more than 20 um
+# from a tie (LU.b). The end parts are narrower, as they have a tie on one
+# side only; the farthest part of them lies 18 um from a tie (make latchup).
 set hv_gap 3.0
+set hv_split {{4} {16 20 20 16}}
 set hv_rail_lo [expr {$y + 0.3}]
 set source_lo [expr {$hv_rail_lo + 1.2}]
 set source_hi [expr {$source_lo + 0.9}]
 set hv_base [expr {$source_hi + 0.5}]
-proc hv_half {spec} {
-    lassign $spec w l nf
-    return [expr {$nf / 2 * ($l + 0.38) + 0.3}]
-}
 set offset 0.0
 set hv_parts {}
-foreach {spec source drain} [list $hv_replica replica_hv replica_top $hv_main hv_source isink] {
+foreach {spec split source drain} [list $hv_replica [lindex $hv_split 0] replica_hv replica_top \
+                                         $hv_main [lindex $hv_split 1] hv_source isink] {
     lassign $spec w l nf
-    set half [hv_half $spec]
-    foreach side {-1 1} {
-        set x [expr {$side * ($offset + $hv_gap / 2.0 + $half / 2.0)}]
-        set dev [fet sg13_hv_nmos $w $l [expr {$nf / 2}] $x $hv_base]
-        lappend hv_parts [list $dev $source $drain]
+    if {2 * [tcl::mathop::+ {*}$split] != $nf} {
+        error "hv parts $split do not make half of $nf fingers"
     }
-    set offset [expr {$offset + $half + $hv_gap}]
+    set start $offset
+    foreach side {-1 1} {
+        set offset $start
+        set devs {}
+        foreach fingers $split {
+            set width [expr {$fingers * ($l + 0.38) + 0.3}]
+            set x [expr {$side * ($offset + $hv_gap / 2.0 + $width / 2.0)}]
+            lappend devs [fet sg13_hv_nmos $w $l $fingers $x $hv_base]
+            set offset [expr {$offset + $width + $hv_gap}]
+        }
+        if {$side < 0} { set devs [lreverse $devs] }
+        lappend hv_parts [list $devs $source $drain]
+    }
 }
 set hv_x [expr {$offset + 1.0}]
 
+# Each half's lanes run across its gaps. A tie sits 1.25 um right of the
+# last strip of the part on its left, 0.7 um clear of that strip's Metal1
+# and of the gate pad of the part on its right.
 set gate_lines {}
+set hv_ties {}
 foreach part $hv_parts {
-    lassign $part dev source drain
-    set bar [dict get $dev bar]
-    set first [first_strip $dev]
-    set last [last_strip $dev]
-    strip_lane $dev 1 $source_lo $source_hi [expr {$first - 0.1}] [expr {$last + 0.1}]
-    set source_span($source,[expr {$first < 0}]) [list [expr {$first - 0.1}] [expr {$last + 0.1}]]
-    gate_pad $dev 3
+    lassign $part devs source drain
+    set x1 [expr {[first_strip [lindex $devs 0]] - 0.1}]
+    set x2 [expr {[last_strip [lindex $devs end]] + 0.1}]
+    foreach dev $devs {
+        set bar [dict get $dev bar]
+        strip_lane $dev 1 $source_lo $source_hi $x1 $x2
+        gate_pad $dev 3
+        strip_lane $dev 0 [expr {$bar + 0.55}] [expr {$bar + 1.45}] $x1 $x2
+    }
+    foreach dev [lrange $devs 0 end-1] {
+        lappend hv_ties [expr {[last_strip $dev] + 1.25}]
+    }
+    set source_span($source,[expr {$x1 < 0}]) [list $x1 $x2]
     lappend gate_lines $bar
-    set dlo [expr {$bar + 0.55}]
-    set dhi [expr {$bar + 1.45}]
-    strip_lane $dev 0 $dlo $dhi
-    lappend hv_drain($drain) [list [expr {$first - 0.1}] $dlo [expr {$last + 0.1}] $dhi]
+    lappend hv_drain($drain) [list $x1 [expr {$bar + 0.55}] $x2 [expr {$bar + 1.45}]]
 }
-set hv_top [expr {[dict get [lindex [lindex $hv_parts end] 0] bar] + 3.0}]
+set hv_top [expr {[tcl::mathfunc::max {*}$gate_lines] + 3.0}]
 
 # vdd lines across the row at each bar height, to the vdd join column
 lassign $join_x(vdd) j1 j2
@@ -963,7 +984,8 @@ foreach box $hv_drain(isink) {
     stack 3 5 $d1 $dlo $d2 $dhi
 }
 
-# substrate rails below and above the row, to the vss join column
+# substrate rails below and above the row, to the vss join column, and the
+# ties between them
 lassign $join_x(vss) j1 j2
 foreach lo [list $hv_rail_lo [expr {$hv_top - 1.2}]] {
     set hi [expr {$lo + 0.8}]
@@ -972,6 +994,12 @@ foreach lo [list $hv_rail_lo [expr {$hv_top - 1.2}]] {
     rect psc [expr {-$hv_x + 0.3}] [expr {$lo + 0.2}] [expr {$hv_x - 0.3}] [expr {$hi - 0.2}]
     stack 1 4 $j1 $lo $j2 $hi
     lappend join_y(vss) $lo $hi
+}
+set rail_top [expr {$hv_top - 0.4}]
+foreach x $hv_ties {
+    rect metal1 [expr {$x - 0.4}] $hv_rail_lo [expr {$x + 0.4}] $rail_top
+    rect psd [expr {$x - 0.3}] [expr {$hv_rail_lo + 0.1}] [expr {$x + 0.3}] [expr {$rail_top - 0.1}]
+    rect psc [expr {$x - 0.2}] [expr {$hv_rail_lo + 0.2}] [expr {$x + 0.2}] [expr {$rail_top - 0.2}]
 }
 
 #===============================================================================
