@@ -68,6 +68,13 @@ FAILURES = re.compile(FAILURE_TEXT, re.IGNORECASE)
 # noopiter starts each from gmin stepping, because the plain Newton step from
 # zero met a singular matrix at a soft-start chain of the drawn DAC.
 SOLVER = ".option sparse noopiter"
+
+# Every transistor deck walks the drawn DAC's soft-start rppd chains, whose
+# heads carry no current and read as singular when the resistor model
+# pinches a segment, as in the dac bench. 1 pS from every node to ground
+# holds them and moves the currents by picoamps.
+SHUNT = ".option rshunt=1e12"
+
 PRINTED = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*(\S+)\s*$", re.IGNORECASE)
 
 
@@ -283,7 +290,7 @@ HARNESS_PARAMS = ".param code={code} tvdd=0 tanode=0 vpp={vpp} tsine=0 fin=100me
 
 def transistor_deck(header, netlist, top, models, harness):
     """Operating points at the low, high and nominal code, then gm and Rout at the nominal code."""
-    lines = [f".include {header}", SOLVER, f".include {netlist}", f".include {top}", f".include {models}",
+    lines = [f".include {header}", SOLVER, SHUNT, f".include {netlist}", f".include {top}", f".include {models}",
              f".include {harness}", HARNESS_PARAMS.format(code=CODE, vpp=0, acmag=1), "",
              ".control", "set wr_singlescale", "set wr_vecnames",
              "save vdd outp outn isink inp inn v.xload.xlaser.vjunction#branch vtest#branch v.xload.vcouplep#branch"]
@@ -311,7 +318,7 @@ def transistor_deck(header, netlist, top, models, harness):
 def sweep_deck(header, netlist, top, models, harness):
     """DC transfer of the whole IP over the differential input at the nominal code."""
     return "\n".join([
-        f".include {header}", SOLVER, f".include {netlist}", f".include {top}", f".include {models}",
+        f".include {header}", SOLVER, SHUNT, f".include {netlist}", f".include {top}", f".include {models}",
         with_source(harness, SWEPT_SOURCE), HARNESS_PARAMS.format(code=CODE, vpp=0, acmag=0), "",
         ".control", "set wr_singlescale", "set wr_vecnames", "save inp inn outp outn",
         f"dc vdrive {-SWEEP_VD:g} {SWEEP_VD:g} {SWEEP_STEP:g}",
@@ -319,17 +326,13 @@ def sweep_deck(header, netlist, top, models, harness):
         "wrdata sweep.data vd vout", ".endc", ".end"]) + "\n"
 
 
-# The sweep of isink walks the drawn DAC's soft-start rppd chains, whose
-# heads carry no current and read as singular when the resistor model
-# pinches a segment, as in the dac bench. 1 pS from every node to ground
-# holds them and moves the sink current by picoamps.
-SINK_SHUNT = ".option rshunt=1e12"
+
 
 
 def sink_deck(header, netlist, models):
     """Bias tree and DAC alone, with a voltage source on isink, at the nominal code."""
     return "\n".join([
-        f".include {header}", SOLVER, SINK_SHUNT, f".include {netlist}", f".include {models}", "",
+        f".include {header}", SOLVER, SHUNT, f".include {netlist}", f".include {models}", "",
         "xbias   vdd 0 iref vbn vbd vdd lld_bias",
         "xdac    vdd 0 isink vbd vdd code4 code3 code2 code1 code0 lld_dac",
         "xref    vdd iref reference",

@@ -39,7 +39,7 @@ script with the kit's device generators.
 |---|---|---|---|
 | lld_core | xschem/lld_core.sch, layout/lld_core.tcl | both pairs, RD1, RS1, RD2, RS2, both tails | 119.5 x 344.2 um, doc/core_layout.md |
 | lld_bias | xschem/lld_bias.sch, layout/lld_bias.tcl | cascoded reference for iref giving vbn through an enable RC, a 100 uA copy sunk from the DAC (vbd), the power-down switch, decoupling | 106.2 x 51.35 um, doc/bias_layout.md |
-| lld_dac | xschem/lld_dac.sch, xschem/lld_dac_unit.sch, layout/lld_dac.tcl | PMOS turnaround, replica unit with its level shift, switching-level leg, 41 units in ten groups (base, seven segments, bits 0 and 1), one shared hv cascode with its power-down tie, code gates and thermometer decoder, drive gates with soft starts, isink bypass | 225.8 x 438.6 um, doc/dac_layout.md |
+| lld_dac | xschem/lld_dac.sch, xschem/lld_dac_unit.sch, layout/lld_dac.tcl | PMOS turnaround, replica unit with its level shift, switching-level leg, 41 units in ten groups (base, seven segments, bits 0 and 1), one shared hv cascode with its power-down tie, code gates and thermometer decoder, drive gates with soft starts, isink bypass | 225.8 x 445.5 um, doc/dac_layout.md |
 | dalvcsel | spice/dalvcsel.spice | the three leaves and the estimated loads of the wires between them | not assembled |
 
 The core places both pairs in ABBA over BAAB rows with end dummies, the tails
@@ -138,8 +138,18 @@ The table below gives the items of the three configurations of kind analog.
 | lld_bias.toml | no error | match | 5 453 um2 | 552 fF | bias_copy_drift <= 1 %, 8 samples | 0.20 to 0.961 % (fast_hot), SIGNOFF PASS; absolute copy error -2.57 to 2.51 % (reported) |
 | lld_dac.toml | no error | match | 99 033 um2 | 9 441 fF | dac_dnl <= 0.5 LSB, 8 samples | 0.011 to 0.048 LSB (slow_cold), every code of all 24 runs solved with no warning and no transient fallback, SIGNOFF PASS |
 
+The kit's KLayout deck runs LU.b (no part of N+ Activ outside NWell more
+than 20 um from a substrate tie) only on whole shapes: a shape that a tie
+grown by 20 um reaches anywhere passes, however far its middle lies. So
+`make test` also runs tools/latchup.py on every drawn block, which grows the
+ties in steps of 0.5 um until they cover all of N+ Activ and fails on any
+part left at 20 um. The farthest part lies 18.0 um from a tie in lld_dac (the
+far edges of the end parts of its hv cascode), 7.5 um in lld_core and 12.0 um
+in lld_bias.
+
 The DAC misses its area target of 50 000 um2 after three recorded attempts
-(doc/dac_layout.md), and its dac bench keeps a 1 pS shunt on every node for
+(doc/dac_layout.md), and its dac bench and the transistor decks of the model
+bench keep a 1 pS shunt on every node for
 the segmented soft-start rppd of the drawing. Both stand in signoff/pending.
 
 Extraction gives capacitance only, so the straps of the blocks carry no
@@ -216,6 +226,13 @@ named in 2.1.
 | stage1_drain_net_slip | o1p named twice in the stage 1 nets of the layout script | lld_core, layout rebuilt | LVS |
 | seg3_unit_on_seg1_gate | one unit of segment 3 wired to segment 1's cascode gate in the DAC's layout script | lld_dac, layout rebuilt | LVS |
 
+One more patch, hv_row_without_ties, draws each half of the DAC's hv cascode
+as one part of 72 fingers with no tie between them. The faults check of
+signoff does not apply it, because its drc passes such a row. The pytest
+test of tools/latchup.py applies it to a copy of the layout script, draws
+the copy with Magic and passes only when the check finds the middles of both
+halves more than 20 um from a tie.
+
 ### 2.6 Recorded runs
 
 Every recorded run below was made before the bias tree and the DAC were
@@ -245,13 +262,14 @@ Two commands do all the set-up and work on a machine with the chip tools:
 | Command | What it does |
 |---|---|
 | `make` | installs the Python packages of requirements.txt, netlists the xschem leaves, draws and extracts the three blocks, compiles the model, then runs every bench of the whole IP at the typical corner and prints the figures |
-| `make test` | runs the pytest tests of the scripts, then `signoff run` on every configuration in signoff/, then prints signoff/pending |
+| `make test` | runs the pytest tests of the scripts, builds the netlists, layouts, extractions and model, holds every drawn block to the latch-up rule LU.b (`make latchup`), then runs `signoff run` on every configuration in signoff/ and prints signoff/pending |
 
 Further targets build parts or make the recorded runs:
 
 | Command | What it does |
 |---|---|
 | `make layout` | draws every block with its script layout/CELL.tcl and writes build/layout/CELL.gds |
+| `make latchup` | measures how far every part of N+ Activ outside NWell lies from a substrate tie in each drawn block, and fails where one lies more than 20 um away (LU.b) |
 | `make pex` | extracts every block and writes build/pex/CELL.spice with its parallel fingers merged |
 | `make layout-png` | draws doc/CELL_layout.png of every block from its GDS |
 | `make model` | compiles the Verilog-A model model/dalvcsel.va with openvaf into build/model/dalvcsel.osdi |
@@ -310,7 +328,7 @@ The folders are listed below.
 | layout/ | Magic scripts of the three blocks and the GDS fix-up for rppd |
 | model/ | Verilog-A model of the whole IP, described in doc/model.md |
 | benches/ | ngspice decks, the bench models of the VCSEL, bias tees and sources, the harness, the configurations of the recorded runs |
-| tools/ | measurement scripts: FFT THD, -3 dB point and Rout, trim search, loop gain, DAC linearity, bias copy drift, input swing search, model fit, finger merging, recorded-run tables, plots and layout pictures |
+| tools/ | measurement scripts: FFT THD, latch-up distances, -3 dB point and Rout, trim search, loop gain, DAC linearity, bias copy drift, input swing search, model fit, finger merging, recorded-run tables, plots and layout pictures |
 | tests/ | pytest tests; tests/cases/ holds inputs that the project generates, tests/faults/ the planted faults |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | doc/ | datasheet and its curves, design review table, layout descriptions, model description, design notes, and the recorded runs in doc/runs/ |

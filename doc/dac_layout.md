@@ -3,7 +3,7 @@
 The DAC is drawn by layout/lld_dac.tcl, which places the kit's Magic
 generators (sg13_lv_nmos, sg13_lv_pmos, sg13_hv_nmos, rppd, cap_cmim) and
 draws every wire. `make layout` writes build/layout/lld_dac.gds and adds the
-EXTBlock that Magic leaves off rppd. The cell measures 225.8 um by 438.6 um
+EXTBlock that Magic leaves off rppd. The cell measures 225.8 um by 445.5 um
 (99 033 um2, the area figure of `signoff run signoff/lld_dac.toml` in the CI
 run of commit a18cb33), which
 misses the target of 50 000 um2 (section 7). Every device size sits in one
@@ -19,7 +19,7 @@ periphery below it. The blocks are listed below from top to bottom.
 
 | Block | Contents |
 |---|---|
-| hv row | Mhv (164 fingers of 50 um) and Mreplica_hv (8 of 12.1 um), each in two halves mirrored about the axis, the replica's on the axis, a substrate rail below and above |
+| hv row | Mhv (144 fingers of 56.95 um) and Mreplica_hv (8 of 12.1 um), each in two halves mirrored about the axis, the replica's on the axis, a substrate rail below and above, and in each half of Mhv three substrate ties from rail to rail between its four parts |
 | channel | Metal3 tracks joining hv_source and the middles of the groups across the columns |
 | unit array | 7 columns by 11 rows of units at 25.6 um by 13.12 um, the replica in the centre, a ring of dummy units |
 | first bus | tracks of the cascode gates, mirror_gate, switch_level, replica_top and hv_source from the column lanes, and of the resistor ends |
@@ -79,13 +79,22 @@ them the dummies, all terminals on vss).
 
 ## 3 hv cascodes
 
-Mhv keeps fingers of 50 um at 0.6 um, so its 8200 um fill the width of the
-array in two halves of 82 fingers. Mreplica_hv keeps the schematic's 12.1 um
-fingers in two halves of 4 on the axis. Sources fall to lanes under the row,
-which the hv_source and replica_hv lanes of the columns tap, and drains rise
-to lanes over the row. The isink drains are lifted to Metal5 strips of 20 um
-under the TopMetal1 straps of the bypass. The gates take vdd lines on Metal3
-at both bar heights to the vdd column.
+Mhv takes fingers of 56.95 um at 0.6 um, so its 8200.8 um (8200 um in the
+schematic) fill the width of the array in two halves of 72 fingers. Each half
+is drawn in four parts of 16, 20, 20 and 16 fingers, from the axis outward,
+with a substrate tie (pSD Activ with contacts and Metal1, 0.6 um wide) from
+the rail below the row to the rail above it in each gap between parts. The
+rails alone lie about 30 um from the middle of the fingers, and the kit's
+rule LU.b allows no part of N+ Activ more than 20 um from a tie. The end
+parts are narrower, as they have a tie on one side only, and their far
+edges are the farthest N+ Activ of the cell, 18.0 um from a tie (`make
+latchup`). Mreplica_hv keeps the schematic's 12.1 um fingers in two halves
+of 4 on the axis, within reach of the rails. Sources fall to lanes under the
+row, which the hv_source and replica_hv lanes of the columns tap, and drains
+rise to lanes over the row; the lanes of a half run across its gaps. The
+isink drains are lifted to Metal5 strips of 20 um under the TopMetal1 straps
+of the bypass. The gates take vdd lines on Metal3 at both bar heights to the
+vdd column.
 
 ## 4 vss sheet and source drop
 

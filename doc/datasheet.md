@@ -52,7 +52,7 @@ section 6 comes from their extracted layouts (capacitance only).
 |---|---|---|
 | lld_core | both pairs, RD1, RS1, RD2 with its rppd segment, RS2, both tails | 119.5 x 344.2 um |
 | lld_bias | cascoded reference for iref giving vbn through an enable RC, a 100 uA copy for the DAC (vbd), power-down switch, decoupling | 106.2 x 51.35 um |
-| lld_dac | replica unit with its level shift, switching-level leg, base of 10 units, seven 4-unit segments, bits of 1 and 2 units, one shared hv cascode, code gates and decoder, drive gates with soft starts, isink bypass | 225.8 x 438.6 um |
+| lld_dac | replica unit with its level shift, switching-level leg, base of 10 units, seven 4-unit segments, bits of 1 and 2 units, one shared hv cascode, code gates and decoder, drive gates with soft starts, isink bypass | 225.8 x 445.5 um |
 
 ## 3 Pins
 
