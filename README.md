@@ -65,7 +65,7 @@ tables below give every row of the sign-off with its source and run.
 ### 2.1 Whole IP
 
 The figures below come from the `signoff run signoff/dalvcsel.toml` that
-`bash .ci/run` made in a fresh clone of commit a18cb33 with an empty HOME
+`bash .ci/run` made in a fresh clone of commit a18705b with an empty HOME
 (section 3 gives its verdicts and wall times). Every bench of the whole IP
 simulates all three blocks from their
 extracted layouts (capacitance only, parallel fingers merged, see 2.4), so
@@ -83,8 +83,8 @@ samples ran 8 fixed-seed mismatch samples a corner.
 | rout | ac.rout_ohm at -40, 27, 85 C | 35 to 70 ohm | 42.74 to 55.37 | 38.01 (fast_hot, -40 C), 61.93 (slow_cold, 85 C) | extracted |
 | thd | thd.thd_pct, 8 samples | <= 3 % | 0.93 to 1.06 | 1.76 (slow_cold) | extracted |
 | thd_typical (stretch) | thd.thd_pct, nominal | <= 1 % | 0.992 | | extracted |
-| bias_trimmed | trim.error_pct, 8 samples | <= 5 % | 0.56 to 2.25 | 2.43 (slow_cold) | extracted |
-| bias_untrimmed (reported) | trim.untrimmed_error_pct | none | 0.56 to 5.62 | 5.81 (slow_cold) | extracted |
+| bias_trimmed | trim.error_pct, 8 samples | <= 5 % | 0.52 to 2.22 | 2.40 (slow_cold) | extracted |
+| bias_untrimmed (reported) | trim.untrimmed_error_pct | none | 0.52 to 5.60 | 5.78 (slow_cold) | extracted |
 | power | power.core_mw | <= 22 mW | 19.52 | | extracted |
 | function_typical, function | function.gm_ms | >= 15 mS | 28.88 | 21.35 (slow_hot_low) | extracted |
 | dac_loop | loop.phase_margin_deg, worst of codes 0, 21, 31 | >= 45 deg | 81.3 | 77.9 (slow_cold_high) | extracted |
@@ -95,25 +95,29 @@ samples ran 8 fixed-seed mismatch samples a corner.
 
 The project adds rows of its own, with the same corners and samples. The
 codes rows repeat the trim rows' bounds on a sweep of every code with no
-samples, which the planted faults of the code path aim at.
+samples, which the planted faults of the code path aim at. The codes bench
+keeps no shunt: in this run it met singular matrices at nodes of the drawn
+DAC's soft-start chains at every corner, and at slow_cold one operating
+point converged only by ngspice's transient fallback, which signoff notes
+(signoff/pending, dac_bench_shunt).
 
 | Row | Figure | Bound | Typical | Worst (where) | Source |
 |---|---|---|---|---|---|
 | dac_code0 | trim.i_code0_ma | 1.7 to 2.3 mA | 1.95 to 2.03 | 2.09 (fast_hot) | extracted |
-| dac_code31 | trim.i_code31_ma | 6.8 to 9.2 mA | 7.91 to 8.26 | 7.89 (slow_cold), 8.27 (fast_hot) | extracted |
+| dac_code31 | trim.i_code31_ma | 6.8 to 9.2 mA | 7.92 to 8.26 | 7.89 (slow_cold), 8.27 (fast_hot) | extracted |
 | dac_step_min | trim.step_min_ma | >= 0.12 mA | 0.189 to 0.199 | 0.188 (slow_cold) | extracted |
-| dac_step_max | trim.step_max_ma | <= 0.27 mA | 0.194 to 0.207 | 0.209 (slow_cold) | extracted |
+| dac_step_max | trim.step_max_ma | <= 0.27 mA | 0.197 to 0.207 | 0.209 (slow_cold) | extracted |
 | codes_code0, codes_code31 | codes.i_code0_ma, codes.i_code31_ma | as dac_code0, dac_code31 | 1.99, 8.08 | 2.05, 8.12 (fast_hot) | extracted |
-| codes_step_min, codes_step_max | codes.step_min_ma, codes.step_max_ma | as dac_step_min, dac_step_max | 0.196, 0.198 | 0.192 (slow_cold), 0.199 (fast_hot) | extracted |
+| codes_step_min, codes_step_max | codes.step_min_ma, codes.step_max_ma | as dac_step_min, dac_step_max | 0.196, 0.198 | 0.192 (slow_cold), 0.204 (slow_cold) | extracted |
 | dac_glitch_lsb | glitch.glitch_lsb, code steps 15-16-15 and 23-24-23 | <= 2 LSB | 0.33 | 0.57 (fast_hot) | extracted |
 | thd_slow_hot_low | thd.thd_pct, 8 samples | <= 3 % | | 0.72 (slow_hot_low) | extracted |
 | power_settled | power.probe_avg_ua | <= 10 uA | 0.16 | | extracted |
 | replica_vds (reported) | trim.replica_vds_mv | none | 397 | 339 (fast_hot) | extracted |
 | pd_current | enable.pd_current_ua | <= 10 uA at typical | 2.19 | | extracted |
 | pd_current_corners (stretch) | enable.pd_current_ua | <= 10 uA | 2.19 | 71.2 (fast_hot), missed | extracted |
-| pd_off_time | enable.pd_off_time_us | <= 10 us | 7.62 | 7.96 (slow_hot_low) | extracted |
+| pd_off_time | enable.pd_off_time_us | <= 10 us | 7.63 | 7.96 (slow_hot_low) | extracted |
 | pd_on_peak | enable.pd_on_peak_pct | <= 110 % | 101.0 | 101.0 (typical) | extracted |
-| pd_on_settle | enable.pd_on_settle_pct, 100 to 110 us after en rises | <= 2 % | 0.0001 | 0.0002 (fast_hot) | extracted |
+| pd_on_settle | enable.pd_on_settle_pct, 100 to 110 us after en rises | <= 2 % | 0.00007 | 0.00013 (fast_hot) | extracted |
 
 The model takes its parameters at each corner from the transistors of that
 corner (doc/model.md), and its IM3 follows theirs, which is why the stretch
@@ -136,7 +140,7 @@ The table below gives the items of the three configurations of kind analog.
 |---|---|---|---|---|---|---|
 | lld_core.toml | no error | match | 41 131 um2 | 3 922 fF | core_gm >= 15 mS; core_f3db >= 450 MHz (project row) | 22.80 mS (fast_hot) to 34.35; 500.8 MHz (slow_cold) to 591.2, SIGNOFF PASS |
 | lld_bias.toml | no error | match | 5 453 um2 | 552 fF | bias_copy_drift <= 1 %, 8 samples | 0.20 to 0.961 % (fast_hot), SIGNOFF PASS; absolute copy error -2.57 to 2.51 % (reported) |
-| lld_dac.toml | no error | match | 99 033 um2 | 9 441 fF | dac_dnl <= 0.5 LSB, 8 samples | 0.011 to 0.048 LSB (slow_cold), every code of all 24 runs solved with no warning and no transient fallback, SIGNOFF PASS |
+| lld_dac.toml | no error | match | 100 603 um2 | 9 501 fF | dac_dnl <= 0.5 LSB, 8 samples | 0.011 to 0.034 LSB (slow_cold), every code of all 24 runs solved with no warning and no transient fallback, SIGNOFF PASS |
 
 The kit's KLayout deck runs LU.b (no part of N+ Activ outside NWell more
 than 20 um from a substrate tie) only on whole shapes: a shape that a tie
@@ -193,7 +197,7 @@ stretch row pd_current_corners stays open (signoff/pending).
 
 ### 2.4 Extracted netlists
 
-Magic writes one device a finger (976 devices in the core, 1 536 in the
+Magic writes one device a finger (976 devices in the core, 1 516 in the
 DAC), which made the benches of the whole IP an order of magnitude slower.
 `make pex` writes Magic's extraction of each block again with every set of
 parallel MOS devices merged (the fingers of a device and the units of one
@@ -290,23 +294,26 @@ the next record after one that fails.
 
 CI runs `bash .ci/run`, which installs the apt packages it needs, checks for
 the tools of the machine image (openvaf among them) and calls `make test`.
-`make test` ran for 1 391 s (23 minutes) in a fresh clone of commit a18cb33
+`make test` ran for 1 453 s (24 minutes) in a fresh clone of commit a18705b
 on 8 cores with an empty HOME, and all four configurations ended SIGNOFF PASS.
 The table below gives the wall time of each part, as .ci/run prints it.
 
 | Part | Wall time (s) |
 |---|---|
-| pytest (307 tests) | 9 |
-| build (netlists, layouts, extraction, model) | 24 |
-| dalvcsel.toml, spec rows | 1 022 |
-| dalvcsel.toml, planted faults | 76 |
+| pytest (318 tests) | 15 |
+| build (netlists, layouts, extraction, model) | 29 |
+| latchup (make latchup) | 1 |
+| dalvcsel.toml, spec rows | 1 110 |
+| dalvcsel.toml, planted faults | 67 |
 | lld_bias.toml | 7 |
-| lld_core.toml | 31 |
-| lld_dac.toml (dac_dnl 208 s) | 222 |
-| whole run | 1 391 |
+| lld_core.toml | 36 |
+| lld_dac.toml (dac_dnl 171 s) | 188 |
+| whole run | 1 453 |
 
 Most of the time goes into the thd and trim benches of the whole IP, which
-run 8 mismatch samples at several corners (note on the CI time).
+run 8 mismatch samples at several corners (note on the CI time). The wall
+time varies between runs on the same machine: the CI run of commit 28ebfb3,
+with the same benches, took 1 855 s, its single thd runs 200 to 246 s each.
 
 The project needs `signoff`, the sign-off command of the machine image, along
 with ngspice, xschem, Magic, openvaf and the IHP SG13G2 kit under $PDK_ROOT.

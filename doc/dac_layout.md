@@ -4,8 +4,8 @@ The DAC is drawn by layout/lld_dac.tcl, which places the kit's Magic
 generators (sg13_lv_nmos, sg13_lv_pmos, sg13_hv_nmos, rppd, cap_cmim) and
 draws every wire. `make layout` writes build/layout/lld_dac.gds and adds the
 EXTBlock that Magic leaves off rppd. The cell measures 225.8 um by 445.5 um
-(99 033 um2, the area figure of `signoff run signoff/lld_dac.toml` in the CI
-run of commit a18cb33), which
+(100 603 um2, the area figure of `signoff run signoff/lld_dac.toml` in the CI
+run of commit a18705b), which
 misses the target of 50 000 um2 (section 7). Every device size sits in one
 table at the top of the script, with the finger widths that the layout
 chose and the totals of the schematic.
@@ -133,7 +133,7 @@ through a Metal5 island on TopMetal1.
 
 ## 6 Sign-off figures
 
-The `signoff run signoff/lld_dac.toml` of the CI run of commit a18cb33 gave
+The `signoff run signoff/lld_dac.toml` of the CI run of commit a18705b gave
 the results listed below, with every code of all 24 runs solved with no
 warning and no transient fallback. The row dac_dnl runs the
 dac bench on Magic's extraction with one device a finger, 8 mismatch samples
@@ -142,16 +142,16 @@ at each corner, with 100 uA sunk from vbd, en at vdd and isink at 1.0 V.
 | Check | Result |
 |---|---|
 | drc | pass, the kit's KLayout deck |
+| latch-up (`make latchup`, same CI run) | every part of N+ Activ in PWell within 18.0 um of a substrate tie, against 20 um (LU.b) |
 | lvs | pass |
-| pex | pass, 9 441 fF of wiring |
-| lld_dac.area_um2 | 99 033 |
+| pex | pass, 9 501 fF of wiring |
+| lld_dac.area_um2 | 100 603 |
 | fault seg3_unit_on_seg1_gate | caught by LVS |
-| dac.dnl_lsb over 8 samples at typical, slow_cold and fast_hot | 0.011 to 0.048 (slow_cold) |
+| dac.dnl_lsb over 8 samples at typical, slow_cold and fast_hot | 0.011 to 0.034 (slow_cold) |
 
-The limit of dac_dnl is 0.5 LSB. One sweep point of slow_cold sample 7
-converged only by ngspice's transient fallback, after gmin and source
-stepping failed. Every net of the extracted netlist reaches a device
-terminal.
+The limit of dac_dnl is 0.5 LSB. The dac bench keeps 1 pS from every node to
+ground for the segmented soft-start rppd, which stands open in
+signoff/pending (dac_bench_shunt).
 
 ## 7 Area
 
@@ -169,8 +169,10 @@ Rsoft of 320 um). They are listed below.
 The schematic then added the long pull-downs of the drive gates (about
 290 um of gate length in 22 devices, two more rows), Rsoft of 400 um, and
 four more MIM plates, which gave 81 627 um2. The final sizes (Rsoft of
-560 um in segments of 56 um, pull-downs of 28 um) gave the 99 033 um2
-above. Attempt 1 is the area
+560 um in segments of 56 um, pull-downs of 28 um) gave 99 033 um2, and the
+hv cascode's fingers of 56.95 um, 6.95 um taller to make room in the width
+for the substrate ties between its parts, the 100 603 um2 above. Attempt 1
+is the area
 figure of a sign-off run (`--only drc,lvs`), and attempts 2 and 3 are the
 bounding box that the script prints, which is the same measure. The array
 and the hv row alone take 34 000 um2 (77 sites of 336 um2 and 8300 um of hv
@@ -180,10 +182,9 @@ unless the array or the resistors shrink.
 
 ## 8 Open items
 
-The sweep point of slow_cold sample 7 that fell back to a transient
-operating point is not understood yet. The first operating point of every
-run also reports singular nodes at an inner node of Rlevel, at nc4_stack
-and at a noise node of one MOS, which gmin stepping clears. The top level
+The soft-start rppd drawn in segments needs the 1 pS shunt of the dac bench
+(section 6), and the area misses its target (section 7); both stand in
+signoff/pending. The top level
 must feed the vss sheet at both ends and take isink from the TopMetal1
 straps, because the Metal4 join columns that carry vdd, vbd, en and the code
 pins are sized for their small currents only.

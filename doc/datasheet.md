@@ -145,9 +145,9 @@ CI run named in section 6.
 | Parameter | Conditions | Min | Typ | Max | Limit | Source |
 |---|---|---|---|---|---|---|
 | vdd current with en low | less the 100 uA reference, late in a 2 ms off time | 0.017 (slow_cold) | 2.19 | 71.2 (fast_hot) | at most 10 uA at typical | extracted |
-| off time | en falling until the VCSEL current stays under 0.1 mA | 7.55 (slow_cold_high) | 7.62 | 7.96 (slow_hot_low) | at most 10 us | extracted |
+| off time | en falling until the VCSEL current stays under 0.1 mA | 7.54 (slow_cold_high) | 7.63 | 7.96 (slow_hot_low) | at most 10 us | extracted |
 | peak after en rises | against the settled current before en fell | 100.6 (slow_hot_low) | 101.0 | 101.0 (typical) | at most 110 % | extracted |
-| error 100 us after en rises | largest deviation over 100 to 110 us | 0 (slow_cold) | 0.0001 | 0.0002 (fast_hot) | at most 2 % | extracted |
+| error 100 us after en rises | largest deviation over 100 to 110 us | 0.00002 (slow_cold) | 0.00007 | 0.00013 (fast_hot) | at most 2 % | extracted |
 
 The power-down current is bound at typical only. At fast_hot the off tails
 of the core leak about 54 uA and the DAC's power-down tie feeds about 16 uA
@@ -189,7 +189,7 @@ taken at 100 MHz. No other frequency was run for them.
 
 ## 6 Electrical characteristics
 
-The figures below come from the `signoff run signoff/dalvcsel.toml` that `bash .ci/run` made in a fresh clone of commit a18cb33, which ended SIGNOFF PASS. The corners are typical (tt, 1.2 V, 27 C, vanode 3.3 V, vcm 0.80 V),
+The figures below come from the `signoff run signoff/dalvcsel.toml` that `bash .ci/run` made in a fresh clone of commit a18705b, which ended SIGNOFF PASS. The corners are typical (tt, 1.2 V, 27 C, vanode 3.3 V, vcm 0.80 V),
 slow_cold (ss, 1.08 V, -40 C, res and cap wcs, 3.0 V, 0.75 V), fast_hot (ff,
 1.32 V, 85 C, res and cap bcs, 3.6 V, 0.85 V) and two of the project's own:
 slow_hot_low (ss, 1.08 V, 85 C, res and cap bcs, 3.0 V, 0.75 V) and
@@ -211,12 +211,12 @@ model.
 | THD, nominal sample | typical | | 0.992 | | at most 1 % (stretch) | extracted |
 | modulation index m | 6 mA bias, m = dI / (IB - 1 mA) | 0.210 (slow_hot_low) | 0.281 | 0.343 (slow_cold) | reported | extracted |
 | untrimmed output offset | 8 samples, typical | -3.69 | | 5.11 | reported, mV | extracted |
-| bias current at code 0 | 8 samples a corner | 1.947 | 1.95 to 2.03 | 2.087 | 1.7 to 2.3 mA | extracted |
-| bias current at code 31 | 8 samples a corner | 7.887 | 7.91 to 8.26 | 8.273 | 6.8 to 9.2 mA | extracted |
+| bias current at code 0 | 8 samples a corner | 1.946 | 1.95 to 2.03 | 2.086 | 1.7 to 2.3 mA | extracted |
+| bias current at code 31 | 8 samples a corner | 7.888 | 7.92 to 8.26 | 8.271 | 6.8 to 9.2 mA | extracted |
 | bias step between adjacent codes | 8 samples a corner | 0.188 | 0.189 to 0.207 | 0.209 | 0.12 to 0.27 mA | extracted |
 | VCSEL current outside the settled interval at a code step | steps 15-16-15 and 23-24-23, no RF input | 0.33 (typical) | 0.33 | 0.57 (fast_hot) | at most 2 LSB | extracted |
-| bias error after one trim | -40 to 85 C, both supply ranges, 8 samples a corner | | 0.56 to 2.25 | 2.43 (slow_cold) | at most 5 % | extracted |
-| bias error untrimmed | code 21, same sweep | | 0.56 to 5.62 | 5.81 (slow_cold) | reported, % | extracted |
+| bias error after one trim | -40 to 85 C, both supply ranges, 8 samples a corner | | 0.52 to 2.22 | 2.40 (slow_cold) | at most 5 % | extracted |
+| bias error untrimmed | code 21, same sweep | | 0.52 to 5.60 | 5.78 (slow_cold) | reported, % | extracted |
 | core power | VCSEL current excluded, read settled | | 19.52 | | at most 22 mW at typical | extracted |
 | phase margin of the DAC bias loop | loop broken at the replica drain, worst of codes 0, 21 and 31 | 77.9 (slow_cold_high) | 81.3 | 85.8 (slow_hot_low) | at least 45 deg | extracted |
 | model transconductance error | 100 MHz, code 21, against the transistors | 0.014 | 0.015 | 0.016 (slow_cold) | at most 0.5 dB | model |
@@ -238,7 +238,7 @@ The bias tree is signed off alone too (`signoff run signoff/lld_bias.toml`,
 SIGNOFF PASS). Its copy current for the DAC drifts by 0.20 to 0.961 % from
 its value at 27 C and 1.2 V over -40 to 85 C and both supply ranges (at most
 1 %). The DAC alone (`signoff run signoff/lld_dac.toml`, SIGNOFF PASS) passed
-DRC and LVS, and its linearity bench gave a DNL of 0.011 to 0.048 LSB over
+DRC and LVS, and its linearity bench gave a DNL of 0.011 to 0.034 LSB over
 8 samples at each of three corners (at most 0.5 LSB).
 
 The extracted core carries no wire resistance, because extraction gives
