@@ -927,8 +927,8 @@ foreach part $hv_parts {
     lassign $part devs source drain
     set x1 [expr {[first_strip [lindex $devs 0]] - 0.1}]
     set x2 [expr {[last_strip [lindex $devs end]] + 0.1}]
+    set bar [dict get [lindex $devs 0] bar]
     foreach dev $devs {
-        set bar [dict get $dev bar]
         strip_lane $dev 1 $source_lo $source_hi $x1 $x2
         gate_pad $dev 3
         strip_lane $dev 0 [expr {$bar + 0.55}] [expr {$bar + 1.45}] $x1 $x2

@@ -69,8 +69,8 @@ def read(path):
 
 def parts(left, dbu):
     """Centres of the parts of a region, in um."""
-    return [(polygon.bbox().center().x * dbu, polygon.bbox().center().y * dbu)
-            for polygon in left.each()]
+    centres = (polygon.bbox().center() for polygon in left.each())
+    return [(centre.x * dbu, centre.y * dbu) for centre in centres]
 
 
 def check(path):

@@ -326,9 +326,6 @@ def sweep_deck(header, netlist, top, models, harness):
         "wrdata sweep.data vd vout", ".endc", ".end"]) + "\n"
 
 
-
-
-
 def sink_deck(header, netlist, models):
     """Bias tree and DAC alone, with a voltage source on isink, at the nominal code."""
     return "\n".join([
