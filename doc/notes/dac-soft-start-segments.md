@@ -21,3 +21,24 @@ rshunt=1e12`), with its reason beside it. With it, the same samples swept
 with no warning and no fallback, and the unit currents move by picoamps. The
 design fix (fewer, longer segments, or a shorter rppd with a soft-start MIM)
 is not made yet and stands in signoff/pending.
+
+Same cause in the whole-IP benches. With the hv cascode drawn in parts,
+the model bench's input sweep met a singular matrix at a chain head
+(xdut.xdac.net_7_7_148_08) at typical and slow_hot_low. ngspice recovered by
+gmin stepping, but the bench fails on any singular warning (CI run of commit
+28ebfb3). Its three transistor decks now keep the same 1 pS. The codes bench
+keeps no shunt; it meets singular matrices at chain heads at every corner and
+one transient-op fallback at slow_cold (CI run of commit a18705b).
+
+Test of the cause. Each chain of the merged extraction of a18705b was
+replaced by one rppd of the summed length (101 rppd became 14), with the
+shunt taken out of the model bench. The model bench then ran at typical and
+slow_hot_low with no singular warning, and the codes bench at typical,
+slow_cold and fast_hot had no chain-head warning and no transient fallback.
+Warnings remained only at the NAND stack node seg1_stack1, noise nodes
+of two MOS, two lld_bias nodes, base_drive and isink. These were `signoff sim` runs
+on a copy of the netlist, outside CI. So one device a resistor is the design
+fix. Magic's own rppd generator with `snake 1` (w 0.5, l 56, nx 10) did not
+give it: extracted alone, it came out as one rppd with both ends on the same
+net, l = 1.13 mm and a negative width. The fix needs a bent resistor that
+extracts as one device, or a shorter straight rppd with a soft-start MIM.
